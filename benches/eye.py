@@ -1,0 +1,177 @@
+# ---------------------------------------------------------------------------
+# eye.py   Eye bench: trim, code choice, PRBS7 through CAT5
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches import simrun
+from benches.trim import SEARCH_TEMP, SEARCH_VDD, tone_phase
+from eqtools import cat5, eye, trim, waveform
+
+BIT_TIME      = 25e-9
+EDGE_TIME     = 1e-9
+PATTERN_BITS  = 127
+FIRST_BIT     = 5e-9
+PIN_SWING     = 0.4          # V differential peak to peak at the pins, long runs
+HARMONICS     = 1270         # up to 400 MHz
+LENGTH_M      = 100
+# 3 sigma of the macro output offset (budget) and of the slicer, added in power
+OFFSET_3SIGMA = 3 * math.hypot(3e-3, 5e-3)
+
+LINEAR_DECK = """
+.include $ROOT/benches/macro_tb.spice
+.include $ROOT/benches/cat5_{length}m.spice
+vsrcp sp 0 dc 0 ac 0.5
+vsrcn sn 0 dc 0 ac 0.5 180
+xcable sp sn srcp srcn 0 cat5_{length}m
+vclk clk 0 {{vdd}}
+.param trimcode = {trimcode}
+.control
+save v(sp) v(sn) v(outp) v(outn)
+foreach boost 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $boost
+  reset
+  ac lin {harmonics} {first:.10g} {last:.10g}
+  let through = (v(outp) - v(outn)) / (v(sp) - v(sn))
+  let through_re = real(through)
+  let through_im = imag(through)
+  wrdata {folder}/linear$boost.txt through_re through_im
+end
+.endc
+"""
+
+EYE_DECK = """
+.include $ROOT/benches/macro_tb.spice
+.include $ROOT/benches/cat5_{length}m.spice
+vsrcp sp 0 dc {start_p:.6g} pwl({pwl_p})
+vsrcn sn 0 dc {start_n:.6g} pwl({pwl_n})
+xcable sp sn srcp srcn 0 cat5_{length}m
+.param code = {code}
+.param trimcode = {trimcode}
+
+* slicer sees the pins with the allowed offset in series, clocked through 50 ohm
+vclkd clkd 0 dc {{vdd}} pulse({{vdd}} 0 {clock_fall:.6g} 0.1n 0.1n {clock_low:.6g} {bit:.6g})
+rclk  clkd clk 50
+.control
+save v(outp) v(outn) v(decp) v(clk)
+tran 0.1n {stop:.6g} 0 0.1n
+wrdata {folder}/eye.txt v(outp)-v(outn) v(decp) v(clk)
+.endc
+"""
+
+
+def pattern():
+    return eye.prbs7(PATTERN_BITS)
+
+
+def source_pwl(bits, amplitude, sign):
+    """PWL of one side: the pattern mean until the first bit, then NRZ with linear edges."""
+    mean = amplitude * (2 * np.mean(bits) - 1)
+    points, level = [(0.0, sign * mean)], sign * mean
+    for index, bit in enumerate(bits):
+        start = FIRST_BIT + index * BIT_TIME
+        target = sign * amplitude * (1 if bit else -1)
+        if target != level:
+            points += [(start, level), (start + EDGE_TIME, target)]
+            level = target
+    points.append((FIRST_BIT + len(bits) * BIT_TIME, level))
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points), sign * mean
+
+
+def periodic_waveform(bits, through):
+    """Steady-state response to the repeated pattern, from the transfer at its harmonics."""
+    count = 4096
+    period = len(bits) * BIT_TIME
+    time = np.arange(count) * period / count
+    levels = np.where(np.asarray(bits)[(time // BIT_TIME).astype(int)] == 1, 1.0, -1.0)
+    spectrum = np.fft.rfft(levels)
+    harmonic = np.arange(len(spectrum)) / period
+    edge = np.sinc(harmonic * EDGE_TIME) * np.exp(-1j * math.pi * harmonic * EDGE_TIME)   # linear edges
+    response = np.zeros(len(spectrum), dtype=complex)
+    response[1:len(through) + 1] = spectrum[1:len(through) + 1] * through[:len(spectrum) - 1] * edge[1:len(through) + 1]
+    return time, np.fft.irfft(response, count)
+
+
+def choose_code(folder, header, netlist, trimcode, amplitude):
+    """The code with the largest predicted eye height in volts at the pins, and its predicted figures."""
+    first = 1.0 / (PATTERN_BITS * BIT_TIME)
+    simrun.run(folder, "linear", header, netlist,
+               LINEAR_DECK.format(length=LENGTH_M, trimcode=trimcode, harmonics=HARMONICS, first=first,
+                                  last=first * HARMONICS, folder=folder))
+    bits = pattern()
+    best = None
+    for code in range(16):
+        data = np.loadtxt(folder / f"linear{code}.txt")
+        if data.shape != (HARMONICS, 4) or not np.all(np.isfinite(data)):
+            raise ValueError(f"linear{code}.txt is not a transfer record")
+        time, wave = periodic_waveform(bits, data[:, 1] + 1j * data[:, 3])
+        wave = amplitude * wave
+        record_time = np.concatenate([time, time + PATTERN_BITS * BIT_TIME, time + 2 * PATTERN_BITS * BIT_TIME])
+        record = np.tile(wave, 3)
+        value, offset, latency, _ = eye.measure(record_time, record, bits, BIT_TIME, start=PATTERN_BITS * BIT_TIME)
+        samples = eye.samples_at(record_time, record, PATTERN_BITS * BIT_TIME, BIT_TIME, PATTERN_BITS, offset)
+        ones, zeros = samples[np.asarray(bits) == 1], samples[np.asarray(bits) == 0]
+        height = np.min(ones) - np.max(zeros)
+        middle = (np.min(ones) + np.max(zeros)) / 2
+        print(f"code {code}: predicted eye {100 * value:.1f} %, height {1000 * height:.1f} mV")
+        if best is None or height > best[1]:
+            best = (code, height, value, offset, middle)
+    return best
+
+
+def main():
+    folder, header, netlist = simrun.environment()
+    bits = pattern()
+
+    search_header = simrun.header_at(header, SEARCH_TEMP, SEARCH_VDD)
+    trimcode, measured = trim.search(lambda code: tone_phase(folder, search_header, netlist, code))
+    print(f"trim search: code {trimcode} after {len(measured)} tone runs")
+
+    ladder = cat5.read_ladder((simrun.ROOT / f"benches/cat5_{LENGTH_M}m.spice").read_text())
+    amplitude = PIN_SWING / 4 / cat5.dc_gain(ladder)
+    code, height, predicted, offset, middle = choose_code(folder, header.read_text(), netlist, trimcode, 2 * amplitude)
+    if height <= 2 * OFFSET_3SIGMA:
+        raise ValueError(f"best predicted eye height {1000 * height:.1f} mV is within the allowed offsets")
+    print(f"code for {LENGTH_M} m: {code}, predicted {100 * predicted:.1f} %, {1000 * height:.1f} mV")
+
+    # the offset goes against the nearer level, the clock falls at the predicted best phase
+    toward = OFFSET_3SIGMA if middle > 0 else -OFFSET_3SIGMA
+    sample_time = FIRST_BIT + offset % BIT_TIME
+    stream = bits * 2 + bits[:8]
+    pwl_p, start_p = source_pwl(stream, amplitude, 1)
+    pwl_n, start_n = source_pwl(stream, amplitude, -1)
+    stop = FIRST_BIT + len(stream) * BIT_TIME
+    body = EYE_DECK.format(length=LENGTH_M, pwl_p=pwl_p, pwl_n=pwl_n, start_p=start_p, start_n=start_n, code=code,
+                           trimcode=trimcode, clock_fall=sample_time, clock_low=BIT_TIME / 2 - 0.1e-9,
+                           bit=BIT_TIME, stop=stop, folder=folder)
+    body += f"\n.param slicer_offset = {toward:.6g}\n"
+    simrun.run(folder, "eye", header.read_text(), netlist, body, minutes=40)
+
+    time, columns = waveform.read_wrdata(folder / "eye.txt", ["out", "decision", "clock"])
+    start = FIRST_BIT + PATTERN_BITS * BIT_TIME
+    value, sample_offset, latency, drift = eye.measure(time, columns["out"], bits, BIT_TIME, start)
+    print(f"eye: latency {latency} bits, sampled {1e9 * (sample_offset % BIT_TIME):.2f} ns into the bit, drift {100 * drift:.2f} %")
+
+    errors = 0
+    for index, bit in enumerate(bits):
+        decided_at = start + offset + index * BIT_TIME + BIT_TIME * 0.75
+        decision = np.interp(decided_at, time, columns["decision"]) > float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+        errors += int(decision != bool(bit))
+    print(f"code_100m = {code}")
+    print(f"trim_code = {trimcode}")
+    print(f"eye_open_pct = {100 * value:.3f}")
+    print(f"slicer_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simrun.SimulationError, ValueError, KeyError) as error:
+        print(f"eye bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,27 @@
+* noise.sp   Input-referred noise at 10 MHz, code 0
+
+.include macro_tb.spice
+
+* balun source, noiseless 50 ohm per side
+vsrc  sd 0 dc 0 ac 1
+esrcp spx 0 sd 0 0.5
+esrcn snx 0 sd 0 -0.5
+rsrcp spx srcp 50 noisy=0
+rsrcn snx srcn 50 noisy=0
+
+vclk clk 0 {vdd}
+
+.control
+save v(inp) v(inn) v(outp) v(outn)
+alterparam code = 0
+reset
+ac lin 1 10meg 10meg
+let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gain10 = gain[0]
+noise v(outp, outn) vsrc lin 1 10meg 10meg
+setplot noise1
+let vn = onoise_spectrum[0] / gain10
+let vn_in_nv = vn * 1e9
+print vn_in_nv
+.endc
+.end
