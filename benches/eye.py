@@ -41,7 +41,7 @@ foreach boost 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let through = (v(outp) - v(outn)) / (v(sp) - v(sn))
   let through_re = real(through)
   let through_im = imag(through)
-  wrdata {folder}/linear$boost.txt through_re through_im
+  wrdata {folder}/linear{{$boost}}.txt through_re through_im
 end
 .endc
 """

@@ -17,10 +17,11 @@ alterparam code = 0
 reset
 ac lin 1 10meg 10meg
 let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gain10 = gain[0]
+set pin_gain = $&gain
+echo "gain from the pins at 10 MHz: $pin_gain"
 noise v(outp, outn) vsrc lin 1 10meg 10meg
 setplot noise1
-let vn = onoise_spectrum[0] / gain10
+let vn = onoise_spectrum / $pin_gain
 let vn_in_nv = vn * 1e9
 print vn_in_nv
 .endc

@@ -16,7 +16,8 @@ vclk clk 0 {vdd}
 .control
 save v(outp) v(outn)
 tran 10n 4u
-meas tran vos avg par('v(outp) - v(outn)') from=3u to=4u
+let outd = v(outp) - v(outn)
+meas tran vos avg outd from=3u to=4u
 let vos_mv = vos * 1000
 print vos_mv
 .endc

@@ -3,8 +3,8 @@
 .include macro_tb.spice
 
 * 1 MHz tone, 20 mV peak per side, through the input network
-vsrcp sp 0 dc 0 sin(0 0.02 1meg 0 0 0)
-vsrcn sn 0 dc 0 sin(0 0.02 1meg 0 0 180)
+vsrcp sp 0 dc 0 ac 0.5 sin(0 0.02 1meg 0 0 0)
+vsrcn sn 0 dc 0 ac 0.5 180 sin(0 0.02 1meg 0 0 180)
 rsrcp sp srcp 50
 rsrcn sn srcn 50
 
@@ -12,9 +12,14 @@ vclk clk 0 {vdd}
 
 .param code = 0
 
+* The input coupling charges from 0 V after the ramp. At 10 kohm it settles within about 5 us and
+* its charge current loads the vcm pin hard. The 20 us coupling of the eye bench would hold the
+* input common mode off for about 100 us, which is the application network's own time.
+.param rbias = 10k
+
 .control
 save v(xmacro.xcore.n1p) v(xmacro.xcore.n1n) v(xmacro.n2p) v(xmacro.n2n)
-+ v(xmacro.vcmref) v(outp) v(outn) v(inp) v(inn) i(vsupply)
++ v(xmacro.vcmref) v(outp) v(outn) v(inp) v(inn) i(vsupply) v(vddsrc)
 
 * static operating point and 1 MHz gain of each code (plots op1..op4, ac1..ac4)
 foreach boost 0 7 8 15
@@ -25,41 +30,46 @@ foreach boost 0 7 8 15
   ac lin 1 1meg 1meg
   let gain_static = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 end
+let supply = op1.v(vddsrc)
 
-* ramp, then codes 0, 7, 8, 7, 15, 0
+* ramp, then codes 0, 15, 0, 7, 8, 7, 0 with 4 us each after 10 us
 alterparam code = 0
 reset
-alter @vsupply[pwl] = [ 0 0 1u {vdd} 30u {vdd} ]
-alter @vb3[pwl] = [ 0 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0 22u 0 22.001u {vdd} 26u {vdd} 26.001u 0 ]
-alter @vb2[pwl] = [ 0 0 10u 0 10.001u {vdd} 14u {vdd} 14.001u 0 18u 0 18.001u {vdd} 26u {vdd} 26.001u 0 ]
-alter @vb1[pwl] = [ 0 0 10u 0 10.001u {vdd} 14u {vdd} 14.001u 0 18u 0 18.001u {vdd} 26u {vdd} 26.001u 0 ]
-alter @vb0[pwl] = [ 0 0 10u 0 10.001u {vdd} 14u {vdd} 14.001u 0 18u 0 18.001u {vdd} 26u {vdd} 26.001u 0 ]
-tran 2n 30u 0 5n
+alter @vsupply[pwl] = [ 0 0 1u $&supply 34u $&supply ]
+alter @vb3[pwl] = [ 0 0 10u 0 10.001u $&supply 14u $&supply 14.001u 0 22u 0 22.001u $&supply 26u $&supply 26.001u 0 ]
+alter @vb2[pwl] = [ 0 0 10u 0 10.001u $&supply 14u $&supply 14.001u 0 18u 0 18.001u $&supply 22u $&supply 22.001u 0 26u 0 26.001u $&supply 30u $&supply 30.001u 0 ]
+alter @vb1[pwl] = [ 0 0 10u 0 10.001u $&supply 14u $&supply 14.001u 0 18u 0 18.001u $&supply 22u $&supply 22.001u 0 26u 0 26.001u $&supply 30u $&supply 30.001u 0 ]
+alter @vb0[pwl] = [ 0 0 10u 0 10.001u $&supply 14u $&supply 14.001u 0 18u 0 18.001u $&supply 22u $&supply 22.001u 0 26u 0 26.001u $&supply 30u $&supply 30.001u 0 ]
+tran 2n 34u 0 5n
 
 let idd = -i(vsupply)
+let outd = v(outp) - v(outn)
+let pind = v(inp) - v(inn)
 let cm1 = (v(xmacro.xcore.n1p) + v(xmacro.xcore.n1n)) / 2 - v(xmacro.vcmref)
 let cm2 = (v(xmacro.n2p) + v(xmacro.n2n)) / 2 - v(xmacro.vcmref)
 let off_cm = (abs(cm1) gt 0.02) or (abs(cm2) gt 0.02)
 
-* segment ends: idd and gain against the static values
+* each segment end against the static idd and gain of its code
+let starts = vector(7)
+let codes = vector(7)
+let starts[0] = 0
+let codes[0] = 0
+let starts[1] = 10u
+let codes[1] = 15
+let starts[2] = 14u
+let codes[2] = 0
+let starts[3] = 18u
+let codes[3] = 7
+let starts[4] = 22u
+let codes[4] = 8
+let starts[5] = 26u
+let codes[5] = 7
+let starts[6] = 30u
+let codes[6] = 0
 let bad = 0
 let settle = 0
-let starts = vector(6)
-let starts[0] = 0
-let starts[1] = 10u
-let starts[2] = 14u
-let starts[3] = 18u
-let starts[4] = 22u
-let starts[5] = 26u
-let codes = vector(6)
-let codes[0] = 0
-let codes[1] = 7
-let codes[2] = 8
-let codes[3] = 7
-let codes[4] = 15
-let codes[5] = 0
 let k = 0
-while k < 6
+while k < 7
   let t0 = starts[k]
   let t1 = t0 + 4u
   if k = 0
@@ -67,8 +77,8 @@ while k < 6
   end
   let tm = t1 - 1u
   meas tran idd_end avg idd from=$&tm to=$&t1
-  meas tran out_pp pp par('v(outp) - v(outn)') from=$&tm to=$&t1
-  meas tran pin_pp pp par('v(inp) - v(inn)') from=$&tm to=$&t1
+  meas tran out_pp pp outd from=$&tm to=$&t1
+  meas tran pin_pp pp pind from=$&tm to=$&t1
   let c = codes[k]
   let idd_static = op1.idd_static
   let gain_static = ac1.gain_static
@@ -97,12 +107,13 @@ while k < 6
   if late > settle
     let settle = late
   end
-  echo "segment $&k code $&c: idd $&idd_end static $&idd_static, gain $&gain_end static $&gain_static, settles in $&late s"
+  echo "segment $&k code $&c: idd $&idd_end A, static $&idd_static A, gain $&gain_end, static $&gain_static, settles in $&late s"
   let k = k + 1
 end
 
+* a segment that ends away from its static state counts as never settled
 if bad > 0
-  let settle = 30u
+  let settle = 34u
 end
 let settle_us = settle * 1e6
 let idd_ma = idd_end * 1000

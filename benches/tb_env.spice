@@ -47,11 +47,12 @@ rt2 t2d trim2 1k
 rt1 t1d trim1 1k
 rt0 t0d trim0 1k
 
-* AC coupling into the pins, biased from the vcm pin (20 us)
+* AC coupling into the pins, biased from the vcm pin (20 us with the default rbias)
+.param rbias = 200k
 ccplp   srcp inp 100p
 ccpln   srcn inn 100p
-rbiasp  inp vcm 200k
-rbiasn  inn vcm 200k
+rbiasp  inp vcm {rbias}
+rbiasn  inn vcm {rbias}
 
 * slicer load, clocked by the deck, with an input offset for the eye bench
 .param slicer_offset = 0

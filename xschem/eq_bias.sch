@@ -40,7 +40,7 @@ C {lab_pin.sym} 220 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 220 -270 0 1 {name=l6 lab=vb1}
 C {lab_pin.sym} 180 -300 0 0 {name=l7 lab=pg}
 C {lab_pin.sym} 220 -300 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M6 L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M6 L=4 W=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 420 -270 0 1 {name=l10 lab=rtop}
 C {lab_pin.sym} 380 -300 0 0 {name=l11 lab=pg}
@@ -132,16 +132,17 @@ C {lab_pin.sym} 2400 -270 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2400 -190 0 1 {name=l69 lab=vb0}
 C {lab_pin.sym} 2400 -130 0 1 {name=l70 lab=vss}
-T {replica for the vcm pin} 2660 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -300 0 0 {name=R3 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {replica for the vcm pin, 8 times the string
+so the pin can charge the input coupling at power-up} 2660 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -300 0 0 {name=R3 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=8}
 C {lab_pin.sym} 2700 -330 0 1 {name=l71 lab=rtop}
 C {lab_pin.sym} 2700 -270 0 1 {name=l72 lab=vcmpin}
 C {lab_pin.sym} 2680 -300 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -160 0 0 {name=R4 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -160 0 0 {name=R4 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=8}
 C {lab_pin.sym} 2700 -190 0 1 {name=l74 lab=vcmpin}
 C {lab_pin.sym} 2700 -130 0 1 {name=l75 lab=rb0}
 C {lab_pin.sym} 2680 -160 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 0 0 0 {name=M16 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 0 0 0 {name=M16 L=1 W=1.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 1 {name=l77 lab=rb0}
 C {lab_pin.sym} 2660 0 0 0 {name=l78 lab=rb0}
 C {lab_pin.sym} 2700 30 0 1 {name=l79 lab=vss}

@@ -1,0 +1,54 @@
+..
+   ---------------------------------------------------------------------------
+   failures.rst   Design failures met on the way, with cause and fix
+   ---------------------------------------------------------------------------
+
+Design failures of boost_eq
+===========================
+
+Each failure met while the first transistor cut was built is kept here with its cause and its fix,
+or with the reason it is still open.
+
+1 Standard PMOS too slow to turn on under the cascode bias
+----------------------------------------------------------
+
+The first mirrors and cascodes used pfet_01v8. At W = 4 um and L = 1 um its threshold is about
+1.0 V in this PDK, so at 10 uA a standard PMOS needs about 1.2 V of source-gate voltage and a
+cascoded PMOS leg under vcp had no headroom at 1.62 V. Every PMOS that must work under vcp, and the
+PMOS mirrors of eq_bias and eq_dac, is now pfet_01v8_lvt. The servo, leg and copy devices of eq_gm
+stay standard-Vt on purpose, because lvt devices there left the servo node too close to vdd at ff.
+
+2 Operating point reached only by the transient fallback
+--------------------------------------------------------
+
+On the whole macro the operating point does not converge by gmin or source stepping, and ngspice
+falls back to a transient operating point. Its default window of 10 us is shorter than the 20 us
+input coupling of the testbench, so the pins were left 0.1 to 0.2 V below vcm. The tunable cell
+then ran far from its common mode, and the noise bench read 70.9 nV/rtHz instead of 77.7. The
+fallback window is now set to 150 us with 2 us steps for every run (the init line of the sign-off
+configuration), which leaves the pins within 0.4 mV of vcm. The reason the stepping methods fail
+has not been found yet.
+
+3 Input-referred noise above the limit
+--------------------------------------
+
+The first eq_gm gave 77.7 nV/rtHz at 10 MHz at the macro input against the limit of 70. The
+breakdown showed the cancelling sinks (short devices with large 1/f noise at 10 MHz), the input
+triode, its cascode and mirror copy, and the servo PMOS as the main sources.
+
+4 Excess phase of the transconductors
+-------------------------------------
+
+The servo loop of eq_gm crosses over near 190 MHz, so each cell has about -10 deg of excess phase
+at 30 MHz against the 1 deg of the budget. The trim absorbs the shift of f0, but the poles are
+peaked: Q is 0.82 at the trim point (stretch row, 0.65 to 0.77), and boost at code 0 is 2.9 dB
+instead of 2.4 dB.
+
+5 Start-up judged against an unsettled input coupling
+-----------------------------------------------------
+
+With the 20 us input coupling of the eye bench, the pins start at 0 V and reach vcm only after
+about 100 us, so the tunable cell has no gain for the first tens of microseconds and the start-up
+run failed on the static comparison. The start-up bench now biases the inputs through 10 kohm
+(1 us), which charges within the run and loads the vcm pin with about 80 uA at power-up. The
+application's own coupling adds its 5 time constants to the power-up time.
