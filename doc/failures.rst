@@ -52,3 +52,13 @@ about 100 us, so the tunable cell has no gain for the first tens of microseconds
 run failed on the static comparison. The start-up bench now biases the inputs through 10 kohm
 (1 us), which charges within the run and loads the vcm pin with about 80 uA at power-up. The
 application's own coupling adds its 5 time constants to the power-up time.
+
+6 Instance multiplier dropped on the kit resistors
+--------------------------------------------------
+
+The vcm pin could source only the 10 uA of its replica string, so it needed about 17 us to charge
+the 200 pF of input coupling after power-up. The replica was raised to 80 uA with its resistors
+at mult = 8, and the pin went to 1.17 V: ngspice drops the instance multiplier on the kit's
+res_high_po subcircuits (a 13.85 kohm segment reads 13.85 kohm at m = 8 too). The replica
+resistors are now eight separate instances in parallel, which brings the pin back to vcm. No other
+resistor of the design uses a multiplier.

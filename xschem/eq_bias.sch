@@ -132,13 +132,15 @@ C {lab_pin.sym} 2400 -270 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2400 -190 0 1 {name=l69 lab=vb0}
 C {lab_pin.sym} 2400 -130 0 1 {name=l70 lab=vss}
-T {replica for the vcm pin, 8 times the string
-so the pin can charge the input coupling at power-up} 2660 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -300 0 0 {name=R3 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=8}
+T {replica for the vcm pin, 8 times the string so
+the pin can charge the input coupling at power-up.
+Eight resistor instances each, because m on the
+kit resistor is dropped by ngspice} 2660 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -300 0 0 {name=R3[7:0] L=12.95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 -330 0 1 {name=l71 lab=rtop}
 C {lab_pin.sym} 2700 -270 0 1 {name=l72 lab=vcmpin}
 C {lab_pin.sym} 2680 -300 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -160 0 0 {name=R4 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -160 0 0 {name=R4[7:0] L=12.95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 -190 0 1 {name=l74 lab=vcmpin}
 C {lab_pin.sym} 2700 -130 0 1 {name=l75 lab=rb0}
 C {lab_pin.sym} 2680 -160 0 0 {name=l76 lab=vss}

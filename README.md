@@ -1,0 +1,77 @@
+# boost_eq
+
+`boost_eq` is a trimmed, programmable high-frequency boost equalizer hard macro on SKY130 for the
+receive front end of a 40 Mb/s twisted-pair link. It is a fully differential gm-C biquad amplitude
+equalizer with Q = 0.707 and its poles at 30 MHz. Its two real zeros sit at plus and minus
+K_z times f0, set by a 4-bit boost code, so the boost at 20 MHz rises from about 3 dB at code 0 to
+about 17 dB at code 15 while the poles stay put. Every transconductor is a triode-divider
+pseudo-differential cell, gm = B Iz / (Vb1 - Vb0), with no uCox term. A 5-bit trim of Iz holds f0
+at 30 MHz, and the production tester finds the trim code from the phase at 30 MHz.
+
+## 1 Block diagram
+
+```
+            boost[3:0]                               trim[4:0]   iref
+                |                                        |         |
+             eq_dac --izg[4:0]--+                     eq_bias -----+
+                                |             vb1 vb0 vcm vcp iz icm ibuf   --> vcm pin
+ inp/inn --+--> eq_gmt (gm4) ---x--> n1 <--x-- G_2a <--+
+           |                         |                 |
+           |                   C1 to vss, eq_cmfb      |
+           |                         |                 |
+           |                         +--> G_1a ----> n2 <--x-- G_2b <-- n2
+           |                                           |
+           +---------------- C2 -----------------------+   eq_cmfb
+                                                       |
+                                        eq_buf (crossed) --> outp/outn --> slicer
+```
+
+A cross (x) marks an output whose difference signal is inverted. The core `eq_biquad` holds the four
+transconductors, the DAC, two CMFB loops and the MIM arrays. The macro adds the bias block and the
+source-follower buffer.
+
+## 2 Results
+
+The table below gives the first transistor cut at the typical corner (tt, 1.8 V, 27 C) on the
+schematic netlists, from `signoff sim signoff/boost.toml BENCH --corner tt`. The figures over all
+corners come from CI's `signoff run`, and the rows still missed are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## 3 Set-up and use
+
+On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice, xschem and `signoff` installed),
+the main job runs the tester trim and the eye through 100 m of CAT5 at typical and prints the eye
+opening (`eye_open_pct`):
+
+    make eye
+
+The tests (pytest on the product scripts, then `signoff run` whole on every configuration in
+`signoff/`) run with:
+
+    make test
+
+`.ci/run` installs what it needs (pytest and NumPy in a venv under `build/`) and then calls
+`make test`.
+
+## 4 Tools
+
+The project needs the sign-off command `signoff`, which runs the benches of `signoff/boost.toml`
+at the typical, slow and fast corners and holds each figure to the locked limits. Its last line is
+the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+check that failed is on the pending list. Besides `signoff`, the build calls xschem (leaf
+netlists), ngspice 45 and Python 3 with NumPy.
+
+## 5 Layout of the repository
+
+The folders are listed in the table below.
+
+| Folder | Content |
+|---|---|
+| `xschem/` | leaf schematics and symbols: eq_gm, eq_gmt, eq_dac, eq_cmfb, eq_caps, eq_bias, eq_buf |
+| `spice/` | hand-written levels: eq_biquad (core), boost_eq (macro) |
+| `benches/` | ngspice decks, command benches, the StrongARM slicer and the generated CAT5 ladders |
+| `eqtools/` | product scripts: trim tester, eye measurement, CAT5 ladder generator |
+| `tests/` | pytest of the product scripts, with `cases/` and `faults/` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review table and failure notes |
