@@ -62,3 +62,13 @@ at mult = 8, and the pin went to 1.17 V: ngspice drops the instance multiplier o
 res_high_po subcircuits (a 13.85 kohm segment reads 13.85 kohm at m = 8 too). The replica
 resistors are now eight separate instances in parallel, which brings the pin back to vcm. No other
 resistor of the design uses a multiplier.
+
+7 Noise of the first transconductor cut
+---------------------------------------
+
+The noise of section 3 was cut from 77.7 to 60.6 nV/rtHz at tt (noise bench, schematic). The
+cancelling sinks became single long fingers (0.42/0.8 and 1.0/0.8 per slice) with lvt cascodes, the
+triode devices went from 0.65/0.8 to 0.55/1.0 so that V rose from 86 to 130 mV and the triode
+conductance fell, the PMOS mirrors went to L = 4 and the Iz copies to L = 2. The servo phase margin
+fell from 70.8 to 66.4 deg in exchange. The output offset sigma fell from 26 to 10.2 mV in the
+same change, because the short sink fingers had also been the worst matched devices.
