@@ -58,7 +58,7 @@ foreach boost 0 15
   let loop_deg = 180 / pi * cph(loop)
   meas ac pm1 find loop_deg when loop_mag = 1 fall = 1
   meas ac fc1 when loop_mag = 1 fall = 1
-  let pm_deg = 180 + pm1
+  let pm_deg = 180 + pm1 - 360 * floor((pm1 + 180) / 360)
   print pm_deg
   echo "n1 loop at code $boost: crossover $&fc1 Hz"
   alter ii1p acmag = 0
@@ -82,7 +82,7 @@ foreach boost 0 15
   let loop_deg = 180 / pi * cph(loop)
   meas ac pm2 find loop_deg when loop_mag = 1 fall = 1
   meas ac fc2 when loop_mag = 1 fall = 1
-  let pm_deg = 180 + pm2
+  let pm_deg = 180 + pm2 - 360 * floor((pm2 + 180) / 360)
   print pm_deg
   echo "n2 loop at code $boost: crossover $&fc2 Hz"
   destroy all

@@ -21,7 +21,8 @@ FIRST_BIT     = 5e-9
 PIN_SWING     = 0.4          # V differential peak to peak at the pins, long runs
 HARMONICS     = 1270         # up to 400 MHz
 LENGTH_M      = 100
-# 3 sigma of the macro output offset (budget) and of the slicer, added in power
+# 3 sigma of the output offset (3 mV sigma, the budget of the plan) and of the slicer
+# (5 mV sigma from its block run), added in power
 OFFSET_3SIGMA = 3 * math.hypot(3e-3, 5e-3)
 
 LINEAR_DECK = """
@@ -99,13 +100,17 @@ def periodic_waveform(bits, through):
 
 
 def choose_code(folder, header, netlist, trimcode, amplitude):
-    """The code with the largest predicted eye height in volts at the pins, and its predicted figures."""
+    """The code for this cable, from the eye predicted by the macro's own transfer at every code.
+
+    Only codes whose predicted eye height clears the allowed offsets on both sides are candidates.
+    Of those, the one with the widest normalised eye is taken, the larger height breaking a tie.
+    """
     first = 1.0 / (PATTERN_BITS * BIT_TIME)
     simrun.run(folder, "linear", header, netlist,
                LINEAR_DECK.format(length=LENGTH_M, trimcode=trimcode, harmonics=HARMONICS, first=first,
                                   last=first * HARMONICS, folder=folder))
     bits = pattern()
-    best = None
+    predicted = []
     for code in range(16):
         data = np.loadtxt(folder / f"linear{code}.txt")
         if data.shape != (HARMONICS, 4) or not np.all(np.isfinite(data)):
@@ -120,9 +125,11 @@ def choose_code(folder, header, netlist, trimcode, amplitude):
         height = np.min(ones) - np.max(zeros)
         middle = (np.min(ones) + np.max(zeros)) / 2
         print(f"code {code}: predicted eye {100 * value:.1f} %, height {1000 * height:.1f} mV")
-        if best is None or height > best[1]:
-            best = (code, height, value, offset, middle)
-    return best
+        predicted.append((code, height, value, offset, middle))
+    usable = [one for one in predicted if one[1] > 2 * OFFSET_3SIGMA]
+    if not usable:
+        raise ValueError(f"no code has a predicted eye height above {2000 * OFFSET_3SIGMA:.1f} mV")
+    return max(usable, key=lambda one: (one[2], one[1]))
 
 
 def main():
@@ -136,8 +143,6 @@ def main():
     ladder = cat5.read_ladder((simrun.ROOT / f"benches/cat5_{LENGTH_M}m.spice").read_text())
     amplitude = PIN_SWING / 4 / cat5.dc_gain(ladder)
     code, height, predicted, offset, middle = choose_code(folder, header.read_text(), netlist, trimcode, 2 * amplitude)
-    if height <= 2 * OFFSET_3SIGMA:
-        raise ValueError(f"best predicted eye height {1000 * height:.1f} mV is within the allowed offsets")
     print(f"code for {LENGTH_M} m: {code}, predicted {100 * predicted:.1f} %, {1000 * height:.1f} mV")
 
     # the offset goes against the nearer level, the clock falls at the predicted best phase

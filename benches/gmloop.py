@@ -55,7 +55,7 @@ let loop_mag = mag(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac pm_raw find loop_deg when loop_mag = 1 fall = 1
 meas ac crossover when loop_mag = 1 fall = 1
-let pm_deg = 180 + pm_raw
+let pm_deg = 180 + pm_raw - 360 * floor((pm_raw + 180) / 360)
 print pm_deg
 echo "crossover $&crossover Hz"
 .endc

@@ -172,9 +172,10 @@ that held is listed in the table below.
      - A code chosen by the normalised eye alone can leave an eye smaller than the allowed offsets,
        and slicer decisions were not checked.
      - serious
-     - The 100 m code is chosen by the absolute eye height predicted from the macro's own transfer,
-       3 sigma of macro and slicer offset is applied at the slicer, and every slicer decision is
-       compared with the pattern.
+     - The eye of every code is predicted from the macro's own transfer. Only codes whose absolute
+       eye height clears 3 sigma of macro and slicer offset on both sides are candidates, and the
+       widest normalised eye among them is taken. The offset is applied at the slicer, and every
+       slicer decision is compared with the pattern.
      - eye bench (slicer_errors row)
    * - R4
      - At code 0 and a short cable a 400 mVpp NRZ edge drives n2 to about twice its linear range.

@@ -72,3 +72,27 @@ triode devices went from 0.65/0.8 to 0.55/1.0 so that V rose from 86 to 130 mV a
 conductance fell, the PMOS mirrors went to L = 4 and the Iz copies to L = 2. The servo phase margin
 fell from 70.8 to 66.4 deg in exchange. The output offset sigma fell from 26 to 10.2 mV in the
 same change, because the short sink fingers had also been the worst matched devices.
+
+8 Noise at the slow corner, and the cell current raised by a quarter
+--------------------------------------------------------------------
+
+After the change of section 7 the noise was 60.6 nV/rtHz at tt but 72.3 at ss, over the limit of
+70. Because the remaining noise is the thermal noise of the triode devices and their cascodes, it
+scales as one over the square root of gm. Every transconductor device was therefore widened by
+1.25 at unchanged length and unit count, the Iz outputs of eq_bias by the same factor (gmax about
+625 uS at mid trim), and C1 and C2 were raised to 22 and 10 units (from 18 and 8). The noise bench
+then read 46 to 63 nV/rtHz over the three corners. With 21 and 9 units the trim search found code 22
+at ss and code 1 at ff, too close to the bottom of the range, so the arrays went to 22 and 10.
+
+The first try widened the cancelling sinks too. Their mirror ratio of 2.38 had been set to allow
+for the narrow-width effect of the 0.42 um diode, so at 0.525 um the ratio grew, alpha rose to
+0.35 at ss, the CMFB of n1 ran out of correction current and n1 fell to 0.6 V (noise bench at ss,
+186 nV/rtHz). The sinks were put back to their old widths and simply carry 1.25 times the current.
+
+9 CMFB margin at the fast corner
+--------------------------------
+
+With the larger cells the correction sources were raised from 5 to 6 units for room at ss, 1.62 V,
+and the n1 loop then had 53.6 deg of phase margin at ff with its crossover at 4.4 MHz, close to the
+1 MHz zero of the lead-lag at the OTA output. The lag capacitor was doubled to 3.6 pF, which moves
+the zero to 0.5 MHz, and the worst margin became 61.8 deg (cmfb bench at tt, ss and ff).

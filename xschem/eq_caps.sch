@@ -19,29 +19,29 @@ C {iopin.sym} -300 -260 0 0 {name=p7 lab=vinn}
 T {Unit cell for both arrays is 10 x 10 um, 206 fF at tt} 0 -560 0 0 0.3 0.3 {}
 
 T {C1 array, 8 x 8 with a dummy ring} 0 -480 0 0 0.3 0.3 {}
-T {18 units, 3.71 pF per side.
+T {22 units, 4.53 pF per side.
 Bottom plate on vss.} 0 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=18 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=22 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=n1p}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=18 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=22 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 1 {name=l3 lab=n1n}
 C {lab_pin.sym} 200 -270 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=20 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 400 -270 0 1 {name=l6 lab=vss}
-T {28 dummies} 440 -310 0 0 0.2 0.2 {}
+T {20 dummies} 440 -310 0 0 0.2 0.2 {}
 
 T {C2 array, 6 x 6 with a dummy ring} 0 -160 0 0 0.3 0.3 {}
-T {8 units, 1.65 pF per side. Bottom plate on the input
+T {10 units, 2.06 pF per side. Bottom plate on the input
 pin, so its substrate capacitance stays off n2.} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 20 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 20 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
 C {lab_pin.sym} 0 -10 0 1 {name=l7 lab=n2p}
 C {lab_pin.sym} 0 50 0 1 {name=l8 lab=vinp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 20 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 20 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
 C {lab_pin.sym} 200 -10 0 1 {name=l9 lab=n2n}
 C {lab_pin.sym} 200 50 0 1 {name=l10 lab=vinn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 20 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=20 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 20 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=16 spiceprefix=X}
 C {lab_pin.sym} 400 -10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 400 50 0 1 {name=l12 lab=vss}
-T {20 dummies} 440 10 0 0 0.2 0.2 {}
+T {16 dummies} 440 10 0 0 0.2 0.2 {}

@@ -114,16 +114,17 @@ C {lab_pin.sym} 970 -530 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 970 -470 0 1 {name=l58 lab=gate}
 C {lab_pin.sym} 930 -500 0 0 {name=l59 lab=mirror}
 C {lab_pin.sym} 970 -500 0 1 {name=l60 lab=vdd}
-T {Unit of the correction sources,
-ratio 5 gives about 12 uA per side at balance} 760 -620 0 0 0.2 0.2 {}
+T {Unit of the correction sources, ratio 6
+gives about 15 uA per side at balance and
+room for the larger cells at ss, 1.62 V} 760 -620 0 0 0.2 0.2 {}
 
 T {Correction sources} 1400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -500 0 0 {name=M9 L=0.5 W=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -500 0 0 {name=M9 L=0.5 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1470 -530 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1470 -470 0 1 {name=l62 lab=srcp}
 C {lab_pin.sym} 1430 -500 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 1470 -500 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M10 L=0.5 W=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M10 L=0.5 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1720 -470 0 1 {name=l66 lab=srcn}
 C {lab_pin.sym} 1680 -500 0 0 {name=l67 lab=gate}
@@ -145,15 +146,16 @@ conductance near 0.2 uS} 1510 -180 0 0 0.2 0.2 {}
 
 T {Lead-lag at the OTA output} 1900 -700 0 0 0.3 0.3 {}
 T {High DC gain holds the common mode, and
-above the 1 MHz zero the OTA output
+above the 0.5 MHz zero the OTA output
 resistance is R9 alone, so the loop
 crosses near 8 MHz with one integrator} 1900 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1950 -500 0 0 {name=R9 L=78 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1950 -530 0 1 {name=l77 lab=gate}
 C {lab_pin.sym} 1950 -470 0 1 {name=l78 lab=lag}
 C {lab_pin.sym} 1930 -500 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2150 -530 0 1 {name=l80 lab=lag}
 C {lab_pin.sym} 2150 -470 0 1 {name=l81 lab=vdd}
-T {1.8 pF returned to vdd,
+T {3.6 pF returned to vdd, so the zero stays
+well below the 4 MHz crossover at ff,
 the reference of the PMOS gates} 2190 -470 0 0 0.2 0.2 {}
