@@ -61,7 +61,9 @@ vclkd clkd 0 dc {{vdd}} pulse({{vdd}} 0 {clock_fall:.6g} 0.1n 0.1n {clock_low:.6
 rclk  clkd clk 50
 .control
 save v(outp) v(outn) v(decp) v(clk)
-tran 0.1n {stop:.6g} 0 0.1n
+* the default tolerance is enough for levels read to a millivolt, and halves the run time
+option reltol=1e-3
+tran 0.1n {stop:.6g} 0 0.2n
 wrdata {folder}/eye.txt v(outp)-v(outn) v(decp) v(clk)
 .endc
 """
