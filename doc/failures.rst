@@ -96,3 +96,25 @@ With the larger cells the correction sources were raised from 5 to 6 units for r
 and the n1 loop then had 53.6 deg of phase margin at ff with its crossover at 4.4 MHz, close to the
 1 MHz zero of the lead-lag at the OTA output. The lag capacitor was doubled to 3.6 pF, which moves
 the zero to 0.5 MHz, and the worst margin became 61.8 deg (cmfb bench at tt, ss and ff).
+
+10 Slice groups that did not turn on again at the slow corner
+-------------------------------------------------------------
+
+The start-up run at ss showed the supply current at half its static value after the ramp, and after
+the live steps 15 to 0 and 8 to 7 the gain stayed at a fraction of its static value: groups of
+eq_gmt did not come back on. With the cells widened (section 8) the same happened at tt. The
+start-up sinks on the three mirror outputs were standard-Vt devices biased from vb0, which is the
+Vgs of an lvt diode, so at ss and -40 C they barely conducted, and a single 0.15 uA sink had to
+charge the mirror gate of a whole group. The sinks are now lvt (they track the vb0 diode), one
+0.3 uA unit per slice, and the weak sense sink is lvt too. Being equal on the three branches they
+still cancel in the branch Vds. The start-up run then settled in 4.6 us at tt and 4.8 us at ss with
+every segment at its static current and gain.
+
+11 Non-monotonic boost at the slow corner
+-----------------------------------------
+
+At ss the boost fell by 0.4 dB from one code to the next (trim bench). The gain at code 8 was above
+that at code 7, because the series switch of each eq_dac output was one unit wide for every group,
+so the switch of the eight-slice group dropped eight times the voltage and its mirror left
+saturation at 1.62 V. Each switch now has one unit per mirror unit, and the DC gain at n2 steps
+evenly from code 6 to 9 at ss (0.587, 0.528, 0.473, 0.414).

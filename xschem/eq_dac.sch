@@ -47,7 +47,7 @@ C {lab_pin.sym} 980 0 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1020 -30 0 1 {name=l18 lab=izg0}
 C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=c0}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=izg0}
-T {series switch, on at b low, wide for a small drop} 1090 -10 0 0 0.2 0.2 {}
+T {series switch, on at b low, one unit per mirror unit for an equal small drop} 1090 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MC0 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l21 lab=ncas}
 C {lab_pin.sym} 1020 170 0 1 {name=l22 lab=c0}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1380 350 0 0 {name=l37 lab=ngate}
 C {lab_pin.sym} 1420 320 0 1 {name=l38 lab=u1}
 C {lab_pin.sym} 1420 380 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 350 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MSW2 L=0.35 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MSW2 L=0.35 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l41 lab=b1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l42 lab=izg2}
 C {lab_pin.sym} 1820 30 0 1 {name=l43 lab=c2}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1780 350 0 0 {name=l49 lab=ngate}
 C {lab_pin.sym} 1820 320 0 1 {name=l50 lab=u2}
 C {lab_pin.sym} 1820 380 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1820 350 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MSW3 L=0.35 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MSW3 L=0.35 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 0 0 0 {name=l53 lab=b2}
 C {lab_pin.sym} 2220 -30 0 1 {name=l54 lab=izg3}
 C {lab_pin.sym} 2220 30 0 1 {name=l55 lab=c3}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2180 350 0 0 {name=l61 lab=ngate}
 C {lab_pin.sym} 2220 320 0 1 {name=l62 lab=u3}
 C {lab_pin.sym} 2220 380 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2220 350 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=MSW4 L=0.35 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=MSW4 L=0.35 W=2.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2580 0 0 0 {name=l65 lab=b3}
 C {lab_pin.sym} 2620 -30 0 1 {name=l66 lab=izg4}
 C {lab_pin.sym} 2620 30 0 1 {name=l67 lab=c4}

@@ -163,18 +163,18 @@ C {lab_pin.sym} 520 670 0 1 {name=l106 lab=vcnp}
 C {lab_pin.sym} 520 730 0 1 {name=l107 lab=st0p}
 C {lab_pin.sym} 520 700 0 1 {name=l108 lab=vss}
 T {enable, the servo sink waits for vcn so the leg stays off} 590 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MST0p L=4 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=MST0p L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 800 0 0 {name=l109 lab=vb0}
 C {lab_pin.sym} 520 770 0 1 {name=l110 lab=st0p}
 C {lab_pin.sym} 520 830 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 520 800 0 1 {name=l112 lab=vss}
-T {equal start-up sinks on the three mirror outputs} 590 790 0 0 0.2 0.2 {}
+T {equal start-up sinks on the three mirror outputs, one 0.3 uA unit per slice, lvt like the vb0 diode so they still conduct at ss and -40 C. Being equal they cancel in the branch Vds} 590 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MSE1p L=0.5 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 700 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 920 670 0 1 {name=l114 lab=a0p}
 C {lab_pin.sym} 920 730 0 1 {name=l115 lab=st1p}
 C {lab_pin.sym} 920 700 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MST1p L=4 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 800 0 0 {name=MST1p L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l117 lab=vb0}
 C {lab_pin.sym} 920 770 0 1 {name=l118 lab=st1p}
 C {lab_pin.sym} 920 830 0 1 {name=l119 lab=vss}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1280 700 0 0 {name=l121 lab=vcnp}
 C {lab_pin.sym} 1320 670 0 1 {name=l122 lab=servop}
 C {lab_pin.sym} 1320 730 0 1 {name=l123 lab=st2p}
 C {lab_pin.sym} 1320 700 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MST2p L=4 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 800 0 0 {name=MST2p L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 800 0 0 {name=l125 lab=vb0}
 C {lab_pin.sym} 1320 770 0 1 {name=l126 lab=st2p}
 C {lab_pin.sym} 1320 830 0 1 {name=l127 lab=vss}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 2280 700 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 2320 670 0 1 {name=l218 lab=vcnn}
 C {lab_pin.sym} 2320 730 0 1 {name=l219 lab=st0n}
 C {lab_pin.sym} 2320 700 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=MST0n L=4 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 800 0 0 {name=MST0n L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 800 0 0 {name=l221 lab=vb0}
 C {lab_pin.sym} 2320 770 0 1 {name=l222 lab=st0n}
 C {lab_pin.sym} 2320 830 0 1 {name=l223 lab=vss}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 2680 700 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 2720 670 0 1 {name=l226 lab=a0n}
 C {lab_pin.sym} 2720 730 0 1 {name=l227 lab=st1n}
 C {lab_pin.sym} 2720 700 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MST1n L=4 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 800 0 0 {name=MST1n L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2680 800 0 0 {name=l229 lab=vb0}
 C {lab_pin.sym} 2720 770 0 1 {name=l230 lab=st1n}
 C {lab_pin.sym} 2720 830 0 1 {name=l231 lab=vss}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 3080 700 0 0 {name=l233 lab=vcnn}
 C {lab_pin.sym} 3120 670 0 1 {name=l234 lab=servon}
 C {lab_pin.sym} 3120 730 0 1 {name=l235 lab=st2n}
 C {lab_pin.sym} 3120 700 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 800 0 0 {name=MST2n L=4 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 800 0 0 {name=MST2n L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3080 800 0 0 {name=l237 lab=vb0}
 C {lab_pin.sym} 3120 770 0 1 {name=l238 lab=st2n}
 C {lab_pin.sym} 3120 830 0 1 {name=l239 lab=vss}
