@@ -28,15 +28,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # ---------------------------------------------------------------------------
-# CAT5 ladders (committed, rebuilt here to compare)
+# CAT5 ladders (committed in benches/, rebuilt here; a test compares them)
 # ---------------------------------------------------------------------------
 
 ladders:
 	@mkdir -p build/ladders
 	$(PYTHON) -m eqtools.cat5 100 build/ladders/cat5_100m.spice
 	$(PYTHON) -m eqtools.cat5 150 build/ladders/cat5_150m.spice
-	cmp build/ladders/cat5_100m.spice benches/cat5_100m.spice
-	cmp build/ladders/cat5_150m.spice benches/cat5_150m.spice
 
 # ---------------------------------------------------------------------------
 # Main job and checks

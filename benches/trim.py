@@ -18,15 +18,18 @@ SEARCH_VDD   = 1.8
 MID_TRIM     = 16
 F0_TARGET_HZ = 30e6
 
-TONE_DECK = """
+SOURCES = """
 .include $ROOT/benches/macro_tb.spice
-vsrcp sp 0 dc 0 sin(0 0.05 {frequency} 0 0 0)
-vsrcn sn 0 dc 0 sin(0 0.05 {frequency} 0 0 180)
+vsrcp sp 0 dc 0 ac 0.5 sin(0 0.05 {frequency} 0 0 0)
+vsrcn sn 0 dc 0 ac 0.5 180 sin(0 0.05 {frequency} 0 0 180)
 rsrcp sp srcp 50
 rsrcn sn srcn 50
 vclk clk 0 {{vdd}}
 .param code = 0
 .param trimcode = {trimcode}
+"""
+
+TONE_DECK = SOURCES + """
 .control
 save v(inp) v(inn) v(outp) v(outn)
 tran 0.25n {stop}
@@ -34,15 +37,7 @@ wrdata {folder}/tone{trimcode}.txt v(inp)-v(inn) v(outp)-v(outn)
 .endc
 """
 
-AC_DECK = """
-.include $ROOT/benches/macro_tb.spice
-vsrcp sp 0 dc 0 ac 0.5
-vsrcn sn 0 dc 0 ac 0.5 180
-rsrcp sp srcp 50
-rsrcn sn srcn 50
-vclk clk 0 {{vdd}}
-.param code = 0
-.param trimcode = {trimcode}
+AC_DECK = SOURCES + """
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xmacro.n2p) v(xmacro.n2n)
 
@@ -101,7 +96,7 @@ def main():
 
     # held code at this run's own supply and temperature
     log = simrun.run(folder, "held", header.read_text(), netlist,
-                     AC_DECK.format(trimcode=code, mid=MID_TRIM, folder=folder))
+                     AC_DECK.format(frequency=trim.TONE_HZ, trimcode=code, mid=MID_TRIM, folder=folder))
     f0, q = trim.f0_from_phase(*read_phase(folder / f"phase{code}.txt"))
     f0_mid, _ = trim.f0_from_phase(*read_phase(folder / f"phase{MID_TRIM}.txt"))
     figures = simrun.values(log)

@@ -41,8 +41,12 @@ def test_ladder_loss_at_nyquist():
 
 
 def test_generator_rebuilds_the_committed_ladder(tmp_path):
+    # Element values are compared to 0.1 %, since another NumPy build may round the fit differently.
     cat5.main(["cat5", "100", str(tmp_path / "ladder.spice")])
-    assert (tmp_path / "ladder.spice").read_text() == (ROOT / "benches/cat5_100m.spice").read_text()
+    rebuilt = cat5.read_ladder((tmp_path / "ladder.spice").read_text())
+    committed = cat5.read_ladder((ROOT / "benches/cat5_100m.spice").read_text())
+    flat = lambda ladder: np.array([ladder[0], *ladder[1], *ladder[2], *ladder[3], ladder[4]])
+    assert np.allclose(flat(rebuilt), flat(committed), rtol=1e-3, atol=1e-6)
 
 
 def test_garbled_ladder_fails():

@@ -30,6 +30,18 @@ A cross (x) marks an output whose difference signal is inverted. The core `eq_bi
 transconductors, the DAC, two CMFB loops and the MIM arrays. The macro adds the bias block and the
 source-follower buffer.
 
+The main values of the first cut are listed in the table below.
+
+| Quantity | Value |
+|---|---|
+| gmax = B Iz / (Vb1 - Vb0) | about 625 uS at mid trim, B = 2, Vb1 - Vb0 = 0.28 V |
+| Triode Vds of the dividers | about 0.13 V at tt |
+| C1 per side, n1 to vss | 22 MIM units of 10 x 10 um, 4.5 pF |
+| C2 per side, n2 to the input pin | 10 units, 2.1 pF |
+| Trim | Iz = Iu (36 + t), t = 0 to 31 |
+| Boost DAC | 16 - code of 16 slices active in eq_gmt |
+| CMFB sensing | 600 kohm per side, res_high_po |
+
 ## 2 Results
 
 The table below gives the first transistor cut at the typical corner (tt, 1.8 V, 27 C) on the
