@@ -86,6 +86,21 @@ def read_phase(path):
     return data[:, 0], data[:, 1]
 
 
+def pole_frequency(path):
+    """f0 and Q from a phase record. A record that never reaches -90 deg gives f0 = 0, which fails the rows.
+
+    That happens when the macro has powered up in a wrong state, so the figure is printed and the
+    reason is logged rather than the bench stopping without a value.
+    """
+    try:
+        return trim.f0_from_phase(*read_phase(path))
+    except ValueError as error:
+        if "never crosses" not in str(error):
+            raise
+        print(f"{path.name}: the phase of n2 never reaches -90 deg between 3 and 300 MHz")
+        return 0.0, 0.0
+
+
 def main():
     folder, header, netlist = simrun.environment()
 
@@ -97,8 +112,8 @@ def main():
     # held code at this run's own supply and temperature
     log = simrun.run(folder, "held", header.read_text(), netlist,
                      AC_DECK.format(frequency=trim.TONE_HZ, trimcode=code, mid=MID_TRIM, folder=folder))
-    f0, q = trim.f0_from_phase(*read_phase(folder / f"phase{code}.txt"))
-    f0_mid, _ = trim.f0_from_phase(*read_phase(folder / f"phase{MID_TRIM}.txt"))
+    f0, q = pole_frequency(folder / f"phase{code}.txt")
+    f0_mid, _ = pole_frequency(folder / f"phase{MID_TRIM}.txt")
     figures = simrun.values(log)
     boosts = [figures[f"boost_code{boost}"] for boost in range(16)]
 

@@ -81,7 +81,7 @@ After the change of section 7 the noise was 60.6 nV/rtHz at tt but 72.3 at ss, o
 scales as one over the square root of gm. Every transconductor device was therefore widened by
 1.25 at unchanged length and unit count, the Iz outputs of eq_bias by the same factor (gmax about
 625 uS at mid trim), and C1 and C2 were raised to 22 and 10 units (from 18 and 8). The noise bench
-then read 46 to 63 nV/rtHz over the three corners. With 21 and 9 units the trim search found code 22
+then read 47.1 (ff), 52.5 (tt) and 60.1 (ss) nV/rtHz in the sign-off run. With 21 and 9 units the trim search found code 22
 at ss and code 1 at ff, too close to the bottom of the range, so the arrays went to 22 and 10.
 
 The first try widened the cancelling sinks too. Their mirror ratio of 2.38 had been set to allow
@@ -118,3 +118,15 @@ that at code 7, because the series switch of each eq_dac output was one unit wid
 so the switch of the eight-slice group dropped eight times the voltage and its mirror left
 saturation at 1.62 V. Each switch now has one unit per mirror unit, and the DC gain at n2 steps
 evenly from code 6 to 9 at ss (0.587, 0.528, 0.473, 0.414).
+
+12 Common-mode latch at ff and -40 C (open)
+-------------------------------------------
+
+At ff with -40 C, at 1.62 V and at 1.98 V, the macro powers up into a latched common-mode state:
+n1 near 1.47 V and n2 near 0.23 V (dac bench with the transient operating point). With n1 high,
+G_1a sees a large input common mode, and its cancelling sinks, which copy I+ + I- without limit,
+pull more from n2 than the CMFB of n2 can supply even with its gate at 0 V. With n2 low, G_2a and
+G_2b are cut off and stop sinking from n1. The stepping methods of the DC solver can still find the
+working equilibrium, which hid the latch in the first sign-off runs. The fix is not made yet. It
+needs either a limit on the sink copies at a large input common mode or correction sources that
+can also sink. The f0 rows at ff and -40 C are on the pending list with this reason.

@@ -48,7 +48,30 @@ The table below gives the first transistor cut at the typical corner (tt, 1.8 V,
 schematic netlists, from `signoff sim signoff/boost.toml BENCH --corner tt`. The figures over all
 corners come from CI's `signoff run`, and the rows still missed are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The table below gives each row of the locked limits at tt and its worst value over the three
+corners (tt 1.8 V 27 C; ss 1.62 V -40 C with resistors and capacitors high; ff 1.98 V 85 C with them
+low). Every figure comes from `signoff run signoff/boost.toml` on the schematic netlists, and the
+bench that made it is named in the last column. Rows still missed stand in `signoff/pending`.
+
+| Row | Limit | tt | Worst of three corners | Bench |
+|---|---|---|---|---|
+| Boost at 20 MHz over DC, code 15, trimmed | >= 14 dB | 17.0 dB | 16.6 dB (ff) | trim |
+| Boost at 20 MHz over DC, code 0, trimmed | <= 4 dB | 3.07 dB | 3.30 dB (ss) | trim |
+| Smallest boost step between codes | >= 0.01 dB | 0.153 dB | 0.144 dB (ff) | trim |
+| K_z at code 15 | <= 0.3 | 0.259 | 0.259 (tt) | dac |
+| f0 after trim, at the trim point | +-3 % | +0.55 % | -0.69 % (ss), not measured at ff (pending) | trim |
+| f0 with the trim code held, supply and temperature | +-8 % | -3.6 to +3.1 % | latched at ff, -40 C (pending) | trim |
+| f0 before trim, mid code (reported) | none | +0.55 % | -17.2 % (ss) | trim |
+| Q at the trim point (stretch 0.65 to 0.77) | none | 0.84 | 0.81 to 0.84 (tt and ss) | trim |
+| Input-referred noise at 10 MHz, code 0 | <= 70 nV/rtHz | 52.5 | 60.1 (ss) | noise |
+| THD, 200 mVpp, 5 MHz, code 0 | <= -40 dBc | -70.0 dBc | -65.0 dBc (ss) | thd |
+| Output offset, 3 sigma of 30 samples | +-30 mV | -284 to +259 mV (one sample at -489 mV) | | offset |
+| Supply current | <= 5 mA | 3.84 mA | | startup |
+| CMFB phase margin | >= 55 deg | 67.6 deg | 60.9 deg (ff) | cmfb |
+| Servo phase margin of eq_gm and of one eq_gmt slice | >= 55 deg | 67.1 deg | 64.4 deg (ff) | gmloop |
+| Settling after the supply ramp and live code steps | <= 10 us | 4.57 us | 4.92 us (ss) | startup |
+| Eye opening, PRBS7 through 100 m of CAT5 | >= 60 % | 76.9 % (code 13) | 74.2 % (ss, code 12) | eye |
+| Slicer decisions against the pattern, 3 sigma offsets applied | 0 | 7 errors | 27 errors (ss) | eye |
 
 ## 3 Set-up and use
 
