@@ -15,6 +15,7 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=vb0}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=iz}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=vcp}
 T {eq_gm   Triode-divider pseudo-differential transconductor} -400 -300 0 0 0.5 0.5 {}
+T {Widths set for gmax = 625 uS at Iz = 87.5 uA per half} -400 -260 0 0 0.2 0.2 {}
 T {Bias input and common-mode sink} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MZD L=2 W=1.25 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=iz}
