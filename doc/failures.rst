@@ -12,8 +12,8 @@ or with the reason it is still open.
 1 Standard PMOS too slow to turn on under the cascode bias
 ----------------------------------------------------------
 
-The first mirrors and cascodes used pfet_01v8. At W = 4 um and L = 1 um its threshold is about
-1.0 V in this PDK, so at 10 uA a standard PMOS needs about 1.2 V of source-gate voltage and a
+The first mirrors and cascodes used pfet_01v8. In the block runs of eq_bias and eq_dac at tt, its
+threshold at W = 4 um and L = 1 um was about 1.0 V, so at 10 uA a standard PMOS needs about 1.2 V of source-gate voltage and a
 cascoded PMOS leg under vcp had no headroom at 1.62 V. Every PMOS that must work under vcp, and the
 PMOS mirrors of eq_bias and eq_dac, is now pfet_01v8_lvt. The servo, leg and copy devices of eq_gm
 stay standard-Vt on purpose, because lvt devices there left the servo node too close to vdd at ff.
@@ -24,25 +24,30 @@ stay standard-Vt on purpose, because lvt devices there left the servo node too c
 On the whole macro the operating point does not converge by gmin or source stepping, and ngspice
 falls back to a transient operating point. Its default window of 10 us is shorter than the 20 us
 input coupling of the testbench, so the pins were left 0.1 to 0.2 V below vcm. The tunable cell
-then ran far from its common mode, and the noise bench read 70.9 nV/rtHz instead of 77.7. The
-fallback window is now set to 150 us with 2 us steps for every run (the init line of the sign-off
-configuration), which leaves the pins within 0.4 mV of vcm. The reason the stepping methods fail
-has not been found yet.
+then ran far from its common mode, and the noise bench at tt read 70.9 nV/rtHz instead of 77.7. The
+transient window is now 150 us with 2 us steps for every run (the init line of the sign-off
+configuration), which left the pins within 0.4 mV of vcm in an operating point run at tt. Since
+section 12 every operating point is taken by the transient method alone, because the stepping
+methods could land on an equilibrium that the circuit never reaches from power-up. Why gmin and
+source stepping fail on the whole macro has not been found.
 
 3 Input-referred noise above the limit
 --------------------------------------
 
-The first eq_gm gave 77.7 nV/rtHz at 10 MHz at the macro input against the limit of 70. The
-breakdown showed the cancelling sinks (short devices with large 1/f noise at 10 MHz), the input
-triode, its cascode and mirror copy, and the servo PMOS as the main sources.
+The first eq_gm gave 77.7 nV/rtHz at 10 MHz at the macro input (noise bench at tt) against the
+limit of 70. The breakdown (a .noise run at tt with a summary of each device) showed the cancelling sinks (short devices with large 1/f noise at 10 MHz), the input
+triode, its cascode and mirror copy, and the servo PMOS as the main sources. The fixes are in
+sections 7 and 8.
 
 4 Excess phase of the transconductors
 -------------------------------------
 
-The servo loop of eq_gm crosses over near 190 MHz, so each cell has about -10 deg of excess phase
-at 30 MHz against the 1 deg of the budget. The trim absorbs the shift of f0, but the poles are
-peaked: Q is 0.82 at the trim point (stretch row, 0.65 to 0.77), and boost at code 0 is 2.9 dB
-instead of 2.4 dB.
+The servo loop of eq_gm crosses over near 190 MHz (gmloop bench at tt), so each cell has about
+-10 deg of excess phase at 30 MHz (cell bench at tt) against the 1 deg of the budget. The trim
+absorbs the shift of f0, but the poles are peaked: in the sign-off run Q is 0.81 to 0.84 at the
+trim point (stretch row, 0.65 to 0.77) and boost at code 0 is 3.1 to 3.3 dB instead of the ideal
+2.4 dB. No fix is made yet. A faster servo costs noise and matching in its PMOS, and a phase-lead
+resistor in series with C1 and C2 is the likely way.
 
 5 Start-up judged against an unsettled input coupling
 -----------------------------------------------------
@@ -58,8 +63,9 @@ application's own coupling adds its 5 time constants to the power-up time.
 
 The vcm pin could source only the 10 uA of its replica string, so it needed about 17 us to charge
 the 200 pF of input coupling after power-up. The replica was raised to 80 uA with its resistors
-at mult = 8, and the pin went to 1.17 V: ngspice drops the instance multiplier on the kit's
-res_high_po subcircuits (a 13.85 kohm segment reads 13.85 kohm at m = 8 too). The replica
+at mult = 8, and the pin went to 1.17 V (dac bench at tt). ngspice drops the instance multiplier on
+the kit's res_high_po subcircuits: in a one-resistor operating point run, a 13.85 kohm segment read
+13.85 kohm at m = 8 too. The replica
 resistors are now eight separate instances in parallel, which brings the pin back to vcm. No other
 resistor of the design uses a multiplier.
 

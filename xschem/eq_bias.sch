@@ -234,7 +234,7 @@ C {lab_pin.sym} 1220 720 0 1 {name=l141 lab=s00}
 C {lab_pin.sym} 1220 780 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1180 750 0 0 {name=l143 lab=dg}
 C {lab_pin.sym} 1220 750 0 1 {name=l144 lab=vss}
-T {iz1 output, (36 + t) units} -40 920 0 0 0.25 0.25 {}
+T {iz1 output, (36 + t) units, each 1.25 reference units wide} -40 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=M33 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l145 lab=iz1}
 C {lab_pin.sym} 20 1050 0 1 {name=l146 lab=a1}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 1220 1140 0 1 {name=l193 lab=s10}
 C {lab_pin.sym} 1220 1200 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1180 1170 0 0 {name=l195 lab=dg}
 C {lab_pin.sym} 1220 1170 0 1 {name=l196 lab=vss}
-T {iz2 output, (36 + t) units} -40 1340 0 0 0.25 0.25 {}
+T {iz2 output, (36 + t) units, each 1.25 reference units wide} -40 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M46 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l197 lab=iz2}
 C {lab_pin.sym} 20 1470 0 1 {name=l198 lab=a2}
@@ -366,7 +366,7 @@ C {lab_pin.sym} 1220 1560 0 1 {name=l245 lab=s20}
 C {lab_pin.sym} 1220 1620 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 1180 1590 0 0 {name=l247 lab=dg}
 C {lab_pin.sym} 1220 1590 0 1 {name=l248 lab=vss}
-T {iz3 output, (36 + t) units} -40 1760 0 0 0.25 0.25 {}
+T {iz3 output, (36 + t) units, each 1.25 reference units wide} -40 1760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1860 0 0 {name=M59 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 1 {name=l249 lab=iz3}
 C {lab_pin.sym} 20 1890 0 1 {name=l250 lab=a3}

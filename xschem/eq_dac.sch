@@ -42,6 +42,7 @@ C {lab_pin.sym} 420 380 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 350 0 1 {name=l16 lab=vss}
 T {unit mirror, 1/16 of iz, long for matching} 490 340 0 0 0.2 0.2 {}
 T {Binary outputs} 1000 -150 0 0 0.3 0.3 {}
+T {each group repeats the reference unit and its cascode n times (1, 1, 2, 4, 8), so every output runs at the reference current density} 1000 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MSW0 L=0.35 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1020 -30 0 1 {name=l18 lab=izg0}

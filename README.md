@@ -35,8 +35,8 @@ The main values of the first cut are listed in the table below.
 | Quantity | Value |
 |---|---|
 | gmax = B Iz / (Vb1 - Vb0) | about 625 uS at mid trim, B = 2, Vb1 - Vb0 = 0.28 V |
-| Triode Vds of the dividers | about 0.13 V at tt |
-| C1 per side, n1 to vss | 22 MIM units of 10 x 10 um, 4.5 pF |
+| Triode Vds of the dividers | about 0.13 V at tt (eq_gm cell bench) |
+| C1 per side, n1 to vss | 22 MIM units of 10 x 10 um, 4.5 pF (206 fF a unit in the kit model at tt) |
 | C2 per side, n2 to the input pin | 10 units, 2.1 pF |
 | Trim | Iz = Iu (36 + t), t = 0 to 31 |
 | Boost DAC | 16 - code of 16 slices active in eq_gmt |
