@@ -2,9 +2,19 @@
 # Makefile   Build and check entry points of boost_eq
 # ---------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
+PDK_ROOT    ?= /opt/pdk
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BASE_PYTHON ?= python3
+VENV        := build/venv
+PY_PACKAGES := pytest numpy
+
+# PYTHON given on the command line or in the environment is used as it is. Otherwise the venv
+# also comes first on PATH, for the python3 of the command benches.
+ifeq ($(origin PYTHON),undefined)
+PYTHON      := $(VENV)/bin/python
+PYTHON_DEPS := $(VENV)/ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
 
 LEAVES   := eq_gm eq_gmt eq_dac eq_cmfb eq_caps eq_bias eq_buf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -28,10 +38,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # ---------------------------------------------------------------------------
-# CAT5 ladders (committed in benches/, rebuilt here; a test compares them)
+# Python environment
 # ---------------------------------------------------------------------------
 
-ladders:
+# The marker is written last, so an interrupted install starts again from scratch
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PY_PACKAGES)
+	touch $@
+
+# ---------------------------------------------------------------------------
+# CAT5 ladders (fitted here, then copied to benches/; a test compares them)
+# ---------------------------------------------------------------------------
+
+ladders: $(PYTHON_DEPS)
 	@mkdir -p build/ladders
 	$(PYTHON) -m eqtools.cat5 100 build/ladders/cat5_100m.spice
 	$(PYTHON) -m eqtools.cat5 150 build/ladders/cat5_150m.spice
@@ -44,8 +65,10 @@ ladders:
 eye: netlists
 	signoff sim signoff/boost.toml eye --corner tt
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# pytest exits 5 when it collects no test, which must fail too
+pytest: $(PYTHON_DEPS)
+	@$(PYTHON) -m pytest -q -o cache_dir=build/pytest_cache tests; status=$$?; \
+	  if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; exit $$status
 
 # pytest, then every sign-off configuration whole; the pending list is printed first
 test: netlists ladders pytest

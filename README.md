@@ -86,8 +86,14 @@ The tests (pytest on the product scripts, then `signoff run` whole on every conf
 
     make test
 
-`.ci/run` installs what it needs (pytest and NumPy in a venv under `build/`) and then calls
-`make test`.
+`make test` needs no other set-up. It builds its own venv in `build/venv` with pytest and NumPy
+from PyPI, unless `PYTHON` names an interpreter that already has them. `make pytest` runs the
+pytest part alone. `.ci/run` installs make, patch, rsync and the venv module when
+they are missing and then calls `make test`.
+
+The CAT5 ladders in `benches/` are generated. `make ladders` fits them afresh into `build/ladders/`,
+from where they are copied to `benches/`, and a test fails when a committed ladder no longer
+matches a fresh fit within 0.01 dB of gain and 0.1 ohm of output impedance.
 
 ## 4 Tools
 
