@@ -1,4 +1,4 @@
-* cmfb.sp   Common-mode loop gain of n1 and n2 by double injection
+* cmfb.sp   Common-mode loops of n1 and n2: return ratio and step
 
 * The core is wired here as in eq_biquad and boost_eq, with the correction
 * outputs of each CMFB brought out through the injection sources.
@@ -20,14 +20,15 @@ cwibuf ibuf   0 20f
 * break at each correction output, common mode on both sides
 vi1p c1p n1p dc 0 ac 0
 vi1n c1n n1n dc 0 ac 0
-ii1p 0 c1p dc 0 ac 0
-ii1n 0 c1n dc 0 ac 0
+ii1p 0 c1p dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
+ii1n 0 c1n dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
 vi2p c2p n2p dc 0 ac 0
 vi2n c2n n2n dc 0 ac 0
-ii2p 0 c2p dc 0 ac 0
-ii2n 0 c2n dc 0 ac 0
+ii2p 0 c2p dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
+ii2n 0 c2n dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
 
-* quiet input, slicer in reset
+* quiet input through a 1 us bias network, slicer in reset
+.param rbias = 10k
 vsrcp sp 0 dc 0
 vsrcn sn 0 dc 0
 rsrcp sp srcp 50
@@ -35,57 +36,95 @@ rsrcn sn srcn 50
 vclk clk 0 {vdd}
 
 .control
-save v(c1p) v(n1p) i(vi1p) v(c2p) v(n2p) i(vi2p)
-foreach boost 0 15
-  alterparam code = $boost
-  reset
+* The bench's own network settles in about 5 us, so a 20 us transient
+* operating point is enough and keeps the 16 analyses of each run short.
+optran 0 0 0 0.1u 20u 0
+save c1p c2p n1p n1n n2p n2n i(vi1p) i(vi2p) xcm1.vcasc xcm1.gate xcm2.gate
 
-  * n1 loop: voltage, then current injection
-  alter vi1p acmag = 1
-  alter vi1n acmag = 1
-  ac dec 20 10k 1g
-  let tv = -v(c1p) / v(n1p)
-  set vplot = $curplot
-  alter vi1p acmag = 0
-  alter vi1n acmag = 0
-  alter ii1p acmag = 1
-  alter ii1n acmag = 1
-  ac dec 20 10k 1g
-  let ti = -(i(vi1p) - 1) / i(vi1p)
-  let tv = {$vplot}.tv
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_mag = mag(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac pm1 find loop_deg when loop_mag = 1 fall = 1
-  meas ac fc1 when loop_mag = 1 fall = 1
-  let pm_deg = 180 + pm1 - 360 * floor((pm1 + 180) / 360)
-  print pm_deg
-  echo "n1 loop at code $boost: crossover $&fc1 Hz"
-  alter ii1p acmag = 0
-  alter ii1n acmag = 0
+foreach trim 0 31
+  foreach boost 0 15
+    alterparam trimcode = $trim
+    alterparam code = $boost
+    reset
 
-  * n2 loop
-  alter vi2p acmag = 1
-  alter vi2n acmag = 1
-  ac dec 20 10k 1g
-  let tv = -v(c2p) / v(n2p)
-  set vplot = $curplot
-  alter vi2p acmag = 0
-  alter vi2n acmag = 0
-  alter ii2p acmag = 1
-  alter ii2n acmag = 1
-  ac dec 20 10k 1g
-  let ti = -(i(vi2p) - 1) / i(vi2p)
-  let tv = {$vplot}.tv
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_mag = mag(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac pm2 find loop_deg when loop_mag = 1 fall = 1
-  meas ac fc2 when loop_mag = 1 fall = 1
-  let pm_deg = 180 + pm2 - 360 * floor((pm2 + 180) / 360)
-  print pm_deg
-  echo "n2 loop at code $boost: crossover $&fc2 Hz"
-  destroy all
+    * operating point of the correction outputs
+    op
+    let vcasc_v = v(xcm1.vcasc)
+    let gate1_v = v(xcm1.gate)
+    let gate2_v = v(xcm2.gate)
+    let corr1_ua = i(vi1p) * 1e6
+    let corr2_ua = i(vi2p) * 1e6
+    echo "trim $trim code $boost: vcasc $&vcasc_v V, OTA outputs $&gate1_v V and $&gate2_v V, net correction $&corr1_ua uA (n1) and $&corr2_ua uA (n2)"
+    print vcasc_v
+    destroy all
+
+    foreach node 1 2
+      * voltage injection, then current injection
+      alter vi{$node}p acmag = 1
+      alter vi{$node}n acmag = 1
+      ac dec 10 1 1g
+      let tv = -v(c{$node}p) / v(n{$node}p)
+      set vplot = $curplot
+      alter vi{$node}p acmag = 0
+      alter vi{$node}n acmag = 0
+      alter ii{$node}p acmag = 1
+      alter ii{$node}n acmag = 1
+      ac dec 10 1 1g
+      alter ii{$node}p acmag = 0
+      alter ii{$node}n acmag = 0
+      let ti = -(i(vi{$node}p) - 1) / i(vi{$node}p)
+      let tv = {$vplot}.tv
+      let loop = (tv * ti - 1) / (tv + ti + 2)
+      let loop_mag = mag(loop)
+
+      * Phase is followed without folding from 1 Hz. A sound loop starts as a
+      * positive real number and crosses over between -180 and 0 degrees; any
+      * other loop is given a margin of 0.
+      let loop_deg = 180 / pi * cph(loop)
+      let lf_phase_deg = loop_deg[0]
+      meas ac fc when loop_mag = 1 fall = 1
+      meas ac phase_fc find loop_deg at = $&fc
+      let pm_deg = 180 + phase_fc
+      if abs(lf_phase_deg) > 45
+        let pm_deg = 0
+      end
+      if phase_fc >= 0
+        let pm_deg = 0
+      end
+      if phase_fc <= -180
+        let pm_deg = 0
+      end
+      echo "n$node loop, trim $trim code $boost: return ratio at 1 Hz $&loop[0], crossover $&fc Hz at $&phase_fc deg"
+      print lf_phase_deg pm_deg
+      destroy $vplot
+      destroy all
+    end
+
+    * closed-loop step of 2 uA per side into each node in turn
+    foreach node 1 2
+      alter @ii{$node}p[pulse] = [ 0 2u 1u 1n 1n 10u 20u ]
+      alter @ii{$node}n[pulse] = [ 0 2u 1u 1n 1n 10u 20u ]
+      tran 0.5n 4u 0 2n
+      alter @ii{$node}p[pulse] = [ 0 0 0 1n 1n 1 2 ]
+      alter @ii{$node}n[pulse] = [ 0 0 0 1n 1n 1 2 ]
+      let cm = (v(n{$node}p) + v(n{$node}n)) / 2
+      meas tran cm_before avg cm from = 0.8u to = 1u
+      meas tran cm_after avg cm from = 3.8u to = 4u
+      let excursion = abs(cm - cm_before)
+      meas tran peak max excursion from = 1u to = 4u
+      let band = 0.1 * peak
+      if band < 1m
+        let band = 1m
+      end
+      let outside = (abs(cm - cm_after) gt band) and (time gt 1u)
+      let late = vecmax(outside * (time - 1u))
+      let step_settle_ns = late * 1e9
+      let peak_mv = peak * 1e3
+      echo "n$node step, trim $trim code $boost: peak $&peak_mv mV"
+      print step_settle_ns
+      destroy all
+    end
+  end
 end
 .endc
 .end

@@ -125,14 +125,81 @@ so the switch of the eight-slice group dropped eight times the voltage and its m
 saturation at 1.62 V. Each switch now has one unit per mirror unit, and the DC gain at n2 steps
 evenly from code 6 to 9 at ss (0.587, 0.528, 0.473, 0.414).
 
-12 Common-mode latch at ff and -40 C (open)
--------------------------------------------
+12 Common-mode latch at ff and -40 C
+------------------------------------
 
 At ff with -40 C, at 1.62 V and at 1.98 V, the macro powers up into a latched common-mode state:
 n1 near 1.47 V and n2 near 0.23 V (dac bench with the transient operating point). With n1 high,
 G_1a sees a large input common mode, and its cancelling sinks, which copy I+ + I- without limit,
 pull more from n2 than the CMFB of n2 can supply even with its gate at 0 V. With n2 low, G_2a and
 G_2b are cut off and stop sinking from n1. The stepping methods of the DC solver can still find the
-working equilibrium, which hid the latch in the first sign-off runs. The fix is not made yet. It
-needs either a limit on the sink copies at a large input common mode or correction sources that
-can also sink. The f0 rows at ff and -40 C are on the pending list with this reason.
+working equilibrium, which hid the latch in the first sign-off runs. Section 13 describes the
+small-signal form of the same fault. Each CMFB now has fixed sinks of 30 uA per side beside its
+sources, so its correction can sink as well as source, and G_1a feeds common mode forward with the
+opposite sign (section 13). An operating point run of the core at ff, -40 C and 1.62 V then put n1
+and n2 within 3 mV of vcm at codes 0 and 15, and the startup_ff_cold row holds the start-up there.
+
+13 Common-mode loop of n1 with positive feedback
+------------------------------------------------
+
+Each cell sinks (1 + alpha) of its leg currents, so a rise of its input common mode pulls its outputs
+down, and its common-mode transconductance is -alpha g. The path from n1 through G_1a to n2 and back
+through G_2a therefore inverted twice and fed common mode back positively. With the CMFB of n1
+open, n1 had unstable common-mode poles between 100 kHz and 1 MHz, and its return ratio was negative
+at 1 Hz at code 15 (-22100 at tt) and, at code 0, rose through +180 deg below crossover (+250 deg
+at crossover). The old cmfb bench folded that phase into a 67.6 deg margin. G_1a is now the cell
+eq_gms, whose sinks carry 0.9 of its leg currents (alpha near -0.1), so the loop through n1 and n2
+has negative common-mode gain. The cmfb bench follows the phase from 1 Hz without folding and gives
+a margin of 0 to any loop that does not start as a positive real number or that crosses over
+outside -180 to 0 deg. With the new core both loops start within 0.01 deg of the real axis, with
+75 and 86 deg of margin at trim 0, code 0, tt (cmfb bench).
+
+14 Anchor resistors to the string's vcm tap
+-------------------------------------------
+
+A first try gave n1 a positive common-mode conductance with 500 kohm per side from each node to the
+vcm tap of the gm reference string (an AC run of the core, not a committed bench). At code 0 the
+return ratio of n1 then turned negative at 1 Hz (-9845 at tt). The anchor current flowed through
+the string into the vb0 diode, and vb0 moves the common-mode current of every cell, which closed a
+positive loop larger than the anchors' own 2 uS. The anchors were dropped. Nothing in the core
+draws current from the string.
+
+15 Cancelling-sink ratio moves with the corner
+----------------------------------------------
+
+The sinks of eq_gm copy the 0.42 um diode into 1 um fingers, and the two widths shift differently
+with process and temperature. In operating point runs of the core, alpha of G_2b was 0.123 at ss,
+0.103 at tt, 0.054 at ff and -0.010 at ff and -40 C. With G_1a at alpha near -0.1, the cells at n2
+then source up to 15 uA into n2 at ff and -40 C, and fixed sinks of 15 uA left the sources of that
+CMFB cut off and n2 16 mV above vcm. The fixed sinks were raised to 30 uA, equal to the sources at
+balance, so each output nets zero at balance and both signs of residue are covered. n2 then sat
+2.6 mV from vcm there. Sinks sized by unit count in the same width as the diode would remove the
+drift, but that unit count does not fit one slice of eq_gmt without moving the mirror pole down.
+
+16 Wide correction sources slowed the OTA output
+------------------------------------------------
+
+With 12 correction sources of 1/1 um the n1 loop had 45.6 deg of margin at ss (an AC run of the
+core), because their gate capacitance with R9 put a pole near crossover. Sources of 1/0.5 um, lvt so
+that the OTA output stays above its tail at ss and -40 C, with R9 halved, brought the margins to
+75 deg or more at tt, ss and ff in the same run.
+
+17 CMFB cascode bias at ss
+--------------------------
+
+The cascode bias of each CMFB came from a standard 0.5/1.2 PMOS diode at 5 uA. At ss, 1.62 V and
+-40 C it could not conduct, vcasc fell to 0.089 V and the correction sources lost their cascodes.
+The diode and the cascodes are now lvt, the diode 0.5/2, which puts vcasc at 0.26 V at ss and
+0.52 V at tt (operating point runs of the core, and the cmfb bench, which prints vcasc) and leaves
+0.4 to 0.5 V across each source.
+
+18 Q above its window
+---------------------
+
+The servo of every cell adds about -10 deg at 30 MHz, and the lag of the two loop cells reduced the
+damping, so Q was 0.81 to 0.84 at the trim point. A lead resistor in series with C1 was tried in an
+AC run of the core. 250 ohm brought Q to 0.70, but it also put an s term into the numerator, made
+the zeros unequal and moved the -90 deg point that the tester trims to by +10 %. The damping cell
+G_2b now gets 1.1 times the Iz of the loop cells from eq_bias, which adds damping without touching
+the numerator. Q at mid trim and code 0 was then 0.692 (ss), 0.719 (tt) and 0.752 (ff) in the same
+AC run of the core.

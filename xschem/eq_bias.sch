@@ -300,68 +300,69 @@ C {lab_pin.sym} 1220 1140 0 1 {name=l193 lab=s10}
 C {lab_pin.sym} 1220 1200 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1180 1170 0 0 {name=l195 lab=dg}
 C {lab_pin.sym} 1220 1170 0 1 {name=l196 lab=vss}
-T {iz2 output, (36 + t) units, each 1.25 reference units wide} -40 1340 0 0 0.25 0.25 {}
+T {iz2 output to the damping cell G_2b, (36 + t) units, each 1.375 reference units wide.
+The 10 % over the loop cells makes up for the servo's excess phase and holds Q near 0.707} -40 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M46 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l197 lab=iz2}
 C {lab_pin.sym} 20 1470 0 1 {name=l198 lab=a2}
 C {lab_pin.sym} -20 1440 0 0 {name=l199 lab=vcasn}
 C {lab_pin.sym} 20 1440 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=M47 L=0.15 W=0.625 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=M47 L=0.15 W=0.6875 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1410 0 1 {name=l201 lab=a2}
 C {lab_pin.sym} 220 1470 0 1 {name=l202 lab=f2}
 C {lab_pin.sym} 180 1440 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 220 1440 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1590 0 0 {name=M48 L=8 W=1.25 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1590 0 0 {name=M48 L=8 W=1.375 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1560 0 1 {name=l205 lab=f2}
 C {lab_pin.sym} 220 1620 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 180 1590 0 0 {name=l207 lab=dg}
 C {lab_pin.sym} 220 1590 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1440 0 0 {name=M49 L=0.15 W=0.625 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1440 0 0 {name=M49 L=0.15 W=0.6875 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1410 0 1 {name=l209 lab=a2}
 C {lab_pin.sym} 420 1470 0 1 {name=l210 lab=s24}
 C {lab_pin.sym} 380 1440 0 0 {name=l211 lab=t4}
 C {lab_pin.sym} 420 1440 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1590 0 0 {name=M50 L=8 W=1.25 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1590 0 0 {name=M50 L=8 W=1.375 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1560 0 1 {name=l213 lab=s24}
 C {lab_pin.sym} 420 1620 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 380 1590 0 0 {name=l215 lab=dg}
 C {lab_pin.sym} 420 1590 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1440 0 0 {name=M51 L=0.15 W=0.625 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1440 0 0 {name=M51 L=0.15 W=0.6875 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1410 0 1 {name=l217 lab=a2}
 C {lab_pin.sym} 620 1470 0 1 {name=l218 lab=s23}
 C {lab_pin.sym} 580 1440 0 0 {name=l219 lab=t3}
 C {lab_pin.sym} 620 1440 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1590 0 0 {name=M52 L=8 W=1.25 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1590 0 0 {name=M52 L=8 W=1.375 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1560 0 1 {name=l221 lab=s23}
 C {lab_pin.sym} 620 1620 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 580 1590 0 0 {name=l223 lab=dg}
 C {lab_pin.sym} 620 1590 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1440 0 0 {name=M53 L=0.15 W=0.625 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1440 0 0 {name=M53 L=0.15 W=0.6875 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1410 0 1 {name=l225 lab=a2}
 C {lab_pin.sym} 820 1470 0 1 {name=l226 lab=s22}
 C {lab_pin.sym} 780 1440 0 0 {name=l227 lab=t2}
 C {lab_pin.sym} 820 1440 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1590 0 0 {name=M54 L=8 W=1.25 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1590 0 0 {name=M54 L=8 W=1.375 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1560 0 1 {name=l229 lab=s22}
 C {lab_pin.sym} 820 1620 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 780 1590 0 0 {name=l231 lab=dg}
 C {lab_pin.sym} 820 1590 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1440 0 0 {name=M55 L=0.15 W=0.625 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1440 0 0 {name=M55 L=0.15 W=0.6875 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1410 0 1 {name=l233 lab=a2}
 C {lab_pin.sym} 1020 1470 0 1 {name=l234 lab=s21}
 C {lab_pin.sym} 980 1440 0 0 {name=l235 lab=t1}
 C {lab_pin.sym} 1020 1440 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1590 0 0 {name=M56 L=8 W=1.25 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1590 0 0 {name=M56 L=8 W=1.375 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1560 0 1 {name=l237 lab=s21}
 C {lab_pin.sym} 1020 1620 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 980 1590 0 0 {name=l239 lab=dg}
 C {lab_pin.sym} 1020 1590 0 1 {name=l240 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=M57 L=0.15 W=0.625 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=M57 L=0.15 W=0.6875 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 1 {name=l241 lab=a2}
 C {lab_pin.sym} 1220 1470 0 1 {name=l242 lab=s20}
 C {lab_pin.sym} 1180 1440 0 0 {name=l243 lab=t0}
 C {lab_pin.sym} 1220 1440 0 1 {name=l244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1590 0 0 {name=M58 L=8 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1590 0 0 {name=M58 L=8 W=1.375 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1560 0 1 {name=l245 lab=s20}
 C {lab_pin.sym} 1220 1620 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 1180 1590 0 0 {name=l247 lab=dg}

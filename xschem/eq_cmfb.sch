@@ -83,13 +83,13 @@ C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 1220 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=vss}
 T {5 uA into the cascode bias} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=M4 L=1.2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=M4 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1220 -470 0 1 {name=l42 lab=vcasc}
 C {lab_pin.sym} 1180 -500 0 0 {name=l43 lab=vcasc}
 C {lab_pin.sym} 1220 -500 0 1 {name=l44 lab=vdd}
-T {Weak diode, vcasc = vdd - 1.5 V,
-leaves 0.32 V across M9 and M10} 1260 -580 0 0 0.2 0.2 {}
+T {Weak lvt diode at 5 uA, vcasc = vdd - 1.3 V,
+leaves 0.4 V across M9 and M10 at ss} 1260 -580 0 0 0.2 0.2 {}
 
 T {Five-transistor OTA} 640 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -250 0 0 {name=M5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -104,39 +104,41 @@ C {lab_pin.sym} 970 -220 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 970 -250 0 1 {name=l52 lab=vss}
 T {Low Vt keeps the tail in saturation.
 Small gate on mid, gm 30 uS} 1010 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 720 -470 0 1 {name=l54 lab=mirror}
 C {lab_pin.sym} 680 -500 0 0 {name=l55 lab=mirror}
 C {lab_pin.sym} 720 -500 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -500 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -500 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 970 -530 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 970 -470 0 1 {name=l58 lab=gate}
 C {lab_pin.sym} 930 -500 0 0 {name=l59 lab=mirror}
 C {lab_pin.sym} 970 -500 0 1 {name=l60 lab=vdd}
-T {Unit of the correction sources, ratio 6
-gives about 15 uA per side at balance and
-room for the larger cells at ss, 1.62 V} 760 -620 0 0 0.2 0.2 {}
+T {Unit of the correction sources. Low Vt
+keeps the OTA output well above the tail
+at ss, 1.62 V, -40 C} 760 -620 0 0 0.2 0.2 {}
 
 T {Correction sources} 1400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -500 0 0 {name=M9 L=0.5 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -500 0 0 {name=M9 L=0.5 W=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1470 -530 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1470 -470 0 1 {name=l62 lab=srcp}
 C {lab_pin.sym} 1430 -500 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 1470 -500 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M10 L=0.5 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -500 0 0 {name=M10 L=0.5 W=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1720 -470 0 1 {name=l66 lab=srcn}
 C {lab_pin.sym} 1680 -500 0 0 {name=l67 lab=gate}
 C {lab_pin.sym} 1720 -500 0 1 {name=l68 lab=vdd}
-T {5 x M8. Small gate area keeps the
-pole of R9 far above crossover} 1510 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -250 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12 x M8, 30 uA per side at balance, equal
+to the fixed sinks, so each output nets zero
+at balance. Small gate area keeps the pole
+of R9 far above crossover} 1510 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -250 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1470 -280 0 1 {name=l69 lab=srcp}
 C {lab_pin.sym} 1470 -220 0 1 {name=l70 lab=cmp}
 C {lab_pin.sym} 1430 -250 0 0 {name=l71 lab=vcasc}
 C {lab_pin.sym} 1470 -250 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -250 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -250 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -280 0 1 {name=l73 lab=srcn}
 C {lab_pin.sym} 1720 -220 0 1 {name=l74 lab=cmn}
 C {lab_pin.sym} 1680 -250 0 0 {name=l75 lab=vcasc}
@@ -146,16 +148,32 @@ conductance near 0.2 uS} 1510 -180 0 0 0.2 0.2 {}
 
 T {Lead-lag at the OTA output} 1900 -700 0 0 0.3 0.3 {}
 T {High DC gain holds the common mode, and
-above the 0.5 MHz zero the OTA output
-resistance is R9 alone, so the loop
-crosses near 8 MHz with one integrator} 1900 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1950 -500 0 0 {name=R9 L=78 model=res_high_po_0p35 spiceprefix=X mult=1}
+above the 1 MHz zero the OTA output
+resistance is R9 alone, so each loop
+crosses with one integrator} 1900 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1950 -500 0 0 {name=R9 L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1950 -530 0 1 {name=l77 lab=gate}
 C {lab_pin.sym} 1950 -470 0 1 {name=l78 lab=lag}
 C {lab_pin.sym} 1930 -500 0 0 {name=l79 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2150 -530 0 1 {name=l80 lab=lag}
 C {lab_pin.sym} 2150 -470 0 1 {name=l81 lab=vdd}
-T {3.6 pF returned to vdd, so the zero stays
-well below the 4 MHz crossover at ff,
-the reference of the PMOS gates} 2190 -470 0 0 0.2 0.2 {}
+T {3.6 pF returned to vdd, the reference of
+the PMOS gates. With R9 halved for the doubled
+sources the zero sits near 1 MHz, well below
+the 7 to 19 MHz crossovers} 2190 -470 0 0 0.2 0.2 {}
+
+T {Fixed sinks} 1400 100 0 0 0.3 0.3 {}
+T {6 x M2, 30 uA per side. With the sources they
+make a correction that can source and sink, so
+no node can latch with its sources cut off} 1400 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 0 0 0 {name=M13 L=1 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1470 -30 0 1 {name=l82 lab=cmp}
+C {lab_pin.sym} 1430 0 0 0 {name=l83 lab=ibias}
+C {lab_pin.sym} 1470 30 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 1470 0 0 1 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M14 L=1 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 1 {name=l86 lab=cmn}
+C {lab_pin.sym} 1680 0 0 0 {name=l87 lab=ibias}
+C {lab_pin.sym} 1720 30 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 1720 0 0 1 {name=l89 lab=vss}

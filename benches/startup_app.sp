@@ -1,0 +1,46 @@
+* startup_app.sp   Power-up in the application network at code 15
+
+.include macro_tb.spice
+
+* quiet source behind the application's 100 pF and 200 kohm per side
+vsrcp sp 0 dc 0
+vsrcn sn 0 dc 0
+rsrcp sp srcp 50
+rsrcn sn srcn 50
+
+vclk clk 0 {vdd}
+
+.param code  = 15
+.param rbias = 200k
+
+.control
+save v(xmacro.xcore.n1p) v(xmacro.xcore.n1n) v(xmacro.n2p) v(xmacro.n2n)
++ v(xmacro.vcmref) v(outp) v(outn) i(vsupply)
+
+* The pins start at 0 V and charge through 200 kohm, so eq_gmt comes up
+* over about 100 us. Levels are read to a few millivolts, so the default
+* tolerance is enough.
+option reltol=1e-3
+let supply = @vsupply[dc]
+alter @vsupply[pwl] = [ 0 0 1u $&supply 150u $&supply ]
+tran 20n 150u 0 50n
+
+let idd = -i(vsupply)
+let cm1 = (v(xmacro.xcore.n1p) + v(xmacro.xcore.n1n)) / 2 - v(xmacro.vcmref)
+let cm2 = (v(xmacro.n2p) + v(xmacro.n2n)) / 2 - v(xmacro.vcmref)
+let outd = v(outp) - v(outn)
+meas tran idd_end avg idd from = 145u to = 150u
+meas tran out_end avg outd from = 145u to = 150u
+let off_cm = (abs(cm1) gt 0.02) or (abs(cm2) gt 0.02)
+let off_idd = abs(idd / idd_end - 1) gt 0.05
+let late = vecmax((off_cm or off_idd) * time)
+let cm1_end = cm1[length(cm1) - 1] * 1000
+let cm2_end = cm2[length(cm2) - 1] * 1000
+let out_mv = out_end * 1000
+echo "end of run: n1 and n2 common mode $&cm1_end mV and $&cm2_end mV from vcm, output $&out_mv mV, supply $&idd_end A"
+
+* a node that never comes within 20 mV of vcm counts as the whole run
+let app_settle_us = late * 1e6
+print app_settle_us
+.endc
+.end
