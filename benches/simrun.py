@@ -4,8 +4,10 @@
 
 import os
 import pathlib
+import queue
 import re
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
@@ -41,13 +43,38 @@ def header_at(header, temperature=None, supply=None):
     return text
 
 
-def run(folder, name, header_text, netlist, body, minutes=20):
-    """Write and run one deck; return its log. Any ngspice error raises SimulationError."""
+def supply(header_text):
+    """The supply voltage that a header sets."""
+    found = re.findall(r"(?m)^\.param vdd=\s*([-+.\deE]+)\s*$", header_text)
+    if len(found) != 1:
+        raise SimulationError("the header has no single .param vdd line")
+    return float(found[0])
+
+
+def changed_conditions(header_text):
+    """The conditions that a row's 'at' changed for this run, from the header's title, or None if unknown.
+
+    An empty dict is a run at the corner's own conditions.
+    """
+    title = re.match(r"\*\s*(\S+)((?:\s+\w+=\S+)*)\s*$", header_text.split("\n", 1)[0])
+    if not title:
+        return None
+    return dict(word.split("=", 1) for word in title[2].split())
+
+
+def write_deck(folder, name, header_text, netlist, body):
     folder = pathlib.Path(folder)
     (folder / f"{name}.header.spice").write_text(header_text)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {folder / (name + '.header.spice')}\n.include {netlist}\n"
                     f"{body.replace('$ROOT', str(ROOT))}\n.end\n")
+    return deck
+
+
+def run(folder, name, header_text, netlist, body, minutes=20):
+    """Write and run one deck; return its log. Any ngspice error raises SimulationError."""
+    folder = pathlib.Path(folder)
+    deck = write_deck(folder, name, header_text, netlist, body)
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                               timeout=60 * minutes)
@@ -60,6 +87,76 @@ def run(folder, name, header_text, netlist, body, minutes=20):
         raise SimulationError(f"{name}: ngspice failed ({first[0].strip() if first else 'exit ' + str(done.returncode)}); "
                               f"see {folder / (name + '.log')}")
     return log
+
+
+class Session:
+    """One ngspice process fed through a pipe, so that the models and cells load once for many analyses.
+
+    Each call of send waits for its own echoed mark. Any error line in the answer, an exit or a hang
+    of more than minutes raises SimulationError, and the whole dialogue is kept in NAME.log.
+    """
+
+    def __init__(self, folder, name, header_text, netlist, body, minutes=20):
+        self.folder, self.name, self.minutes, self.count = pathlib.Path(folder), name, minutes, 0
+        deck = write_deck(folder, name, header_text, netlist, body)
+        self.log = open(self.folder / f"{name}.log", "w")
+        # Line buffering, or the mark can wait in ngspice's buffer for ever.
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.send([])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands):
+        """Run control commands and return what ngspice printed for them."""
+        self.count += 1
+        mark = f"mark_{self.count}_done"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
+            self.process.stdin.flush()
+        except OSError:
+            raise SimulationError(f"{self.name}: ngspice has exited; see {self.folder / (self.name + '.log')}") from None
+        answer = []
+        while True:
+            try:
+                line = self.lines.get(timeout=60 * self.minutes)
+            except queue.Empty:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice gave no answer in {self.minutes} minutes") from None
+            if line is None:
+                raise SimulationError(f"{self.name}: ngspice exited; see {self.folder / (self.name + '.log')}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        self.log.flush()
+        text = "".join(answer)
+        failed = ERRORS.search(text) or re.search(r"(?m)^Warning from checkvalid.*$", text)
+        if failed:
+            raise SimulationError(f"{self.name}: ngspice failed ({failed[0].strip()}); see {self.folder / (self.name + '.log')}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(60)
+            except (OSError, ValueError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
 
 
 def values(log):
