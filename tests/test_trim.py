@@ -141,3 +141,53 @@ def test_wrdata_round_trip(tmp_path):
 def test_broken_waveform_files_fail(name):
     with pytest.raises(ValueError):
         waveform.read_wrdata(CASES / name, ["vin", "vout"])
+
+
+# ---------------------------------------------------------------------------
+# Settling of the tone and length of the search
+# ---------------------------------------------------------------------------
+
+def test_settled_phase_of_a_steady_tone():
+    time = np.arange(0, 7 / 30e6, 0.25e-9)
+    stimulus = 0.1 * np.sin(2 * math.pi * 30e6 * time)
+    response = 0.03 * np.sin(2 * math.pi * 30e6 * time - math.radians(91.2))
+    assert trim.settled_phase_deg(time, stimulus, response) == pytest.approx(-91.2, abs=0.01)
+
+
+def test_settling_tone_is_refused():
+    # the response's phase drifts by 1 deg over the record, as an unsettled loop would
+    time = np.arange(0, 7 / 30e6, 0.25e-9)
+    stimulus = 0.1 * np.sin(2 * math.pi * 30e6 * time)
+    drift = math.radians(-90) + math.radians(1.0) * time / time[-1]
+    with pytest.raises(ValueError, match="not settled"):
+        trim.settled_phase_deg(time, stimulus, 0.03 * np.sin(2 * math.pi * 30e6 * time + drift))
+
+
+def test_settled_phase_window_is_the_last_one():
+    # a 5 deg step at the start of the record is outside both windows
+    time = np.arange(0, 7 / 30e6, 0.25e-9)
+    stimulus = np.sin(2 * math.pi * 30e6 * time)
+    response = np.sin(2 * math.pi * 30e6 * time - np.radians(np.where(time < 2 / 30e6, 85.0, 90.0)))
+    assert trim.settled_phase_deg(time, stimulus, response) == pytest.approx(-90.0, abs=0.01)
+
+
+@pytest.mark.parametrize("f0_at_zero, step", [(24e6, 0.012), (20e6, 0.012), (29e6, 0.012), (22e6, 0.004), (26e6, 0.03)])
+def test_search_needs_few_tones_at_any_slope(f0_at_zero, step):
+    def phase(code):
+        return biquad_phase_deg(f0_of_code(code, f0_at_zero, step))
+
+    expected = min(range(32), key=lambda code: (abs(phase(code) + 90), code))
+    code, measured = trim.search(phase)
+    assert code == expected
+    assert len(measured) <= 4
+    assert all(phase(one) == value for one, value in measured.items())
+
+
+def test_search_is_bounded_when_the_slope_misleads():
+    # phase flat over most codes, then steep: the predicted steps go astray and halving takes over
+    def phase(code):
+        return -120.0 + 0.01 * code if code < 27 else -60.0 + code
+
+    code, measured = trim.search(phase)
+    assert code == 26
+    assert len(measured) <= 2 * trim.TRIM_BITS
