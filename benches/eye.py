@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import simrun
-from benches.trim import SEARCH_TEMP, SEARCH_VDD, tone_phase
+from benches.trim import tester_search
 from eqtools import cat5, eye, trim, waveform
 
 BIT_TIME      = 25e-9
@@ -138,8 +138,7 @@ def main():
     folder, header, netlist = simrun.environment()
     bits = pattern()
 
-    search_header = simrun.header_at(header, SEARCH_TEMP, SEARCH_VDD)
-    trimcode, measured = trim.search(lambda code: tone_phase(folder, search_header, netlist, code))
+    trimcode, measured = tester_search(folder, header, netlist)
     print(f"trim search: code {trimcode} after {len(measured)} tone runs")
 
     ladder = cat5.read_ladder((simrun.ROOT / f"benches/cat5_{LENGTH_M}m.spice").read_text())

@@ -2,8 +2,8 @@
 # trim.py   Trim bench: tester search, then f0, Q and boost
 # ---------------------------------------------------------------------------
 
-import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,6 +17,8 @@ SEARCH_TEMP  = 27.0
 SEARCH_VDD   = 1.8
 MID_TRIM     = 16
 F0_TARGET_HZ = 30e6
+TRIM_PINS    = ["vt4", "vt3", "vt2", "vt1", "vt0"]
+BOOST_PINS   = ["vb3", "vb2", "vb1", "vb0"]
 
 SOURCES = """
 .include $ROOT/benches/macro_tb.spice
@@ -29,54 +31,71 @@ vclk clk 0 {{vdd}}
 .param trimcode = {trimcode}
 """
 
-TONE_DECK = SOURCES + """
-.control
-save v(inp) v(inn) v(outp) v(outn)
-tran 0.25n {stop}
-wrdata {folder}/tone{trimcode}.txt v(inp)-v(inn) v(outp)-v(outn)
-.endc
-"""
 
-AC_DECK = SOURCES + """
-.control
-save v(inp) v(inn) v(outp) v(outn) v(xmacro.n2p) v(xmacro.n2n)
+# ---------------------------------------------------------------------------
+# Code pins
+# ---------------------------------------------------------------------------
 
-* phase of n2 against the pins at the held code, then at mid trim
-foreach trimming {trimcode} {mid}
-  alterparam trimcode = $trimming
-  alterparam code = 0
-  reset
-  ac dec 200 3meg 300meg
-  let phase = 180 / pi * cph((v(xmacro.n2n) - v(xmacro.n2p)) / (v(inp) - v(inn)))
-  wrdata {folder}/phase{{$trimming}}.txt phase
-end
-
-* boost at 20 MHz over DC at every code
-alterparam trimcode = {trimcode}
-foreach boost 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $boost
-  reset
-  ac dec 10 1k 100meg
-  let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  meas ac gain_low find gain at=1k
-  meas ac gain_20m find gain at=20meg
-  let rise = 20 * log10(gain_20m / gain_low)
-  echo "boost_code$boost = $&rise"
-end
-.endc
-"""
+def trim_commands(code, supply):
+    """alter lines that drive the trim pins to code. The trim sources are plain DC sources."""
+    bits = [(code >> (4 - index)) & 1 for index in range(5)]
+    return [f"alter {pin} dc = {supply * bit:.6g}" for pin, bit in zip(TRIM_PINS, bits)]
 
 
-def tone_phase(folder, header, netlist, trimcode):
-    periods = trim.SETTLE_PERIODS + trim.MEASURE_PERIODS
-    stop = periods / trim.TONE_HZ
-    simrun.run(folder, f"tone{trimcode}", header, netlist,
-               TONE_DECK.format(frequency=trim.TONE_HZ, trimcode=trimcode, stop=f"{stop:.4g}", folder=folder))
-    time, columns = waveform.read_wrdata(folder / f"tone{trimcode}.txt", ["pins_in", "pins_out"])
-    phase = trim.tone_phase_deg(time, columns["pins_in"], columns["pins_out"], periods=trim.MEASURE_PERIODS)
+def boost_commands(code, supply):
+    """alter lines that drive the boost pins to code. The transient operating point reads their pwl."""
+    lines = []
+    for pin, bit in zip(BOOST_PINS, [(code >> (3 - index)) & 1 for index in range(4)]):
+        level = f"{supply * bit:.6g}"
+        lines += [f"alter {pin} dc = {level}", f"alter @{pin}[pwl] = [ 0 {level} 1 {level} ]"]
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Tester search
+# ---------------------------------------------------------------------------
+
+def tone_phase(session, folder, supply, trimcode):
+    periods = trim.SETTLE_PERIODS + 2 * trim.WINDOW_PERIODS
+    record = folder / f"tone{trimcode}.txt"
+    session.send([*trim_commands(trimcode, supply),
+                  f"tran 0.25n {periods / trim.TONE_HZ:.6g}",
+                  f"wrdata {record} v(inp)-v(inn) v(outp)-v(outn)",
+                  "destroy all"])
+    time, columns = waveform.read_wrdata(record, ["pins_in", "pins_out"])
+    phase = trim.settled_phase_deg(time, columns["pins_in"], columns["pins_out"])
     corrected = trim.corrected_phase_deg(phase)
     print(f"trim code {trimcode}: pin phase {phase:.2f} deg, corrected {corrected:.2f} deg")
     return corrected
+
+
+def tester_search(folder, header, netlist):
+    """The tester's trim code at 27 C and 1.8 V, and the phases measured on the way, in one ngspice process."""
+    text = simrun.header_at(header, SEARCH_TEMP, SEARCH_VDD)
+    with simrun.Session(folder, "search", text, netlist,
+                        SOURCES.format(frequency=trim.TONE_HZ, trimcode=MID_TRIM)) as session:
+        session.send(["save v(inp) v(inn) v(outp) v(outn)"])
+        return trim.search(lambda code: tone_phase(session, folder, SEARCH_VDD, code))
+
+
+# ---------------------------------------------------------------------------
+# Held code
+# ---------------------------------------------------------------------------
+
+def phase_lines(folder, trimcode):
+    return ["ac dec 200 3meg 300meg",
+            "let phase = 180 / pi * cph((v(xmacro.n2n) - v(xmacro.n2p)) / (v(inp) - v(inn)))",
+            f"wrdata {folder}/phase{trimcode}.txt phase",
+            "destroy all"]
+
+
+def boost_lines(code, supply):
+    return [*boost_commands(code, supply),
+            "ac lin 3 1k 20meg",
+            "let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+            "let rise = 20 * log10(gain[2] / gain[0])",
+            f'echo "boost_code{code} = $&rise"',
+            "destroy all"]
 
 
 def read_phase(path):
@@ -101,30 +120,58 @@ def pole_frequency(path):
         return 0.0, 0.0
 
 
+def needs(header_text):
+    """Which parts of the held-code run the rows read at this run's conditions.
+
+    Rows with 'at' read f0 (and at the trim point f0 before trim and Q); rows without read boost. A run
+    whose conditions are not known makes every part.
+    """
+    changes = simrun.changed_conditions(header_text)
+    temperature = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", header_text)
+    if len(temperature) != 1:
+        raise simrun.SimulationError("the header has no single .temp line")
+    at_trim_point = float(temperature[0]) == SEARCH_TEMP and simrun.supply(header_text) == SEARCH_VDD
+    f0 = changes is None or bool(changes)
+    return {"boost": changes is None or not changes, "f0": f0, "untrimmed": f0 and at_trim_point}
+
+
 def main():
     folder, header, netlist = simrun.environment()
+    header_text = header.read_text()
+    supply = simrun.supply(header_text)
+    wanted = needs(header_text)
 
     # tester search at the trim point
-    search_header = simrun.header_at(header, SEARCH_TEMP, SEARCH_VDD)
-    code, measured = trim.search(lambda trimcode: tone_phase(folder, search_header, netlist, trimcode))
+    code, measured = tester_search(folder, header, netlist)
     print(f"trim search: code {code} after {len(measured)} tone runs")
 
     # held code at this run's own supply and temperature
-    log = simrun.run(folder, "held", header.read_text(), netlist,
-                     AC_DECK.format(frequency=trim.TONE_HZ, trimcode=code, mid=MID_TRIM, folder=folder))
-    f0, q = pole_frequency(folder / f"phase{code}.txt")
-    f0_mid, _ = pole_frequency(folder / f"phase{MID_TRIM}.txt")
+    control = ["save v(inp) v(inn) v(outp) v(outn) v(xmacro.n2p) v(xmacro.n2n)"]
+    if wanted["f0"]:
+        control += phase_lines(folder, code)
+    if wanted["untrimmed"] and code != MID_TRIM:
+        control += [*trim_commands(MID_TRIM, supply), *phase_lines(folder, MID_TRIM), *trim_commands(code, supply)]
+    if wanted["boost"]:
+        for boost in range(16):
+            control += boost_lines(boost, supply)
+    body = SOURCES.format(frequency=trim.TONE_HZ, trimcode=code) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+    log = simrun.run(folder, "held", header_text, netlist, body)
     figures = simrun.values(log)
-    boosts = [figures[f"boost_code{boost}"] for boost in range(16)]
 
     print(f"trim_code = {code}")
-    print(f"f0_mhz = {f0 / 1e6:.4f}")
-    print(f"f0_err_pct = {100 * (f0 / F0_TARGET_HZ - 1):.4f}")
-    print(f"f0_untrim_pct = {100 * (f0_mid / F0_TARGET_HZ - 1):.4f}")
-    print(f"q = {q:.4f}")
-    print(f"boost0_db = {boosts[0]:.4f}")
-    print(f"boost15_db = {boosts[15]:.4f}")
-    print(f"boost_step_min_db = {trim.smallest_step(boosts):.4f}")
+    if wanted["f0"]:
+        f0, q = pole_frequency(folder / f"phase{code}.txt")
+        print(f"f0_mhz = {f0 / 1e6:.4f}")
+        print(f"f0_err_pct = {100 * (f0 / F0_TARGET_HZ - 1):.4f}")
+        print(f"q = {q:.4f}")
+    if wanted["untrimmed"]:
+        f0_mid, _ = pole_frequency(folder / f"phase{MID_TRIM}.txt")
+        print(f"f0_untrim_pct = {100 * (f0_mid / F0_TARGET_HZ - 1):.4f}")
+    if wanted["boost"]:
+        boosts = [figures[f"boost_code{boost}"] for boost in range(16)]
+        print(f"boost0_db = {boosts[0]:.4f}")
+        print(f"boost15_db = {boosts[15]:.4f}")
+        print(f"boost_step_min_db = {trim.smallest_step(boosts):.4f}")
 
 
 if __name__ == "__main__":
