@@ -33,10 +33,16 @@ xcm0 icm0 icm0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 
 .control
 save v(n2p) v(n2n) v(outp) v(outn)
-ac lin 1 30meg 30meg
-let through = (v(outp) - v(outn)) / (v(n2n) - v(n2p))
-let buffer_phase_deg = 180 / pi * ph(through)
-let buffer_gain = mag(through)
-print buffer_phase_deg buffer_gain
+foreach level 0 1
+  alterparam trimlevel = $level
+  reset
+  ac lin 1 30meg 30meg
+  let through = (v(outp) - v(outn)) / (v(n2n) - v(n2p))
+  let buffer_phase_deg = 180 / pi * ph(through)
+  let buffer_gain = mag(through)
+  let trim_code = 31 * $level
+  print trim_code buffer_phase_deg buffer_gain
+  destroy all
+end
 .endc
 .end

@@ -12,6 +12,8 @@ from benches import simrun
 
 FET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 
+TRIM_ENDS = [0, 31]
+
 # cell, servo net opened, code that keeps the slice on, name of the copy
 LOOPS = [
     ("eq_gm", "servop", 0, "eq_gm_open"),
@@ -37,27 +39,32 @@ rsrcp sp srcp 50
 rsrcn sn srcn 50
 vclk clk 0 {{vdd}}
 .param code = {code}
-.param trimcode = 16
 {injection}
 .control
 save v(drive) v(load) i(vinj)
-alter vinj acmag = 1
-ac dec 20 100k 3g
-let tv = -v(drive) / v(load)
-set vplot = $curplot
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 100k 3g
-let ti = -(i(vinj) - 1) / i(vinj)
-let tv = {{$vplot}}.tv
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac pm_raw find loop_deg when loop_mag = 1 fall = 1
-meas ac crossover when loop_mag = 1 fall = 1
-let pm_deg = 180 + pm_raw - 360 * floor((pm_raw + 180) / 360)
-print pm_deg
-echo "crossover $&crossover Hz"
+foreach trimming {trimcodes}
+  alterparam trimcode = $trimming
+  reset
+  alter vinj acmag = 1
+  ac dec 20 100k 3g
+  let tv = -v(drive) / v(load)
+  set vplot = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 100k 3g
+  let ti = -(i(vinj) - 1) / i(vinj)
+  let tv = {{$vplot}}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac pm_raw find loop_deg when loop_mag = 1 fall = 1
+  meas ac crossover when loop_mag = 1 fall = 1
+  let pm_deg = 180 + pm_raw - 360 * floor((pm_raw + 180) / 360)
+  echo "trim_code = $trimming"
+  echo "crossover $&crossover Hz"
+  print pm_deg
+  destroy all
+end
 .endc
 """
 
@@ -100,11 +107,15 @@ def main():
         wiring = CORE.format(
             gmt=copy if cell == "eq_gmt" else "eq_gmt", gmt_ports="drive load" if cell == "eq_gmt" else "",
             gm=copy if cell == "eq_gm" else "eq_gm", gm_ports="drive load" if cell == "eq_gm" else "",
-            code=code, injection=injection)
+            code=code, injection=injection, trimcodes=" ".join(map(str, TRIM_ENDS)))
         log = simrun.run(folder, f"loop_{cell}", header.read_text(), netlist, text + "\n" + wiring)
-        figures = simrun.values(log)
-        print(f"{cell} servo {net}: {moved} gates moved, phase margin {figures['pm_deg']:.2f} deg")
-        print(f"pm_deg = {figures['pm_deg']:.4f}")
+        margins = [float(number) for number in re.findall(r"(?m)^pm_deg\s*=\s*(\S+)\s*$", log)]
+        if len(margins) != len(TRIM_ENDS):
+            raise ValueError(f"{cell}: {len(margins)} phase margins in the log, expected {len(TRIM_ENDS)}")
+        for trimcode, margin in zip(TRIM_ENDS, margins):
+            print(f"{cell} servo {net} at trim {trimcode}: {moved} gates moved, phase margin {margin:.2f} deg")
+            print(f"trim_code = {trimcode}")
+            print(f"pm_deg = {margin:.4f}")
 
 
 if __name__ == "__main__":
