@@ -89,6 +89,14 @@ def run(folder, name, header_text, netlist, body, minutes=20):
     return log
 
 
+def first_error(text):
+    """The first line of a log that voids its results, or ''."""
+    for line in text.split("\n"):
+        if ERRORS.search(line) or line.startswith("Warning from checkvalid"):
+            return line.strip()
+    return ""
+
+
 class Session:
     """One ngspice process fed through a pipe, so that the models and cells load once for many analyses.
 
@@ -129,16 +137,17 @@ class Session:
                 self.close()
                 raise SimulationError(f"{self.name}: ngspice gave no answer in {self.minutes} minutes") from None
             if line is None:
-                raise SimulationError(f"{self.name}: ngspice exited; see {self.folder / (self.name + '.log')}")
+                self.log.flush()
+                raise SimulationError(f"{self.name}: ngspice exited ({first_error(''.join(answer)) or 'no message'}); "
+                                      f"see {self.folder / (self.name + '.log')}")
             self.log.write(line)
             if line.strip() == mark:
                 break
             answer.append(line)
         self.log.flush()
         text = "".join(answer)
-        failed = ERRORS.search(text) or re.search(r"(?m)^Warning from checkvalid.*$", text)
-        if failed:
-            raise SimulationError(f"{self.name}: ngspice failed ({failed[0].strip()}); see {self.folder / (self.name + '.log')}")
+        if failed := first_error(text):
+            raise SimulationError(f"{self.name}: ngspice failed ({failed}); see {self.folder / (self.name + '.log')}")
         return text
 
     def close(self):
