@@ -1,4 +1,4 @@
-* buffer_phase.sp   Phase of eq_buf at 30 MHz with the slicer load
+* buffer_phase.sp   Phase of eq_buf at 30 MHz with the slicer load, both trim ends
 
 * eq_bias gives the follower bias and the common mode, as in the macro
 .include slicer.spice
@@ -6,7 +6,11 @@
 vsupply vdd 0 {vdd}
 iiref   0 iref 20u
 riref   iref 0 20meg
-xbias vdd 0 iref 0 0 0 0 0 vb1 vb0 vcmref vcm vcp
+* all five trim pins at one level, so trim 0 or 31
+.param trimlevel = 0
+vtrim trimd 0 {vdd*trimlevel}
+rtrim trimd trim 1k
+xbias vdd 0 iref trim trim trim trim trim vb1 vb0 vcmref vcm vcp
 + iz3 iz2 iz1 iz0 icm1 icm0 ibuf ibuf eq_bias
 
 * n2 is driven through the node's own impedance level (1/gmax = 2 kohm)
