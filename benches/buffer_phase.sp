@@ -1,4 +1,4 @@
-* buffer_phase.sp   Phase of eq_buf at 30 MHz with the slicer load
+* buffer_phase.sp   Phase of eq_buf at 30 MHz with the slicer load, both trim ends
 
 * eq_bias gives the follower bias and the common mode, as in the macro
 .include slicer.spice
@@ -6,7 +6,11 @@
 vsupply vdd 0 {vdd}
 iiref   0 iref 20u
 riref   iref 0 20meg
-xbias vdd 0 iref 0 0 0 0 0 vb1 vb0 vcmref vcm vcp
+* all five trim pins at one level, so trim 0 or 31
+.param trimlevel = 0
+vtrim trimd 0 {vdd*trimlevel}
+rtrim trimd trim 1k
+xbias vdd 0 iref trim trim trim trim trim vb1 vb0 vcmref vcm vcp
 + iz3 iz2 iz1 iz0 icm1 icm0 ibuf ibuf eq_bias
 
 * n2 is driven through the node's own impedance level (1/gmax = 2 kohm)
@@ -33,10 +37,16 @@ xcm0 icm0 icm0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 
 .control
 save v(n2p) v(n2n) v(outp) v(outn)
-ac lin 1 30meg 30meg
-let through = (v(outp) - v(outn)) / (v(n2n) - v(n2p))
-let buffer_phase_deg = 180 / pi * ph(through)
-let buffer_gain = mag(through)
-print buffer_phase_deg buffer_gain
+foreach level 0 1
+  alterparam trimlevel = $level
+  reset
+  ac lin 1 30meg 30meg
+  let through = (v(outp) - v(outn)) / (v(n2n) - v(n2p))
+  let buffer_phase_deg = 180 / pi * ph(through)
+  let buffer_gain = mag(through)
+  let trim_code = 31 * $level
+  print trim_code buffer_phase_deg buffer_gain
+  destroy all
+end
 .endc
 .end
