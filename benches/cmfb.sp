@@ -27,8 +27,7 @@ vi2n c2n n2n dc 0 ac 0
 ii2p 0 c2p dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
 ii2n 0 c2n dc 0 ac 0 pulse(0 0 0 1n 1n 1 2)
 
-* quiet input through a 1 us bias network, slicer in reset
-.param rbias = 10k
+* quiet input, slicer in reset
 vsrcp sp 0 dc 0
 vsrcn sn 0 dc 0
 rsrcp sp srcp 50
@@ -36,9 +35,6 @@ rsrcn sn srcn 50
 vclk clk 0 {vdd}
 
 .control
-* The bench's own network settles in about 5 us, so a 20 us transient
-* operating point is enough and keeps the 16 analyses of each run short.
-optran 0 0 0 0.1u 20u 0
 save c1p c2p n1p n1n n2p n2n i(vi1p) i(vi2p) xcm1.vcasc xcm1.gate xcm2.gate
 
 foreach trim 0 31
@@ -100,30 +96,36 @@ foreach trim 0 31
       destroy all
     end
 
-    * closed-loop step of 2 uA per side into each node in turn
+    * closed-loop steps of 2 uA per side, into n1 at 1 us and into n2 at 3 us
+    alter @ii1p[pulse] = [ 0 2u 1u 1n 1n 10u 20u ]
+    alter @ii1n[pulse] = [ 0 2u 1u 1n 1n 10u 20u ]
+    alter @ii2p[pulse] = [ 0 2u 3u 1n 1n 10u 20u ]
+    alter @ii2n[pulse] = [ 0 2u 3u 1n 1n 10u 20u ]
+    tran 0.5n 5u 0 2n
+    foreach source ii1p ii1n ii2p ii2n
+      alter @$source[pulse] = [ 0 0 0 1n 1n 1 2 ]
+    end
     foreach node 1 2
-      alter @ii{$node}p[pulse] = [ 0 2u 1u 1n 1n 10u 20u ]
-      alter @ii{$node}n[pulse] = [ 0 2u 1u 1n 1n 10u 20u ]
-      tran 0.5n 4u 0 2n
-      alter @ii{$node}p[pulse] = [ 0 0 0 1n 1n 1 2 ]
-      alter @ii{$node}n[pulse] = [ 0 0 0 1n 1n 1 2 ]
+      let t0 = 2u * $node - 1u
+      let t1 = t0 + 2u
+      let ta = t0 - 0.2u
+      let tb = t1 - 0.2u
       let cm = (v(n{$node}p) + v(n{$node}n)) / 2
-      meas tran cm_before avg cm from = 0.8u to = 1u
-      meas tran cm_after avg cm from = 3.8u to = 4u
-      let excursion = abs(cm - cm_before)
-      meas tran peak max excursion from = 1u to = 4u
+      meas tran cm_before avg cm from = $&ta to = $&t0
+      meas tran cm_after avg cm from = $&tb to = $&t1
+      let inside = (time gt t0) and (time le t1)
+      let peak = vecmax(inside * abs(cm - cm_before))
       let band = 0.1 * peak
       if band < 1m
         let band = 1m
       end
-      let outside = (abs(cm - cm_after) gt band) and (time gt 1u)
-      let late = vecmax(outside * (time - 1u))
-      let step_settle_ns = late * 1e9
+      let outside = inside * (abs(cm - cm_after) gt band)
+      let step_settle_ns = vecmax(outside * (time - t0)) * 1e9
       let peak_mv = peak * 1e3
       echo "n$node step, trim $trim code $boost: peak $&peak_mv mV"
       print step_settle_ns
-      destroy all
     end
+    destroy all
   end
 end
 .endc
