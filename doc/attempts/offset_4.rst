@@ -142,6 +142,7 @@ Settling after the supply ramp      startup, tt       4.57 us             4.59 u
 ==================================  ================  ==================  ==================
 
 The first-cut figures of noise, THD and supply current are those of the sign-off run, the servo
-figures are from a gmloop run at tt before the change. The higher supply current and lower noise
-are both consistent with slice halves that no longer rest dead. The gmloop, thd and startup benches
+figures are from a gmloop run at tt before the change. The 3 % higher gm accounts for part of the
+lower noise. Whether slice halves rested dead in the first cut's runs without mismatch was not
+checked. The gmloop, thd and startup benches
 were not run at ss or ff, and the trim bench was not run on the new netlists.
