@@ -166,12 +166,12 @@ C {lab_pin.sym} 520 670 0 1 {name=l106 lab=vcnp}
 C {lab_pin.sym} 520 730 0 1 {name=l107 lab=st0p}
 C {lab_pin.sym} 520 700 0 1 {name=l108 lab=vss}
 T {enable, the servo sink waits for vcn so the leg stays off} 590 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=MST0p L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=MST0p L=16 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 800 0 0 {name=l109 lab=vb0}
 C {lab_pin.sym} 520 770 0 1 {name=l110 lab=st0p}
 C {lab_pin.sym} 520 830 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 520 800 0 1 {name=l112 lab=vss}
-T {equal start-up sinks on the three mirror outputs, one 0.3 uA unit per slice, lvt like the vb0 diode so they still conduct at ss and -40 C. Being equal they cancel in the branch Vds} 590 790 0 0 0.2 0.2 {}
+T {start-up sinks on the three mirror outputs, one 0.3 uA unit per slice, lvt like the vb0 diode so they still conduct at ss and -40 C. The sink on vcn is twice as long, so the mirror always leaves the cascode diode a net current and the bias loop cannot rest at the start-up current} 590 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MSE1p L=0.5 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 700 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 920 670 0 1 {name=l114 lab=a0p}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 2280 700 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 2320 670 0 1 {name=l218 lab=vcnn}
 C {lab_pin.sym} 2320 730 0 1 {name=l219 lab=st0n}
 C {lab_pin.sym} 2320 700 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 800 0 0 {name=MST0n L=8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 800 0 0 {name=MST0n L=16 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 800 0 0 {name=l221 lab=vb0}
 C {lab_pin.sym} 2320 770 0 1 {name=l222 lab=st0n}
 C {lab_pin.sym} 2320 830 0 1 {name=l223 lab=vss}
