@@ -19,8 +19,8 @@ SETTLE_PERIODS  = 10
 MEASURE_PERIODS = 5
 
 # Phase of eq_buf from n2 to the pins at 30 MHz, from its block run at tt with the slicer load
-# (buffer bench, benches/buffer_phase.sp, -0.893 deg). It is one constant for every part and corner.
-BUFFER_PHASE_DEG = -0.89
+# (buffer bench, benches/buffer_phase.sp, -1.182 deg). It is one constant for every part and corner.
+BUFFER_PHASE_DEG = -1.18
 
 
 def tone_phase_deg(time, stimulus, response, frequency=TONE_HZ, periods=MEASURE_PERIODS):
