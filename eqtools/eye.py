@@ -98,3 +98,17 @@ def measure(time, wave, bits, bit_time, start, latencies=range(0, 8)):
     if drift > DRIFT_LIMIT:
         raise EyeError(f"baseline drifts by {100 * drift:.2f} % of the level difference")
     return value, offset, latency, drift
+
+
+def slicer_errors(time, decision, instants, bits):
+    """Decisions that differ from bits, read at the instants from a differential decision (one above zero)."""
+    time, decision = np.asarray(time, dtype=float), np.asarray(decision, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if len(time) != len(decision) or len(time) < 2 or not np.all(np.isfinite(decision)) or np.any(np.diff(time) <= 0):
+        raise EyeError("the decision record is garbled")
+    if len(instants) != len(bits) or len(bits) == 0:
+        raise EyeError("every bit needs one read instant")
+    if np.min(instants) < time[0] or np.max(instants) > time[-1]:
+        raise EyeError("the read instants fall outside the record")
+    read = np.interp(instants, time, decision) > 0
+    return int(np.sum(read != (np.asarray(bits) == 1)))

@@ -77,3 +77,45 @@ def test_garbled_records_fail():
         eye.measure(time[:50], wave[:50], bits[127:], BIT, start=127 * BIT)
     with pytest.raises(ValueError):
         waveform.read_wrdata(CASES / "garbled_wrdata.txt", ["outp", "outn"])
+
+
+def decisions(bits, flipped=(), step=0.1e-9, read_delay=2e-9):
+    """A latch output that takes each bit 1 ns after its clock fall at k * BIT, with some bits flipped."""
+    time = np.arange(0, (len(bits) + 1) * BIT, step)
+    index = np.clip(((time - 1e-9) // BIT).astype(int), 0, len(bits) - 1)
+    values = np.array([1 - bit if k in flipped else bit for k, bit in enumerate(bits)])
+    wave = np.where(values[index] == 1, 1.8, -1.8)
+    wave[time < 1e-9] = -1.8
+    return time, wave, BIT * np.arange(len(bits)) + read_delay
+
+
+def test_slicer_errors_count_flipped_decisions():
+    bits = eye.prbs7(40)
+    time, wave, instants = decisions(bits, flipped=(3, 17, 30))
+    assert eye.slicer_errors(time, wave, instants, bits) == 3
+    time, wave, instants = decisions(bits)
+    assert eye.slicer_errors(time, wave, instants, bits) == 0
+
+
+def test_slicer_errors_see_a_swapped_sign_and_an_early_read():
+    bits = eye.prbs7(40)
+    time, wave, instants = decisions(bits)
+    assert eye.slicer_errors(time, -wave, instants, bits) == len(bits)
+    # read before the latch has taken its bit, every decision is the previous bit's
+    early = eye.slicer_errors(time, wave, instants - 1.5e-9, bits)
+    assert early == sum(1 for k in range(len(bits)) if bits[k] != (bits[k - 1] if k else 0))
+
+
+def test_slicer_errors_refuse_garbled_records():
+    bits = eye.prbs7(40)
+    time, wave, instants = decisions(bits)
+    broken = wave.copy()
+    broken[50] = np.nan
+    with pytest.raises(eye.EyeError):
+        eye.slicer_errors(time, broken, instants, bits)
+    with pytest.raises(eye.EyeError):
+        eye.slicer_errors(time[:100], wave[:100], instants, bits)
+    with pytest.raises(eye.EyeError):
+        eye.slicer_errors(time, wave, instants[:-1], bits)
+    with pytest.raises(eye.EyeError):
+        eye.slicer_errors(time[::-1], wave, instants, bits)
