@@ -21,9 +21,11 @@ FIRST_BIT     = 5e-9
 PIN_SWING     = 0.4          # V differential peak to peak at the pins, long runs
 HARMONICS     = 1270         # up to 400 MHz
 LENGTH_M      = 100
-# 3 sigma of the output offset (3 mV sigma, the budget of the plan) and of the slicer
-# (5 mV sigma from its block run), added in power
-OFFSET_3SIGMA = 3 * math.hypot(3e-3, 5e-3)
+
+# Offsets applied at the slicer, 3 sigma each, added in power
+MACRO_OFFSET_3SIGMA  = 12e-3     # limit of the offset_eye row (offset bench, 30 samples)
+SLICER_OFFSET_3SIGMA = 17.9e-3   # slicer_offset row, 30 samples at tt: mean +- 3 sigma from -17.2 to +17.9 mV
+OFFSET_3SIGMA        = math.hypot(MACRO_OFFSET_3SIGMA, SLICER_OFFSET_3SIGMA)
 
 LINEAR_DECK = """
 .include $ROOT/benches/macro_tb.spice
@@ -56,15 +58,16 @@ xcable sp sn srcp srcn 0 cat5_{length}m
 .param code = {code}
 .param trimcode = {trimcode}
 
-* slicer sees the pins with the allowed offset in series, clocked through 50 ohm
+* slicer sees the pins with the allowed offset in series, clocked through 50 ohm from one bit
+* before the measured pattern, and held in reset before that
 vclkd clkd 0 dc {{vdd}} pulse({{vdd}} 0 {clock_fall:.6g} 0.1n 0.1n {clock_low:.6g} {bit:.6g})
 rclk  clkd clk 50
 .control
-save v(outp) v(outn) v(decp) v(clk)
-* the default tolerance is enough for levels read to a millivolt, and halves the run time
-option reltol=1e-3
-tran 0.1n {stop:.6g} 0 0.2n
-wrdata {folder}/eye.txt v(outp)-v(outn) v(decp) v(clk)
+save v(outp) v(outn) v(decp) v(decn)
+* Keep the configuration's reltol of 1e-4. At 1e-3 the step control through the latch's first
+* nanosecond flips decisions on inputs of up to 4 mV. The 0.5 ns step limit pays for it.
+tran 0.1n {stop:.6g} 0 0.5n
+wrdata {folder}/eye.txt v(outp)-v(outn) v(decp)-v(decn)
 .endc
 """
 
@@ -104,8 +107,9 @@ def periodic_waveform(bits, through):
 def choose_code(folder, header, netlist, trimcode, amplitude):
     """The code for this cable, from the eye predicted by the macro's own transfer at every code.
 
-    Only codes whose predicted eye height clears the allowed offsets on both sides are candidates.
-    Of those, the one with the widest normalised eye is taken, the larger height breaking a tie.
+    Only codes whose lowest one and highest zero both clear the allowed offset from zero are candidates,
+    because the slicer's threshold sits at zero and not in the middle of the eye. Of those, the one with
+    the widest normalised eye is taken, the larger height breaking a tie.
     """
     first = 1.0 / (PATTERN_BITS * BIT_TIME)
     simrun.run(folder, "linear", header, netlist,
@@ -126,11 +130,13 @@ def choose_code(folder, header, netlist, trimcode, amplitude):
         ones, zeros = samples[np.asarray(bits) == 1], samples[np.asarray(bits) == 0]
         height = np.min(ones) - np.max(zeros)
         middle = (np.min(ones) + np.max(zeros)) / 2
-        print(f"code {code}: predicted eye {100 * value:.1f} %, height {1000 * height:.1f} mV")
-        predicted.append((code, height, value, offset, middle))
-    usable = [one for one in predicted if one[1] > 2 * OFFSET_3SIGMA]
+        margin = min(np.min(ones), -np.max(zeros)) - OFFSET_3SIGMA
+        print(f"code {code}: predicted eye {100 * value:.1f} %, height {1000 * height:.1f} mV, "
+              f"margin {1000 * margin:.2f} mV")
+        predicted.append((code, height, value, offset, middle, margin))
+    usable = [one[:5] for one in predicted if one[5] > 0]
     if not usable:
-        raise ValueError(f"no code has a predicted eye height above {2000 * OFFSET_3SIGMA:.1f} mV")
+        raise ValueError(f"no code clears {1000 * OFFSET_3SIGMA:.1f} mV of offset on both sides")
     return max(usable, key=lambda one: (one[2], one[1]))
 
 
@@ -149,7 +155,7 @@ def main():
 
     # the offset goes against the nearer level, the clock falls at the predicted best phase
     toward = OFFSET_3SIGMA if middle > 0 else -OFFSET_3SIGMA
-    sample_time = FIRST_BIT + offset % BIT_TIME
+    sample_time = FIRST_BIT + offset % BIT_TIME + (PATTERN_BITS - 1) * BIT_TIME
     stream = bits * 2 + bits[:8]
     pwl_p, start_p = source_pwl(stream, amplitude, 1)
     pwl_n, start_n = source_pwl(stream, amplitude, -1)
@@ -160,16 +166,14 @@ def main():
     body += f"\n.param slicer_offset = {toward:.6g}\n"
     simrun.run(folder, "eye", header.read_text(), netlist, body, minutes=40)
 
-    time, columns = waveform.read_wrdata(folder / "eye.txt", ["out", "decision", "clock"])
+    time, columns = waveform.read_wrdata(folder / "eye.txt", ["out", "decision"])
     start = FIRST_BIT + PATTERN_BITS * BIT_TIME
     value, sample_offset, latency, drift = eye.measure(time, columns["out"], bits, BIT_TIME, start)
     print(f"eye: latency {latency} bits, sampled {1e9 * (sample_offset % BIT_TIME):.2f} ns into the bit, drift {100 * drift:.2f} %")
 
-    errors = 0
-    for index, bit in enumerate(bits):
-        decided_at = start + offset + index * BIT_TIME + BIT_TIME * 0.75
-        decision = np.interp(decided_at, time, columns["decision"]) > float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-        errors += int(decision != bool(bit))
+    # the latch holds each decision through the reset half of the clock, where it is read
+    reads = start + offset + BIT_TIME * (np.arange(PATTERN_BITS) + 0.75)
+    errors = eye.slicer_errors(time, columns["decision"], reads, bits)
     print(f"code_100m = {code}")
     print(f"trim_code = {trimcode}")
     print(f"eye_open_pct = {100 * value:.3f}")
