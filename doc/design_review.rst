@@ -180,5 +180,6 @@ that held is listed in the table below.
    * - R4
      - At code 0 and a short cable a 400 mVpp NRZ edge drives n2 to about twice its linear range.
      - moderate
-     - Not built yet. The edge run at code 0, short cable, 1.62 V and -40 C is on the pending list.
-     - not yet run
+     - Buffer sinks resized for more room below the outputs. The edge run at code 0 with no cable,
+       1.62 V and -40 C holds the sinks' headroom and the slicer decisions, and reports the n2 peak.
+     - edge bench (rows edge_sink_headroom, edge_slicer_decisions, edge_n2_peak)
