@@ -90,7 +90,7 @@ foreach trim 0 31
       if phase_fc <= -180
         let pm_deg = 0
       end
-      echo "n$node loop, trim $trim code $boost: return ratio at 1 Hz $&loop[0], crossover $&fc Hz at $&phase_fc deg"
+      echo "n$node loop, trim $trim code $boost: crossover $&fc Hz at $&phase_fc deg"
       print lf_phase_deg pm_deg
       destroy $vplot
       destroy all

@@ -1,4 +1,5 @@
-* noise.sp   Input-referred noise at 10 MHz, code 0, both trim ends
+* noise.sp   Input-referred noise at 10 MHz, code 0, trimmed
+* benches/at_trim.py runs the trim loop at the tester's code for the corner
 .include macro_tb.spice
 * balun source, noiseless 50 ohm per side
 vsrc  sd 0 dc 0 ac 1

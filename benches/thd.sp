@@ -1,4 +1,5 @@
-* thd.sp   THD at 200 mVpp differential, 5 MHz, code 0, both trim ends
+* thd.sp   THD at 200 mVpp differential, 5 MHz, code 0, trimmed
+* benches/at_trim.py runs the trim loop at the tester's code for the corner
 .include macro_tb.spice
 * 100 mV peak per side at 5 MHz, 50 ohm per side
 vsrcp sp 0 dc 0 sin(0 0.05 5meg 0 0 0)

@@ -203,3 +203,15 @@ the zeros unequal and moved the -90 deg point that the tester trims to by +10 %.
 G_2b now gets 1.1 times the Iz of the loop cells from eq_bias, which adds damping without touching
 the numerator. Q at mid trim and code 0 was then 0.692 (ss), 0.719 (tt) and 0.752 (ff) in the same
 AC run of the core.
+
+19 Common mode of n2 under mismatch
+-----------------------------------
+
+In the first run of the startup_app bench (30 samples at tt) every sample powered up and settled in
+about 3 us, but n2 ended up to 38 mV from vcm in 5 samples, against the 20 mV of the start-up
+criterion. The OTA input pair (1/1 um) and its loads (1/0.5 um) set an input offset of about 8 mV
+sigma, and the low DC gain of the n2 loop (25 to 50) let the residue of the cells' mismatch through.
+The pair went to 2/2 um and the loads to 2/1 um, the same W/L as the source unit so the balance
+current is unchanged. Over 12 samples of an operating point run of the core at code 15, the sigma of
+the common mode fell from 9.3 to 4.9 mV at n1 and from 19.0 to 10.5 mV at n2, the DC gain of the n2
+loop doubled, and the margins stayed at 72 deg or more at tt, ss and ff.

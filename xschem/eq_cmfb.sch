@@ -92,31 +92,32 @@ T {Weak lvt diode at 5 uA, vcasc = vdd - 1.3 V,
 leaves 0.4 V across M9 and M10 at ss} 1260 -580 0 0 0.2 0.2 {}
 
 T {Five-transistor OTA} 640 -380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -250 0 0 {name=M5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -250 0 0 {name=M5 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 1 {name=l45 lab=mirror}
 C {lab_pin.sym} 680 -250 0 0 {name=l46 lab=mid}
 C {lab_pin.sym} 720 -220 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 720 -250 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -250 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -250 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 970 -280 0 1 {name=l49 lab=gate}
 C {lab_pin.sym} 930 -250 0 0 {name=l50 lab=vcm}
 C {lab_pin.sym} 970 -220 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 970 -250 0 1 {name=l52 lab=vss}
 T {Low Vt keeps the tail in saturation.
-Small gate on mid, gm 30 uS} 1010 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+2/2 halves the input offset against 1/1,
+which sets the common mode under mismatch} 1010 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=M7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 720 -470 0 1 {name=l54 lab=mirror}
 C {lab_pin.sym} 680 -500 0 0 {name=l55 lab=mirror}
 C {lab_pin.sym} 720 -500 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -500 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -500 0 0 {name=M8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 970 -530 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 970 -470 0 1 {name=l58 lab=gate}
 C {lab_pin.sym} 930 -500 0 0 {name=l59 lab=mirror}
 C {lab_pin.sym} 970 -500 0 1 {name=l60 lab=vdd}
-T {Unit of the correction sources. Low Vt
-keeps the OTA output well above the tail
-at ss, 1.62 V, -40 C} 760 -620 0 0 0.2 0.2 {}
+T {Same W/L as the source unit at twice the
+length, for twice the OTA gain. Low Vt keeps
+the OTA output above the tail at ss, -40 C} 760 -620 0 0 0.2 0.2 {}
 
 T {Correction sources} 1400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -500 0 0 {name=M9 L=0.5 W=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
