@@ -183,3 +183,87 @@ that held is listed in the table below.
      - Buffer sinks resized for more room below the outputs. The edge run at code 0 with no cable,
        1.62 V and -40 C holds the sinks' headroom and the slicer decisions, and reports the n2 peak.
      - edge bench (rows edge_sink_headroom, edge_slicer_decisions, edge_n2_peak)
+
+6 Review of the first transistor cut
+------------------------------------
+
+The netlists, benches and results of the first cut were read against the specification, the cmfb
+bench was rerun and the clean-clone CI run was timed. The findings are listed in the table below.
+A run named "not yet run" does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ladder test compared fitted element values to 0.1 %, and a clean clone on another machine
+       rebuilt two milliohm arm resistors far off, so CI stopped before sign-off.
+     - serious
+     - Ladder fit made well-posed (plain-capacitor tail, fixed end resistor, weak pull to a start
+       ladder). Tests compare loss, response against the committed ladder and output impedance,
+       and reject stale ladders. `make test` builds its own venv.
+     - test_cat5 (stale ladder cases in tests/cases), `make test` from a clean clone
+   * - C2
+     - The n1 return ratio was negative at 1 Hz at code 15 and rose through +180 deg at code 0, and
+       the bench folded the phase. The latch at ff and -40 C was the large-signal form.
+     - serious
+     - Fixed sinks of 30 uA beside the CMFB sources (two-way correction), G_1a as eq_gms with the
+       opposite common-mode sign, so the n1-n2 common-mode loop has negative gain. The bench
+       follows the phase without folding and fails a loop that does not start real and positive or
+       that crosses over outside -180 to 0 deg.
+     - cmfb bench (rows cmfb_pm, cmfb_lf, cmfb_step) at every corner and both trim ends;
+       startup_ff_cold row; startup_app row (30 samples, application network, code 15)
+   * - C3
+     - The eye bench used the plan's 3 mV macro offset and an unmeasured 5 mV slicer sigma.
+     - serious
+     - Slicer offset bench of its own, project row offset_eye (3 sigma at most 12 mV), eye bench
+       using that row's limit and the slicer bench's figure. The slicer errors came from the eye
+       transient's 1e-3 tolerance and from a code rule that tested the total height only. The
+       macro offset was cut from 10.1 to 7.2 mV sigma, which is still short of the 3 mV plan.
+     - slicer bench (slicer_offset row), offset bench (offset_eye row, still missed), eye bench
+       (slicer_decisions row)
+   * - C4
+     - Q of 0.81 to 0.84 from the servos' excess phase.
+     - serious
+     - The damping cell G_2b gets 1.1 times the Iz of the loop cells. A lead resistor was tried and
+       dropped, because it made the zeros unequal and moved the tester's -90 deg point.
+     - trim bench (q_factor row) on the schematic; the extracted core is not drawn yet
+   * - C5
+     - Benches ran at mid trim at ss and ff, where no trimmed part runs.
+     - moderate
+     - Noise and THD run at the code of their own tester search. The dac, gmloop, buffer and cmfb
+       benches run at both ends of the trim range.
+     - noise, thd, dac, gmloop, buffer and cmfb benches
+   * - C6
+     - The CMFB cascode bias fell to 0.089 V at ss.
+     - moderate
+     - lvt diode of 0.5/2 um and lvt cascodes, vcasc 0.26 V at ss and 0.52 V at tt.
+     - cmfb bench (prints vcasc)
+   * - C7
+     - The buffer outputs at 0.23 V at ss left 80 to 110 mV below them.
+     - moderate
+     - Followers and sinks widened, 190 mV of room at ss. The edge itself still drives the sinks out
+       of saturation for a few ns, which the buffer alone cannot mend.
+     - edge bench (edge_sink_headroom row, still missed)
+   * - C8
+     - The edge run of R4 did not exist.
+     - moderate
+     - Built: code 0, no cable, 400 mVpp NRZ, 1.62 V and -40 C.
+     - edge bench
+   * - C9
+     - The spread of gm4 at code 15 was not known.
+     - moderate
+     - 9 of 29 samples had a half of slice group 0 resting in a dead bias state. The start-up sink on
+       vcn is now twice as long, after which kz15 has a sigma of 0.0069 over 30 samples.
+     - the run of K_z and boost at code 15 under mismatch in doc/runs
+   * - C10
+     - CI's sign-off took 87 minutes on 8 cores.
+     - serious
+     - The tester search runs in one ngspice process with settled short tones and fewer steps, and
+       the held-code deck makes only what its rows read.
+     - the time of the clean-clone CI run, in README
