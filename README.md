@@ -30,7 +30,7 @@ A cross (x) marks an output whose difference signal is inverted. The core `eq_bi
 transconductors, the DAC, two CMFB loops and the MIM arrays. The macro adds the bias block and the
 source-follower buffer.
 
-The main values of the first cut are listed in the table below.
+The main values of the circuit are listed in the table below.
 
 | Quantity | Value |
 |---|---|
@@ -41,6 +41,9 @@ The main values of the first cut are listed in the table below.
 | Trim | Iz = Iu (36 + t), t = 0 to 31 |
 | Boost DAC | 16 - code of 16 slices active in eq_gmt |
 | CMFB sensing | 600 kohm per side, res_high_po |
+| CMFB correction | 12 lvt sources and 30 uA fixed sinks per side, so each output can source and sink |
+| Common-mode cancellation | sinks at 1.1 of the leg currents, 0.9 in G_1a (eq_gms), so the n1-n2 common-mode loop has negative gain |
+| Damping cell G_2b | 1.1 times the Iz of the loop cells, for Q near 0.707 with the servos' excess phase |
 
 ## 2 Results
 
@@ -109,10 +112,10 @@ The folders are listed in the table below.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf schematics and symbols: eq_gm, eq_gmt, eq_dac, eq_cmfb, eq_caps, eq_bias, eq_buf |
+| `xschem/` | leaf schematics and symbols: eq_gm, eq_gms, eq_gmt, eq_dac, eq_cmfb, eq_caps, eq_bias, eq_buf |
 | `spice/` | hand-written levels: eq_biquad (core), boost_eq (macro) |
 | `benches/` | ngspice decks, command benches, the StrongARM slicer and the generated CAT5 ladders |
 | `eqtools/` | product scripts: trim tester, eye measurement, CAT5 ladder generator |
 | `tests/` | pytest of the product scripts, with `cases/` and `faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and failure notes |
+| `doc/` | design review table, failure notes, attempt records and recorded runs |
