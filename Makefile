@@ -19,7 +19,7 @@ endif
 LEAVES   := eq_gm eq_gms eq_gmt eq_dac eq_cmfb eq_caps eq_bias eq_buf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists ladders eye test pytest signoff clean
+.PHONY: all netlists layout ladders eye test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -36,6 +36,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/xschem --netlist_filename $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Layout in Magic, one script a drawn block, run in build/layout
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/eq_*.tcl))
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# A Tcl error stops the script before its last step, which writes the GDS
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	    < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Python environment

@@ -1,18 +1,21 @@
 * cmfb.sp   Common-mode loops of n1 and n2: return ratio and step
 
-* The core is wired here as in eq_biquad and boost_eq, with the correction
-* outputs of each CMFB brought out through the injection sources.
+* The core is wired as in boost_eq, except that the correction outputs of its
+* CMFB loops are brought out through the injection sources.
 .include ../spice/eq_biquad.spice
 .include tb_env.spice
 
 xbias vdd 0 iref trim4 trim3 trim2 trim1 trim0 vb1 vb0 vcmref vcm vcp
 + iz3 iz2 iz1 iz0 icm1 icm0 ibuf ibuf eq_bias
-xint  vdd 0 inp inn n1p n1n n2p n2n vb1 vb0 vcp iz0 iz1 iz2 iz3
-+ boost3 boost2 boost1 boost0 eq_integrators
-xcm1  vdd 0 n1p n1n c1p c1n vcmref icm0 eq_cmfb
-xcm2  vdd 0 n2p n2n c2p c2n vcmref icm1 eq_cmfb
+xcore vdd 0 inp inn n1p n1n n2p n2n c1p c1n c2p c2n vb1 vb0 vcmref vcp
++ iz0 iz1 iz2 izg4 izg3 izg2 izg1 izg0 icm0 icm1 eq_biquad
+xdac  vdd 0 iz3 izg4 izg3 izg2 izg1 izg0 boost3 boost2 boost1 boost0 eq_dac
 xbuf  vdd 0 n2p n2n outp outn ibuf eq_buf
-cwvcm  vcmref 0 40f
+cwg4   izg4   0 20f
+cwg3   izg3   0 20f
+cwg2   izg2   0 20f
+cwg1   izg1   0 20f
+cwg0   izg0   0 20f
 cwoutp outp   0 50f
 cwoutn outn   0 50f
 cwibuf ibuf   0 20f
@@ -35,7 +38,7 @@ rsrcn sn srcn 50
 vclk clk 0 {vdd}
 
 .control
-save c1p c2p n1p n1n n2p n2n i(vi1p) i(vi2p) xcm1.vcasc xcm1.gate xcm2.gate
+save c1p c2p n1p n1n n2p n2n i(vi1p) i(vi2p) xcore.xcm1.vcasc xcore.xcm1.gate xcore.xcm2.gate
 
 foreach trim 0 31
   foreach boost 0 15
@@ -45,9 +48,9 @@ foreach trim 0 31
 
     * operating point of the correction outputs
     op
-    let vcasc_v = v(xcm1.vcasc)
-    let gate1_v = v(xcm1.gate)
-    let gate2_v = v(xcm2.gate)
+    let vcasc_v = v(xcore.xcm1.vcasc)
+    let gate1_v = v(xcore.xcm1.gate)
+    let gate2_v = v(xcore.xcm2.gate)
     let corr1_ua = i(vi1p) * 1e6
     let corr2_ua = i(vi2p) * 1e6
     echo "trim $trim code $boost: vcasc $&vcasc_v V, OTA outputs $&gate1_v V and $&gate2_v V, net correction $&corr1_ua uA (n1) and $&corr2_ua uA (n2)"

@@ -18,7 +18,7 @@ vclk clk 0 {vdd}
 .param rbias = 10k
 
 .control
-save v(xmacro.xcore.n1p) v(xmacro.xcore.n1n) v(xmacro.n2p) v(xmacro.n2n)
+save v(xmacro.n1p) v(xmacro.n1n) v(xmacro.n2p) v(xmacro.n2n)
 + v(xmacro.vcmref) v(outp) v(outn) v(inp) v(inn) i(vsupply) v(vddsrc)
 
 * static operating point and 1 MHz gain of each code (plots op1..op4, ac1..ac4)
@@ -45,7 +45,7 @@ tran 2n 34u 0 5n
 let idd = -i(vsupply)
 let outd = v(outp) - v(outn)
 let pind = v(inp) - v(inn)
-let cm1 = (v(xmacro.xcore.n1p) + v(xmacro.xcore.n1n)) / 2 - v(xmacro.vcmref)
+let cm1 = (v(xmacro.n1p) + v(xmacro.n1n)) / 2 - v(xmacro.vcmref)
 let cm2 = (v(xmacro.n2p) + v(xmacro.n2n)) / 2 - v(xmacro.vcmref)
 let off_cm = (abs(cm1) gt 0.02) or (abs(cm2) gt 0.02)
 

@@ -14,7 +14,7 @@ vclk clk 0 {vdd}
 .param rbias = 200k
 
 .control
-save v(xmacro.xcore.n1p) v(xmacro.xcore.n1n) v(xmacro.n2p) v(xmacro.n2n)
+save v(xmacro.n1p) v(xmacro.n1n) v(xmacro.n2p) v(xmacro.n2n)
 + v(xmacro.vcmref) v(outp) v(outn) i(vsupply)
 
 * The pins start at 0 V and charge through 200 kohm, so eq_gmt comes up
@@ -26,7 +26,7 @@ alter @vsupply[pwl] = [ 0 0 1u $&supply 150u $&supply ]
 tran 20n 150u 0 50n
 
 let idd = -i(vsupply)
-let cm1 = (v(xmacro.xcore.n1p) + v(xmacro.xcore.n1n)) / 2 - v(xmacro.vcmref)
+let cm1 = (v(xmacro.n1p) + v(xmacro.n1n)) / 2 - v(xmacro.vcmref)
 let cm2 = (v(xmacro.n2p) + v(xmacro.n2n)) / 2 - v(xmacro.vcmref)
 let outd = v(outp) - v(outn)
 meas tran idd_end avg idd from = 145u to = 150u

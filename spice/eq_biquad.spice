@@ -1,17 +1,20 @@
 * ---------------------------------------------------------------------------
-* eq_biquad.spice   Biquad core: transconductors, DAC, CMFB, capacitors
+* eq_biquad.spice   Biquad core: transconductors, CMFB loops, capacitors
 * ---------------------------------------------------------------------------
-
-* ---------------------------------------------------------------------------
-* Integrators without their CMFB loops
-* ---------------------------------------------------------------------------
+* The core is the drawn block. The boost DAC stays at the macro level and feeds
+* the five group currents izg4 to izg0 of G_1b.
+*
 * Crossed outputs invert the difference signal:
 *   n1 = -(gm4 vin + gmax v2) / (s C1),   n2: s C2 (v2 - vin) = gmax (v1 - v2)
-.subckt eq_integrators vdd vss inp inn n1p n1n n2p n2n vb1 vb0 vcp iz2a iz1a iz2b izdac b3 b2 b1 b0
+*
+* The correction outputs of the two CMFB loops are pins of their own (c1p, c1n,
+* c2p, c2n), which the macro joins to n1 and n2. A bench can so break each
+* common-mode loop at the core's pins, on the extracted core too.
+.subckt eq_biquad vdd vss inp inn n1p n1n n2p n2n c1p c1n c2p c2n vb1 vb0 vcm vcp
++ iz2a iz1a iz2b izg4 izg3 izg2 izg1 izg0 icm1 icm2
 
 * input, tunable, crossed into n1
 xgm4  vdd vss inp inn n1n n1p vb1 vb0 izg4 izg3 izg2 izg1 izg0 vcp eq_gmt
-xdac  vdd vss izdac izg4 izg3 izg2 izg1 izg0 b3 b2 b1 b0 eq_dac
 
 * loop cells. G_1a sinks less than it sources on common mode, so the
 * n1-n2 common-mode loop through G_1a and G_2a has negative gain.
@@ -21,7 +24,11 @@ xg2b  vdd vss n2p n2n n2n n2p vb1 vb0 iz2b vcp eq_gm
 
 xcaps vss n1p n1n n2p n2n inp inn eq_caps
 
-* estimated wire loads
+* common-mode loops: sense the integrator node, correct through c1 and c2
+xcm1  vdd vss n1p n1n c1p c1n vcm icm1 eq_cmfb
+xcm2  vdd vss n2p n2n c2p c2n vcm icm2 eq_cmfb
+
+* estimated wire loads of the core as a schematic
 cwn1p n1p  vss 40f
 cwn1n n1n  vss 40f
 cwn2p n2p  vss 40f
@@ -31,19 +38,5 @@ cwinn inn  vss 30f
 cwvb1 vb1  vss 60f
 cwvb0 vb0  vss 60f
 cwvcp vcp  vss 60f
-cwg4  izg4 vss 20f
-cwg3  izg3 vss 20f
-cwg2  izg2 vss 20f
-cwg1  izg1 vss 20f
-cwg0  izg0 vss 20f
-.ends eq_integrators
-
-* ---------------------------------------------------------------------------
-* Core with one CMFB loop on each integrator node
-* ---------------------------------------------------------------------------
-.subckt eq_biquad vdd vss inp inn n2p n2n vb1 vb0 vcm vcp iz2a iz1a iz2b izdac icm1 icm2 b3 b2 b1 b0
-xint  vdd vss inp inn n1p n1n n2p n2n vb1 vb0 vcp iz2a iz1a iz2b izdac b3 b2 b1 b0 eq_integrators
-xcm1  vdd vss n1p n1n n1p n1n vcm icm1 eq_cmfb
-xcm2  vdd vss n2p n2n n2p n2n vcm icm2 eq_cmfb
-cwvcm vcm vss 40f
+cwvcm vcm  vss 40f
 .ends eq_biquad
