@@ -19,7 +19,7 @@ endif
 LEAVES   := eq_gm eq_gms eq_gmt eq_dac eq_cmfb eq_caps eq_bias eq_buf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout ladders eye test pytest signoff clean
+.PHONY: all netlists layout pex ladders eye test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -53,6 +53,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	    < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
+
+# Magic's extraction of the drawn core with parallel fingers merged, and with the
+# hierarchy's slashes as underscores, the way benches name inner nets
+PEX := build/pex/eq_biquad.spice
+
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p build/pex
+	@rm -f build/pex/$*.raw.spice
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
+	    < /dev/null > $*.log 2>&1
+	@test -s build/pex/$*.raw.spice || { echo "Magic extracted nothing from $*, see build/pex/$*.log"; exit 1; }
+	sed '/^\*/!s#/#_#g' build/pex/$*.raw.spice > $@
 
 # ---------------------------------------------------------------------------
 # Python environment
