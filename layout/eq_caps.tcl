@@ -1,0 +1,366 @@
+# ---------------------------------------------------------------------------
+# eq_caps.tcl   Integrating and feedforward MIM array
+# ---------------------------------------------------------------------------
+
+# A copy left by an earlier run would be loaded and drawn over
+file delete -force eq_caps.mag
+
+drc off
+snap internal
+load eq_caps
+select top cell
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A via3 cut with m3 and m4 landings around it
+proc via3 {x1 y1 x2 y2} {
+    rect metal3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    rect metal4 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+
+proc pad {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+    puts [format "PIN %s %.3f %.3f" $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# ---------------------------------------------------------------------------
+# Unit capacitor
+# ---------------------------------------------------------------------------
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w 10 l 10 nx 1 ny 1
+set unit [lindex [cellname list children eq_caps] 0]
+select cell unit
+delete
+select clear
+
+# Unit geometry about its origin, in the generator's orientation
+set half_w      5.93
+set half_h      5.2
+set plate_left  -5.535
+set plate_right 4.075
+set strip_left  5.43
+set strip_right 5.91
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+# Inner 8 by 8: C2 fills the two centre columns and four cells beside them.
+# Parity of x + y splits every capacitor into its p and n halves, so each
+# half is point-symmetric about the centre and mirrors the other half.
+proc inner_net {x y} {
+    set c2 [expr {$x == 3 || $x == 4 || (($x == 2 || $x == 5) && ($y == 3 || $y == 4))}]
+    set p  [expr {($x + $y) % 2 == 0}]
+    if {$c2} {
+        return [list [expr {$p ? "n2p" : "n2n"}] [expr {$p ? "vinp" : "vinn"}]]
+    }
+    return [list [expr {$p ? "n1p" : "n1n"}] vss]
+}
+
+proc swap_half {net} {
+    return [string map {n1p n1n n1n n1p n2p n2n n2n n2p vinp vinn vinn vinp} $net]
+}
+
+# Top-plate tracks of each left inner column, nearest the column first
+set column_tracks {{n1p n1n} {n1p n1n} {n1p n1n n2p n2n} {n2p n2n}}
+
+set track_w     1.0
+set track_pitch 1.5
+set centre_gap  1.0
+
+# Column centres; the channel left of array column i holds its tracks
+set xs(0) [expr {4.8 + $half_w}]
+for {set i 1} {$i <= 4} {incr i} {
+    set count [llength [lindex $column_tracks [expr {$i - 1}]]]
+    set xs($i) [expr {$xs([expr {$i - 1}]) + 2 * $half_w + 2.4 + $track_pitch * $count}]
+}
+set xc [expr {$xs(4) + $half_w + $centre_gap / 2.0}]
+for {set i 5} {$i <= 9} {incr i} {
+    set xs($i) [expr {2 * $xc - $xs([expr {9 - $i}])}]
+}
+set width [expr {2 * $xc}]
+
+# Row centres; the channel between rows 4 and 5 carries no bus
+set ys(0) [expr {5.2 + $half_h}]
+for {set j 1} {$j <= 9} {incr j} {
+    set channel [expr {$j == 5 ? 1.2 : 6.4}]
+    set ys($j) [expr {$ys([expr {$j - 1}]) + 2 * $half_h + $channel}]
+}
+set array_top [expr {$ys(9) + $half_h}]
+set height    [expr {$array_top + 5.2}]
+
+# ---------------------------------------------------------------------------
+# Units
+# ---------------------------------------------------------------------------
+
+for {set i 0} {$i <= 9} {incr i} {
+    for {set j 0} {$j <= 9} {incr j} {
+        box [um $xs($i)] [um $ys($j)] [um $xs($i)] [um $ys($j)]
+        if {$i <= 4} {
+            getcell $unit child 0 0 parent [um $xs($i)] [um $ys($j)]
+        } else {
+            getcell $unit h child 0 0 parent [um $xs($i)] [um $ys($j)]
+        }
+        if {$i == 0 || $i == 9 || $j == 0 || $j == 9} {
+            set top($i,$j) vss
+            set bottom($i,$j) vss
+        } else {
+            lassign [inner_net [expr {$i - 1}] [expr {$j - 1}]] top($i,$j) bottom($i,$j)
+        }
+    }
+}
+
+# Mirror sign of a column: +1 left of the axis, -1 right of it
+proc side {i} {
+    return [expr {$i <= 4 ? 1 : -1}]
+}
+
+# ---------------------------------------------------------------------------
+# Dummy ring, top plate strapped to the bottom contact
+# ---------------------------------------------------------------------------
+
+for {set i 0} {$i <= 9} {incr i} {
+    for {set j 0} {$j <= 9} {incr j} {
+        if {$i != 0 && $i != 9 && $j != 0 && $j != 9} continue
+        set s [side $i]
+        set xa [expr {$xs($i) + $s * 4.0}]
+        set xb [expr {$xs($i) + $s * 5.5}]
+        rect metal4 [expr {min($xa, $xb)}] [expr {$ys($j) - 1.0}] [expr {max($xa, $xb)}] [expr {$ys($j) + 1.0}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Top plates: vertical met4 tracks beside each inner column
+# ---------------------------------------------------------------------------
+
+# Track k of array column i, as x1 x2
+proc track_x {i k} {
+    global xs half_w track_w track_pitch
+    set s [side $i]
+    set near [expr {$xs($i) - $s * ($half_w + 2.4 + $track_pitch * $k)}]
+    set far  [expr {$near - $s * $track_w}]
+    return [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
+}
+
+proc column_order {i} {
+    global column_tracks
+    if {$i <= 4} {
+        return [lindex $column_tracks [expr {$i - 1}]]
+    }
+    return [swap_half [lindex $column_tracks [expr {8 - $i}]]]
+}
+
+# Trunks on met3 below and above the array; p nets leave at the bottom, n nets at the top
+set trunk_y(n1p) {0.5 2.0}
+set trunk_y(n2p) {2.5 4.0}
+set trunk_y(n2n) [list [expr {$array_top + 1.2}] [expr {$array_top + 2.7}]]
+set trunk_y(n1n) [list [expr {$array_top + 3.2}] [expr {$array_top + 4.7}]]
+
+foreach net {n1p n1n n2p n2n} {
+    set trunk_left($net)  $width
+    set trunk_right($net) 0
+}
+
+for {set i 1} {$i <= 8} {incr i} {
+    set order [column_order $i]
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        set net [lindex $order $k]
+        lassign [track_x $i $k] x1 x2
+        lassign $trunk_y($net) ty1 ty2
+        if {[string index $net end] eq "p"} {
+            set y1 $ty1
+            set y2 [expr {$ys(8) + 0.5}]
+        } else {
+            set y1 [expr {$ys(1) - 0.5}]
+            set y2 $ty2
+        }
+        rect metal4 $x1 $y1 $x2 $y2
+        via3 [expr {$x1 + 0.3}] [expr {$ty1 + 0.3}] [expr {$x2 - 0.3}] [expr {$ty2 - 0.3}]
+        set trunk_left($net)  [expr {min($trunk_left($net), $x1)}]
+        set trunk_right($net) [expr {max($trunk_right($net), $x2)}]
+    }
+}
+
+foreach net {n1p n1n n2p n2n} {
+    lassign $trunk_y($net) ty1 ty2
+    rect metal3 $trunk_left($net) $ty1 $trunk_right($net) $ty2
+}
+
+# Stubs from each inner plate to its track; a far track is reached under
+# the nearer ones through a met3 hop
+for {set i 1} {$i <= 8} {incr i} {
+    set s [side $i]
+    set order [column_order $i]
+    set edge [expr {$xs($i) - $s * $half_w}]
+    set plate [expr {$xs($i) - $s * 5.4}]
+    for {set j 1} {$j <= 8} {incr j} {
+        set y $ys($j)
+        set k [lsearch $order $top($i,$j)]
+        lassign [track_x $i $k] x1 x2
+        if {$k == 0} {
+            set xa [expr {$s > 0 ? $x1 : $x2}]
+            rect metal4 [expr {min($xa, $plate)}] [expr {$y - 0.5}] [expr {max($xa, $plate)}] [expr {$y + 0.5}]
+            continue
+        }
+        set hop_near [expr {$edge - $s * 1.2}]
+        set hop_far  [expr {$edge - $s * 2.0}]
+        rect metal4 [expr {min($hop_far, $plate)}] [expr {$y - 0.5}] [expr {max($hop_far, $plate)}] [expr {$y + 0.5}]
+        set xa [expr {$s > 0 ? $x1 : $x2}]
+        rect metal3 [expr {min($xa, $hop_near)}] [expr {$y - 0.4}] [expr {max($xa, $hop_near)}] [expr {$y + 0.4}]
+        set vx [expr {$edge - $s * 1.6}]
+        rect via3 [expr {$vx - 0.2}] [expr {$y - 0.2}] [expr {$vx + 0.2}] [expr {$y + 0.2}]
+        via3 [expr {$x1 + 0.3}] [expr {$y - 0.2}] [expr {$x2 - 0.3}] [expr {$y + 0.2}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Bottom plates: horizontal met3 buses between the rows
+# ---------------------------------------------------------------------------
+
+# Trunks on met4 at both sides: vinp and vinn outside, vss inside
+set side_x(vinp) {0.5 2.0}
+set side_x(vssl) {2.5 4.0}
+set side_x(vssr) [list [expr {$width - 4.0}] [expr {$width - 2.5}]]
+set side_x(vinn) [list [expr {$width - 2.0}] [expr {$width - 0.5}]]
+
+# Bus span of each net: vinp from its trunk across the inner columns, vinn mirrored
+set bus_x(vinp) [list 0.5 [expr {$xs(8) + $half_w}]]
+set bus_x(vinn) [list [expr {$xs(1) - $half_w}] [expr {$width - 0.5}]]
+set bus_x(vss)  [list 2.5 [expr {$width - 2.5}]]
+
+# Track k of channel c (between rows c and c + 1), as y1 y2. Channels below
+# the middle are fed from the row above, those above it from the row below.
+proc bus_y {c k} {
+    global ys half_h track_w track_pitch
+    if {$c <= 3} {
+        set near [expr {$ys([expr {$c + 1}]) - $half_h - 1.2 - $track_pitch * $k}]
+        return [list [expr {$near - $track_w}] $near]
+    }
+    set near [expr {$ys($c) + $half_h + 1.2 + $track_pitch * $k}]
+    return [list $near [expr {$near + $track_w}]]
+}
+
+proc bus_order {c} {
+    return [expr {$c <= 3 ? {vinp vinn vss} : {vinn vinp vss}}]
+}
+
+set side_span(vinp) {}
+set side_span(vinn) {}
+set side_span(vss)  {}
+foreach c {0 1 2 3 5 6 7 8} {
+    set order [bus_order $c]
+    for {set k 0} {$k < 3} {incr k} {
+        set net [lindex $order $k]
+        lassign [bus_y $c $k] y1 y2
+        lassign $bus_x($net) x1 x2
+        rect metal3 $x1 $y1 $x2 $y2
+        if {$net eq "vss"} {
+            foreach trunk {vssl vssr} {
+                lassign $side_x($trunk) tx1 tx2
+                via3 [expr {$tx1 + 0.3}] [expr {$y1 + 0.3}] [expr {$tx2 - 0.3}] [expr {$y2 - 0.3}]
+            }
+        } else {
+            lassign $side_x($net) tx1 tx2
+            via3 [expr {$tx1 + 0.3}] [expr {$y1 + 0.3}] [expr {$tx2 - 0.3}] [expr {$y2 - 0.3}]
+        }
+        lappend side_span($net) $y1 $y2
+    }
+}
+
+foreach {trunk net} {vinp vinp vinn vinn vssl vss vssr vss} {
+    lassign $side_x($trunk) tx1 tx2
+    set y1 [tcl::mathfunc::min {*}$side_span($net)]
+    set y2 [tcl::mathfunc::max {*}$side_span($net)]
+    if {$trunk eq "vssl"} {set y1 0.0}
+    rect metal4 $tx1 $y1 $tx2 $y2
+}
+
+# Jumpers on met4 from each bottom contact down or up to its bus
+for {set i 0} {$i <= 9} {incr i} {
+    set s [side $i]
+    set ja [expr {$xs($i) + $s * 5.31}]
+    set jb [expr {$xs($i) + $s * $strip_right}]
+    set jx1 [expr {min($ja, $jb)}]
+    set jx2 [expr {max($ja, $jb)}]
+    for {set j 0} {$j <= 9} {incr j} {
+        if {$j == 0 || ($j >= 5 && $j <= 8)} {
+            set c $j
+            set up 1
+        } else {
+            set c [expr {$j - 1}]
+            set up 0
+        }
+        set k [lsearch [bus_order $c] $bottom($i,$j)]
+        lassign [bus_y $c $k] y1 y2
+        if {$up} {
+            rect metal4 $jx1 [expr {$ys($j) + 5.0}] $jx2 $y2
+        } else {
+            rect metal4 $jx1 $y1 $jx2 [expr {$ys($j) - 5.0}]
+        }
+        via3 [expr {$jx1 + 0.1}] [expr {$y1 + 0.3}] [expr {$jx2 - 0.1}] [expr {$y2 - 0.3}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+# vss on the left trunk's foot, below the array
+pad vss metal3 2.25 0.0 4.25 2.0
+via3 2.8 0.5 3.7 1.5
+
+# Top-plate nets on met4 at the bottom and top edges
+set x $xs(3)
+pad n1p metal4 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] 2.0
+via3 [expr {$x - 0.5}] 0.8 [expr {$x + 0.5}] 1.7
+set x $xs(6)
+pad n1n metal4 [expr {$x - 1.0}] [expr {$height - 2.0}] [expr {$x + 1.0}] $height
+via3 [expr {$x - 0.5}] [expr {$height - 1.7}] [expr {$x + 0.5}] [expr {$height - 0.8}]
+set x $xs(4)
+pad n2p metal4 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] 2.0
+rect metal4 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] 4.0
+via3 [expr {$x - 0.5}] 2.8 [expr {$x + 0.5}] 3.7
+set x $xs(5)
+pad n2n metal4 [expr {$x - 1.0}] [expr {$height - 2.0}] [expr {$x + 1.0}] $height
+rect metal4 [expr {$x - 1.0}] [expr {$height - 4.0}] [expr {$x + 1.0}] $height
+via3 [expr {$x - 0.5}] [expr {$height - 3.7}] [expr {$x + 0.5}] [expr {$height - 2.8}]
+
+# Bottom-plate signal nets on met3 at the side edges, level with row 4
+set y $ys(4)
+pad vinp metal3 0.0 [expr {$y - 1.0}] 2.0 [expr {$y + 1.0}]
+rect metal4 0.5 [expr {$y - 1.0}] 2.0 [expr {$y + 1.0}]
+via3 0.8 [expr {$y - 0.5}] 1.7 [expr {$y + 0.5}]
+pad vinn metal3 [expr {$width - 2.0}] [expr {$y - 1.0}] $width [expr {$y + 1.0}]
+rect metal4 [expr {$width - 2.0}] [expr {$y - 1.0}] [expr {$width - 0.5}] [expr {$y + 1.0}]
+via3 [expr {$width - 1.7}] [expr {$y - 0.5}] [expr {$width - 0.8}] [expr {$y + 0.5}]
+
+# ---------------------------------------------------------------------------
+# Checks and output
+# ---------------------------------------------------------------------------
+
+select top cell
+puts [format "SIZE %.3f x %.3f um" $width $height]
+drc on
+drc check
+drc catchup
+puts "DRC [drc list count total]"
+
+save eq_caps
+gds write eq_caps.gds
+quit -noprompt
