@@ -476,6 +476,17 @@ foreach s {-1 1} {
 }
 rect metal2 -30.65 [expr {$y_lag - 0.15}] 30.65 [expr {$y_lag + 0.15}]
 
+# Guard rings of the ladder and of R9 strapped to the vss riser
+set vss_lane [lindex [lane_x vss] 0]
+foreach {rx ry} [list $ring_x $yl [expr {$x_r9 - 1.655}] [expr {$yl + 3.0}]] {
+    rect mcon [expr {$rx - 0.085}] [expr {$ry - 0.3}] [expr {$rx + 0.085}] [expr {$ry + 0.3}]
+    rect metal1 [expr {$rx - 0.2}] [expr {$ry - 0.4}] [expr {$rx + 0.2}] [expr {$ry + 0.4}]
+    via via1 $rx $ry
+    rect metal2 [expr {min($rx, $vss_lane)}] [expr {$ry - 0.15}] [expr {max($rx, $vss_lane)}] [expr {$ry + 0.15}]
+    via via1 $vss_lane $ry
+    riser_point vss $vss_lane $ry
+}
+
 # ---------------------------------------------------------------------------
 # Rails, taps and well
 # ---------------------------------------------------------------------------
