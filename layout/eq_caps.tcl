@@ -361,6 +361,13 @@ drc check
 drc catchup
 puts "DRC [drc list count total]"
 
+# Kit cells are saved beside the top cell, so the .mag can be read back
+set kit_cells [cellname list children eq_caps]
 save eq_caps
+foreach name $kit_cells {
+    load $name
+    save $name
+}
+load eq_caps
 gds write eq_caps.gds
 quit -noprompt

@@ -529,8 +529,8 @@ draw_risers
 # Ports
 # ---------------------------------------------------------------------------
 
-pad vss 0 0.75 2.0 1.5
 pad vdd 0 $rail_y(vdd) 2.0 1.5
+pad vss 0 0.75 2.0 1.5
 pad inp [expr {[bar_x 1] - 3.0}] $y_in
 pad inn [expr {[bar_x 40] + 3.0}] $y_in
 pad cmp -17.5 [expr {$track_y(1,cmp) + 0.15}]
@@ -559,6 +559,13 @@ drc check
 drc catchup
 puts "DRC [drc list count total]"
 
+# Kit cells are saved beside the top cell, so the .mag can be read back
+set kit_cells [cellname list children eq_cmfb]
 save eq_cmfb
+foreach name $kit_cells {
+    load $name
+    save $name
+}
+load eq_cmfb
 gds write eq_cmfb.gds
 quit -noprompt
