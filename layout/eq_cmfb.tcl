@@ -18,8 +18,10 @@ proc um {value} {
     return [format "%.3fum" $value]
 }
 
-# Drawn about the cell's vertical axis; the offset puts the lower-left corner at the origin
-set ox [expr {47.98 + 15.93}]
+# Drawn about the cell's vertical axis; the offset puts the lower-left
+# corner at the origin, just outside the outer C3 unit
+set xc3 47.98
+set ox  [expr {$xc3 + 15.93}]
 
 proc rect {layer x1 y1 x2 y2} {
     set x1 [expr {$x1 + $::ox}]
@@ -174,6 +176,8 @@ proc draw_row {row kind devices yd sd_tracks gate_tracks gap} {
         }
     }
 
+    # The kit draws an nf 1 device with its diffusion 0.155 um below the
+    # origin (NMOS, contact on top) or 0.18 um above it (PMOS, contact below)
     foreach d $devices x $xs {
         lassign $d model w l left right gate
         set hl [expr {$l / 2.0}]
@@ -189,10 +193,10 @@ proc draw_row {row kind devices yd sd_tracks gate_tracks gap} {
 
         # Dummy gate tied to its right terminal
         if {$gate eq "-"} {
-            set gate $right
-            set py1 [expr {$oy + $sgn * ($w / 2.0 + 0.005)}]
-            set py2 [expr {$oy + $sgn * ($w / 2.0 + 0.235)}]
-            if {$kind eq "p"} {
+            if {$kind eq "n"} {
+                set py1 [expr {$oy + $w / 2.0 + 0.005}]
+                set py2 [expr {$oy + $w / 2.0 + 0.235}]
+            } else {
                 set py1 [expr {$oy - $w / 2.0 - 0.025}]
                 set py2 [expr {$oy - $w / 2.0 - 0.255}]
             }
@@ -206,11 +210,9 @@ proc draw_row {row kind devices yd sd_tracks gate_tracks gap} {
             set from [expr {$oy - $sgn * 0.2}]
             if {($row == 1 && $net eq "vss") || ($row == 4 && $net eq "vdd")} {
                 set to $rail_y($net)
-                rect metal1 [expr {$sx - 0.115}] $from [expr {$sx + 0.115}] $to
-                via via1 $sx $to
-                continue
+            } else {
+                set to [land $row $net $sx]
             }
-            set to [land $row $net $sx]
             rect metal1 [expr {$sx - 0.115}] $from [expr {$sx + 0.115}] $to
             via via1 $sx $to
         }
@@ -361,15 +363,9 @@ set end_hi [expr {$yl - 13.445}]
 set top_lo [expr {$yl + 13.445}]
 set top_hi [expr {$yl + 15.55}]
 
-# Series links, alternating ends; bars 20 and 21 meet at mid
+# Series links, alternating ends; bars 20 and 21 meet at mid on the bottom
 for {set b 1} {$b < 40} {incr b} {
-    if {$b == 20} {
-        set top 0
-    } elseif {$b < 20} {
-        set top [expr {$b % 2 == 1}]
-    } else {
-        set top [expr {$b % 2 == 1}]
-    }
+    set top [expr {$b % 2 == 1}]
     set x1 [expr {[bar_x $b] - 0.125}]
     set x2 [expr {[bar_x [expr {$b + 1}]] + 0.125}]
     if {$top} {
@@ -408,7 +404,7 @@ place $cff $xc1 $yc1
 place $cff [expr {-$xc1}] $yc1 h
 
 foreach s {-1 1} {
-    # Bottom plate (inp, inn) from the inner end of the ladder
+    # Bottom plate (inp, inn) from the end bar of the ladder
     set xb [expr {-$s * ($xc1 + 3.2)}]
     set xe [expr {-$s * [bar_x 1]}]
     rect metal2 $xe [expr {$y_in - 0.15}] $xb [expr {$y_in + 0.15}]
@@ -455,7 +451,6 @@ set x_lag_r9 [expr {$x_r9 - 0.83}]
 via via1 $x_lag_r9 [expr {$yl + 7.5}]
 rect metal2 [expr {$x_lag_r9 - 0.15}] [expr {$yl + 7.5}] [expr {$x_lag_r9 + 0.15}] $y_lag
 
-set xc3 47.98
 set cbig [kit_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
 place $cbig [expr {-$xc3}] $yl h
 place $cbig $xc3 $yl
