@@ -49,12 +49,10 @@ select cell unit
 delete
 select clear
 
-# Unit geometry about its origin, in the generator's orientation
+# Unit geometry about its origin, in the generator's orientation: the
+# bottom contact (via3 strip) lies at x 5.43 to 5.91, the top plate ends at -5.535
 set half_w      5.93
 set half_h      5.2
-set plate_left  -5.535
-set plate_right 4.075
-set strip_left  5.43
 set strip_right 5.91
 
 # ---------------------------------------------------------------------------
@@ -80,6 +78,8 @@ proc swap_half {net} {
 # Top-plate tracks of each left inner column, nearest the column first
 set column_tracks {{n1p n1n} {n1p n1n} {n1p n1n n2p n2n} {n2p n2n}}
 
+# Met3 of another net must keep 1.34 um from a MIM (capm.11), so buses and
+# hops stay 1.2 um clear of the bottom plates, which overhang the MIM by 0.2 um
 set track_w     1.0
 set track_pitch 1.5
 set centre_gap  1.0
