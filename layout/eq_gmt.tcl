@@ -1,0 +1,691 @@
+# ---------------------------------------------------------------------------
+# eq_gmt.tcl   Tunable input transconductor G_1b, slice array
+# ---------------------------------------------------------------------------
+
+if {![info exists gmt_mode]} { set gmt_mode full }
+
+snap internal
+set cell [expr {$gmt_mode eq "slice" ? "eq_gmt_slice" : "eq_gmt"}]
+cellname rename (UNNAMED) $cell
+load $cell
+
+# ---------------------------------------------------------------------------
+# Geometry helpers, um in and 5 nm internal units out
+# ---------------------------------------------------------------------------
+
+proc iu {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
+    if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+proc ctr {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+# Rules used by the wiring
+set TW   0.26   ;# met1 track and met2 line width
+set TP   0.42   ;# track and line pitch
+set LIW  0.17   ;# li1 stub width
+set GAP  0.45   ;# device to device in a row
+set RGAP 1.10   ;# rotated long devices
+set XM   0.40   ;# slice edge to first device
+set RH   2.00   ;# supply rail height
+set PADW 1.60   ;# met3 pad
+
+# ---------------------------------------------------------------------------
+# Slice contents
+# ---------------------------------------------------------------------------
+# Item forms: {tap} | {dev NAME MODEL W L NF S G D [grp]} | {rot NAME MODEL W L S G D [grp]}
+# @S is the half (p or n), @G the group.  Group-level devices (grp) are real in
+# the first slice of their group only and drawn as shorted dummies elsewhere.
+
+set rows {
+    {NC rot {
+        {tap}
+        {rot ST0 nfet_01v8_lvt 0.42 16 vss vb0 st0@S@G}
+        {rot ST1 nfet_01v8_lvt 0.42 8  vss vb0 st1@S@G}
+        {rot ST2 nfet_01v8_lvt 0.42 8  vss vb0 st2@S@G}
+    } {
+        {rot QN nfet_01v8_lvt 0.42 16 vss vb0 sense@G grp}
+    }}
+    {NB n {
+        {tap}
+        {dev C1  nfet_01v8 4.125 0.55 1 d1@S@G vcn@S@G vcn@S@G}
+        {dev C0  nfet_01v8 4.125 0.55 1 d0@S@G vcn@S@G a0@S@G}
+        {dev CI  nfet_01v8 4.125 0.55 1 di@S@G vcn@S@G servo@S@G}
+        {dev SE0 nfet_01v8 0.525 0.5  1 st0@S@G sense@G vcn@S@G grp}
+        {dev SE1 nfet_01v8 0.525 0.5  1 st1@S@G sense@G a0@S@G grp}
+        {dev SE2 nfet_01v8 0.525 0.5  1 st2@S@G vcn@S@G servo@S@G grp}
+    } {
+        {dev ND  nfet_01v8     0.42 0.8 1 vss cmg@G nd@G}
+        {dev NDC nfet_01v8_lvt 1.25 0.5 1 nd@G vb1 cmg@G}
+    }}
+    {NA n {
+        {tap}
+        {dev T1  nfet_01v8_lvt 0.69 1   1 vss vb1 d1@S@G}
+        {dev T0  nfet_01v8_lvt 0.69 1   1 vss vb0 d0@S@G}
+        {dev TI  nfet_01v8_lvt 0.69 1   1 vss in@S di@S@G}
+        {dev NS  nfet_01v8     1    0.8 1 vss cmg@G ns@S@G}
+        {dev NSC nfet_01v8_lvt 2.75 0.5 1 ns@S@G vb1 out@S}
+    } {}}
+    {BAND band {} {}}
+    {PF p {
+        {tap}
+        {dev K   pfet_01v8     0.525 0.4  1 vdd servo@S@G k@S@G}
+        {dev KC  pfet_01v8_lvt 1.05  0.5  1 k@S@G vcp cmg@G}
+        {dev QP  pfet_01v8     0.525 0.35 1 vdd sense@G servo@S@G grp}
+        {dev QA  pfet_01v8     0.525 0.35 1 vdd sense@G a0@S@G grp}
+    } {
+        {dev ZD  pfet_01v8_lvt 1.25 2 1 vdd iz@G zd@G}
+        {dev ZDC pfet_01v8_lvt 1.25 2 1 zd@G vcp iz@G}
+        {dev QS  pfet_01v8_lvt 1.25 2 1 vdd iz@G sense@G}
+    }}
+    {PE p {
+        {tap}
+        {dev O   pfet_01v8     0.525 0.4 4 vdd servo@S@G o@S@G}
+        {dev OC  pfet_01v8_lvt 1.05  0.5 2 o@S@G vcp out@S}
+        {dev S   pfet_01v8     0.525 0.4 2 vdd servo@S@G s@S@G}
+        {dev SC  pfet_01v8_lvt 1.05  0.5 1 s@S@G vcp di@S@G}
+    } {}}
+    {PD p {
+        {tap}
+        {dev MI  pfet_01v8_lvt 2.5  4   1 vdd a0@S@G mi@S@G}
+        {dev MC1 pfet_01v8_lvt 1.25 0.5 1 m1@S@G vcp vcn@S@G}
+        {dev MC0 pfet_01v8_lvt 1.25 0.5 1 m0@S@G vcp a0@S@G}
+        {dev MCI pfet_01v8_lvt 1.25 0.5 1 mi@S@G vcp servo@S@G}
+    } {}}
+    {PC p {
+        {tap}
+        {dev M1  pfet_01v8_lvt 2.5 4 1 vdd a0@S@G m1@S@G}
+        {dev M0  pfet_01v8_lvt 2.5 4 1 vdd a0@S@G m0@S@G}
+    } {}}
+    {PB p {
+        {tap}
+        {dev ZC  pfet_01v8_lvt 1.25 2 4 z@S@G vcp d1@S@G}
+    } {}}
+    {PA p {
+        {tap}
+        {dev Z   pfet_01v8_lvt 1.25 2 4 vdd iz@G z@S@G}
+    } {}}
+}
+
+# Array slots.  Group 4 takes the outer odd and inner even slots, group 3 the
+# slots 2 6 11 15, group 2 the slots 4 13, groups 1 and 0 the two centre
+# slots, so every group centroid is at the array centre or half a slot from it.
+# Slot 0 and the last slot are dummy slices.
+if {$gmt_mode eq "slice"} {
+    set slotgroup {d 0 d d}
+} else {
+    set slotgroup {d 4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4 d}
+}
+set nslot [llength $slotgroup]
+
+# Group-level devices sit in the first slice of each group
+array set host {}
+array set gcount {}
+for {set i 0} {$i < $nslot} {incr i} {
+    set g [lindex $slotgroup $i]
+    if {$g eq "d"} continue
+    if {![info exists host($g)]} { set host($g) $i }
+    incr gcount($g)
+}
+
+# Pads of the signal ports: {net slot half}
+if {$gmt_mode eq "slice"} {
+    set padplan {{inp 0 p} {outp 0 n} {iz0 1 p} {vcp 1 n} {vb1 2 p} {vb0 2 n} {inn 3 p} {outn 3 n}}
+} else {
+    set padplan {
+        {inp 2 p} {outp 4 p} {iz4 6 p} {iz3 7 p} {iz2 8 p} {vcp 9 p}
+        {vb1 8 n} {vb0 9 n} {iz1 10 n} {iz0 11 n} {outn 13 n} {inn 15 n}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Device geometry in the frame: x from the diffusion's left edge, y from the
+# poly's bottom edge (gate contacts at the bottom)
+# ---------------------------------------------------------------------------
+
+proc ispmos {model} { return [string match pfet* $model] }
+
+proc devdx {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
+
+proc diffbot {model} { return [expr {[ispmos $model] ? 0.485 : 0.44}] }
+
+proc devtop {model w} { return [expr {[diffbot $model] + $w + 0.13}] }
+
+proc itemwidth {item} {
+    global RGAP
+    switch [lindex $item 0] {
+        tap { return 0.50 }
+        dev { lassign $item kind name model w l nf; return [devdx $l $nf] }
+        rot { lassign $item kind name model w l; return [expr {$w + 0.57}] }
+    }
+}
+
+proc itemtop {item} {
+    switch [lindex $item 0] {
+        tap { return 1.0 }
+        dev { lassign $item kind name model w; return [devtop $model $w] }
+        rot { lassign $item kind name model w l; return [devdx $l 1] }
+    }
+}
+
+# Terminal records: {channel key x ystart} where channel is g (below) or s (above)
+proc devterms {item fx fy mirror} {
+    lassign $item kind name model w l nf ns ng nd
+    set pitch [expr {$l + 0.29}]
+    set out {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 == 0 ? $ns : $nd}]
+        set kk [expr {$mirror ? $nf - $k : $k}]
+        set x [expr {$fx + 0.145 + $kk * $pitch}]
+        lappend out [list s $net $x [expr {$fy + [diffbot $model] + 0.10}]]
+    }
+    set j [expr {$nf / 2}]
+    set jj [expr {$mirror ? $nf - 1 - $j : $j}]
+    set xg [expr {$fx + 0.29 + $l / 2.0 + $jj * $pitch}]
+    lappend out [list g $ng $xg [expr {$fy + 0.25}]]
+    return $out
+}
+
+proc rotterms {item fx fy} {
+    lassign $item kind name model w l ns ng nd
+    set dx [devdx $l 1]
+    set xd [expr {$fx + 0.44 + $w / 2.0}]
+    set out {}
+    lappend out [list s $nd $xd [expr {$fy + $dx - 0.145}]]
+    lappend out [list g $ns $xd [expr {$fy + 0.145}]]
+    lappend out [list s $ng [expr {$fx - 0.265}] [expr {$fy + $l + 0.12}]]
+    return $out
+}
+
+# Row layout from x0 on; a rotated device keeps 0.35 um on its left for the
+# gate's li1 jog
+proc rowplace {items x0} {
+    global GAP RGAP
+    set x $x0
+    set out {}
+    foreach it $items {
+        if {[lindex $it 0] eq "rot"} {
+            set x [expr {$x + 0.35}]
+            set gap $RGAP
+        } else {
+            set gap $GAP
+        }
+        lappend out [list $it $x]
+        set x [expr {$x + [itemwidth $it] + $gap}]
+    }
+    if {[llength $items] > 0} { set x [expr {$x - $gap}] }
+    return [list $out $x]
+}
+
+# ---------------------------------------------------------------------------
+# Template pass: track keys per channel, row heights, line intervals
+# ---------------------------------------------------------------------------
+
+proc railof {type} { return [expr {$type eq "p" ? "vdd" : "vss"}] }
+
+proc sidekey {k} { return [string match *@S* $k] }
+
+array set chan {}
+array set halfw {}
+set maxhalf 0.0
+foreach row $rows {
+    lassign $row rname type items citems
+    if {$type eq "band"} continue
+    set rail [railof $type]
+    set chan($rname,g) [list $rail]
+    set chan($rname,s) [list $rail]
+    lassign [rowplace $items $XM] placed hx
+    lassign [rowplace $citems 0.0] placed cx
+    set maxhalf [expr {max($maxhalf, 2.0 * $hx + $cx + 2.0 * $GAP)}]
+    foreach it [concat $items $citems] {
+        switch [lindex $it 0] {
+            tap { set terms [list [list [expr {$type eq "rot" ? "g" : "s"}] [railof $type] 0 0]] }
+            dev { set terms [devterms $it 0 0 0] }
+            rot { set terms [rotterms $it 0 0] }
+        }
+        foreach t $terms {
+            lassign $t ch key
+            if {[lsearch -exact $chan($rname,$ch) $key] < 0} { lappend chan($rname,$ch) $key }
+        }
+    }
+}
+
+
+# Keys in order of first use, and the region that uses each
+set allkeys {}
+array set inP {}
+array set inN {}
+foreach row $rows {
+    lassign $row rname type
+    if {$type eq "band"} continue
+    foreach ch {g s} {
+        foreach key $chan($rname,$ch) {
+            if {[lsearch -exact $allkeys $key] < 0} { lappend allkeys $key }
+            if {$type eq "p"} { set inP($key) 1 } else { set inN($key) 1 }
+        }
+    }
+}
+
+proc netname {key side g} { return [string map [list @S $side @G $g] $key] }
+
+# Band tracks, top to bottom: keys of the p-channel rows only, keys of both
+# regions, keys of the n-channel rows only.  A line that comes down from the
+# p rows and one that comes up from the n rows can then share a slot.
+set globals {vcp vb1 vb0 out@S in@S}
+set groups {}
+foreach g [lsort [array names gcount]] { lappend groups $g }
+set bandlist {}
+foreach class {P X N} {
+    foreach key $allkeys {
+        if {$key in {vdd vss}} continue
+        set p [info exists inP($key)]
+        set n [info exists inN($key)]
+        set cls [expr {$p && !$n ? "P" : ($n && !$p ? "N" : "X")}]
+        if {$cls ne $class} continue
+        if {[string match *@G* $key]} {
+            set gl {}
+            foreach g $groups {
+                if {$key eq "iz@G" || $gcount($g) > 1} { lappend gl $g }
+            }
+        } elseif {$key in $globals} {
+            set gl {-}
+        } else {
+            continue
+        }
+        set sl [expr {[sidekey $key] ? {p n} : {c}}]
+        foreach g $gl { foreach sd $sl { lappend bandlist [list $key $sd $g] } }
+    }
+}
+set nband [llength $bandlist]
+
+# Vertical plan, bottom to top
+set y [expr {$RH + 0.6}]
+array set rowy {}
+array set tracky {}
+foreach row $rows {
+    lassign $row rname type items citems
+    if {$type eq "band"} {
+        set bandy0 [expr {$y + 0.4}]
+        set k 0
+        foreach b [lreverse $bandlist] {
+            set bandy([join $b ,]) [expr {$bandy0 + $k * $TP}]
+            incr k
+        }
+        set bandy1 [expr {$bandy0 + ($nband - 1) * $TP}]
+        set y [expr {$bandy1 + 0.7}]
+        continue
+    }
+    set ng [llength $chan($rname,g)]
+    set fy [expr {$y + 0.40 + ($ng - 1) * $TP + 0.45}]
+    set k 0
+    foreach key $chan($rname,g) {
+        set tracky($rname,g,$key) [expr {$fy - 0.45 - $k * $TP}]
+        incr k
+    }
+    set top 0.0
+    foreach it [concat $items $citems] { set top [expr {max($top, [itemtop $it])}] }
+    set rowy($rname) $fy
+    set rtop [expr {$fy + $top}]
+    set k 0
+    foreach key $chan($rname,s) {
+        set tracky($rname,s,$key) [expr {$rtop + 0.45 + $k * $TP}]
+        incr k
+    }
+    set y [expr {$rtop + 0.45 + ([llength $chan($rname,s)] - 1) * $TP + 0.40 + 0.30}]
+}
+set pady [expr {$y + 0.3 + $PADW / 2.0}]
+set height [expr {$pady + $PADW / 2.0 + 0.6 + $RH}]
+set height [expr {ceil($height * 10.0) / 10.0}]
+set vddy0 [expr {$height - $RH}]
+
+# ---------------------------------------------------------------------------
+# Line slots: every key has one vertical met2 line a slice half (or one at
+# the centre), and keys whose spans do not overlap share a slot
+# ---------------------------------------------------------------------------
+
+array set span {}
+foreach n [array names tracky] {
+    lassign [split $n ,] rname ch key
+    set yv $tracky($n)
+    if {![info exists span($key)]} { set span($key) [list $yv $yv] }
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a, $yv)}] [expr {max($b, $yv)}]]
+}
+foreach b $bandlist {
+    set key [lindex $b 0]
+    set yv $bandy([join $b ,])
+    lassign $span($key) a c
+    set span($key) [list [expr {min($a, $yv)}] [expr {max($c, $yv)}]]
+}
+set span(vdd) [list [lindex $span(vdd) 0] $height]
+set span(vss) [list 0.0 [lindex $span(vss) 1]]
+set span(pad) [list [expr {$bandy0 - 0.3}] $height]
+
+proc assignslots {keys} {
+    global span
+    set slots {}
+    array set slot {}
+    foreach key $keys {
+        lassign $span($key) a b
+        set i 0
+        while 1 {
+            set ok 1
+            if {$i < [llength $slots]} {
+                foreach other [lindex $slots $i] {
+                    lassign $span($other) c d
+                    if {!($b + 0.6 < $c || $d + 0.6 < $a)} { set ok 0; break }
+                }
+            }
+            if {$ok} break
+            incr i
+        }
+        while {[llength $slots] <= $i} { lappend slots {} }
+        lset slots $i [concat [lindex $slots $i] [list $key]]
+        set slot($key) $i
+    }
+    return [list [llength $slots] [array get slot]]
+}
+
+set hkeys {vdd vss pad}
+set ckeys {}
+foreach key $allkeys {
+    if {$key in {vdd vss}} continue
+    if {[sidekey $key]} { lappend hkeys $key } else { lappend ckeys $key }
+}
+lassign [assignslots $hkeys] nh hs
+lassign [assignslots $ckeys] nc cs
+array set hslot $hs
+array set cslot $cs
+
+set XL0 [expr {$XM + 0.3}]
+set ws1 $maxhalf
+set ws2 [expr {2.0 * ($XL0 + $nh * $TP) + $nc * $TP + 0.8}]
+set WS [expr {ceil(max($ws1, $ws2) * 10.0) / 10.0}]
+set axis [expr {$WS / 2.0}]
+set width [expr {$WS * $nslot}]
+
+proc linex {key side} {
+    global hslot cslot XL0 TP WS axis nc
+    if {$side eq "c"} {
+        return [expr {$axis + ($cslot($key) - ($nc - 1) / 2.0) * $TP}]
+    }
+    set x [expr {$XL0 + $hslot($key) * $TP}]
+    return [expr {$side eq "p" ? $x : $WS - $x}]
+}
+
+puts "SLICE $WS x $height um, $nh half slots, $nc centre slots, $nband band tracks"
+
+# ---------------------------------------------------------------------------
+# Devices, li1 stubs and the terminal records of every slice
+# ---------------------------------------------------------------------------
+
+array set devdef {}
+proc place {model w l nf fx fy rot} {
+    global devdef
+    set id "$model,$w,$l,$nf"
+    if {$rot} {
+        box values [iu $fx] [iu $fy] [iu $fx] [iu $fy]
+    } elseif {[ispmos $model]} {
+        box values [iu [expr {$fx - 0.18}]] [iu [expr {$fy - 0.015}]] [iu [expr {$fx - 0.18}]] [iu [expr {$fy - 0.015}]]
+    } else {
+        box values [iu $fx] [iu $fy] [iu $fx] [iu $fy]
+    }
+    if {![info exists devdef($id)]} {
+        set name "gen[array size devdef]"
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 \
+            guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+        set devdef($id) [lindex [instance list celldef $name] 0]
+        if {$rot} {
+            select cell $name
+            rotate 90
+            select cell $name
+            move to [iu $fx] [iu $fy]
+            select clear
+        }
+    } elseif {$rot} {
+        getcell $devdef($id) 90
+    } else {
+        getcell $devdef($id)
+    }
+}
+
+proc tap {type x fy} {
+    global LIW
+    if {$type eq "rot"} {
+        set y0 [expr {$fy + 0.10}]
+        set layer psubdiff
+        set cont psubdiffcont
+    } else {
+        set y0 [expr {$fy + [diffbot [expr {$type eq "p" ? "pfet" : "nfet"}]]}]
+        set layer [expr {$type eq "p" ? "nsubdiff" : "psubdiff"}]
+        set cont [expr {$type eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    }
+    rect $layer $x $y0 [expr {$x + 0.5}] [expr {$y0 + 0.5}]
+    ctr $cont [expr {$x + 0.25}] [expr {$y0 + 0.25}] 0.17 0.17
+    ctr li1 [expr {$x + 0.25}] [expr {$y0 + 0.25}] $LIW 0.33
+    return [list [expr {$x + 0.25}] [expr {$y0 + 0.25}]]
+}
+
+set terms {}
+for {set i 0} {$i < $nslot} {incr i} {
+    set X0 [expr {$i * $WS}]
+    set g [lindex $slotgroup $i]
+    foreach row $rows {
+        lassign $row rname type items citems
+        if {$type eq "band"} continue
+        set fy $rowy($rname)
+        set rail [railof $type]
+        lassign [rowplace $items $XM] hplaced hx
+        lassign [rowplace $citems 0.0] cplaced cx
+        set coff [expr {$axis - $cx / 2.0}]
+        set places {}
+        foreach pl $hplaced {
+            lassign $pl it x
+            lappend places [list $it $x p 0]
+            lappend places [list $it [expr {$WS - $x - [itemwidth $it]}] n 1]
+        }
+        foreach pl $cplaced {
+            lassign $pl it x
+            lappend places [list $it [expr {$x + $coff}] c 0]
+        }
+        foreach pl $places {
+            lassign $pl it x side mirror
+            set fx [expr {$X0 + $x}]
+            set kind [lindex $it 0]
+            set dummy [expr {$g eq "d"}]
+            if {[lindex $it end] eq "grp" && !$dummy && $host($g) != $i} { set dummy 1 }
+            switch $kind {
+                tap {
+                    lassign [tap $type $fx $fy] tx ty
+                    set tl [list [list [expr {$type eq "rot" ? "g" : "s"}] $rail $tx $ty]]
+                }
+                dev {
+                    lassign $it kind name model w l nf
+                    place $model $w $l $nf $fx $fy 0
+                    set tl [devterms $it $fx $fy $mirror]
+                    # fingers' gate contacts joined on li1
+                    if {$nf > 1} {
+                        rect li1 [expr {$fx + 0.29}] [expr {$fy + 0.08}] \
+                            [expr {$fx + [devdx $l $nf] - 0.29}] [expr {$fy + 0.25}]
+                    }
+                }
+                rot {
+                    lassign $it kind name model w l
+                    place $model $w $l 1 $fx $fy 1
+                    set tl [rotterms $it $fx $fy]
+                    rect li1 [expr {$fx - 0.35}] [expr {$fy + $l + 0.12}] \
+                        [expr {$fx + 0.25}] [expr {$fy + $l + 0.29}]
+                }
+            }
+            foreach t $tl {
+                lassign $t ch key tx ty
+                set hs [expr {$side eq "c" ? "p" : $side}]
+                set net [expr {$dummy ? $rail : [netname $key $hs $g]}]
+                if {$net in {vdd vss}} {
+                    set key $net
+                    set lside [expr {$tx - $X0 < $axis ? "p" : "n"}]
+                } else {
+                    set lside [expr {[sidekey $key] ? $hs : "c"}]
+                }
+                lappend terms [list $i $rname $ch $key $net $lside $tx $ty]
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Channel tracks (met1), lines (met2) and the band
+# ---------------------------------------------------------------------------
+
+array set seg {}
+array set line {}
+foreach t $terms {
+    lassign $t i rname ch key net lside tx ty
+    lappend seg($i|$rname|$ch|$key|$net|$lside) [list $tx $ty]
+    lappend line($i|$net|$key|$lside) $tracky($rname,$ch,$key)
+}
+
+array set bandx {}
+array set linexs {}
+foreach n [array names line] {
+    lassign [split $n |] i net key lside
+    set g [lindex $slotgroup $i]
+    set ys [lsort -real -unique $line($n)]
+    set x [expr {$i * $WS + [linex $key $lside]}]
+    set b [list $key $lside $g]
+    if {![info exists bandy([join $b ,])]} { set b [list $key $lside -] }
+    set ext 0
+    if {[info exists bandy([join $b ,])]} {
+        lappend ys $bandy([join $b ,])
+        lappend bandx([join $b ,]) $x
+        set ext 1
+    }
+    if {$net eq "vdd"} { lappend ys [expr {$height - 0.3}]; set ext 1 }
+    if {$net eq "vss"} { lappend ys 0.3; set ext 1 }
+    if {[llength $ys] < 2 && !$ext} continue
+    set linexs($n) $x
+    set ys [lsort -real $ys]
+    rect metal2 [expr {$x - $TW / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$x + $TW / 2.0}] [expr {[lindex $ys end] + 0.2}]
+    foreach yv $ys {
+        if {($net eq "vdd" && $yv > $vddy0) || ($net eq "vss" && $yv < $RH)} continue
+        ctr via1 $x $yv 0.26 0.26
+    }
+}
+
+foreach n [array names seg] {
+    lassign [split $n |] i rname ch key net lside
+    set yt $tracky($rname,$ch,$key)
+    set xs {}
+    foreach p $seg($n) {
+        lassign $p tx ty
+        lappend xs $tx
+        if {$ch eq "s"} {
+            rect li1 [expr {$tx - $LIW / 2.0}] $ty [expr {$tx + $LIW / 2.0}] [expr {$yt + 0.085}]
+        } else {
+            rect li1 [expr {$tx - $LIW / 2.0}] [expr {$yt - 0.085}] [expr {$tx + $LIW / 2.0}] $ty
+        }
+        ctr mcon $tx $yt 0.17 0.17
+    }
+    set ln "$i|$net|$key|$lside"
+    if {[info exists linexs($ln)]} { lappend xs $linexs($ln) }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.19}]
+    set x2 [expr {[lindex $xs end] + 0.19}]
+    # met1 minimum area on a one-stub track
+    if {$x2 - $x1 < 0.7} {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$xc - 0.35}]
+        set x2 [expr {$xc + 0.35}]
+    }
+    rect metal1 $x1 [expr {$yt - $TW / 2.0}] $x2 [expr {$yt + $TW / 2.0}]
+}
+
+# Pads of the signal ports on their own lines up from the band
+set pins {}
+foreach pp $padplan {
+    lassign $pp net i half
+    set found 0
+    foreach b $bandlist {
+        lassign $b key sd g
+        if {[netname $key $sd $g] eq $net} { set found 1; break }
+    }
+    if {!$found} { error "no band track for pad $net" }
+    set x [expr {$i * $WS + [linex pad $half]}]
+    set yb $bandy([join $b ,])
+    lappend bandx([join $b ,]) $x
+    rect metal2 [expr {$x - $TW / 2.0}] [expr {$yb - 0.2}] [expr {$x + $TW / 2.0}] [expr {$pady + 0.25}]
+    ctr via1 $x $yb 0.26 0.26
+    ctr metal2 $x $pady 0.30 0.50
+    ctr via2 $x $pady 0.28 0.28
+    ctr metal3 $x $pady $PADW $PADW
+    lappend pins [list $net $x $pady]
+}
+
+foreach b $bandlist {
+    set n [join $b ,]
+    if {![info exists bandx($n)]} continue
+    set xs [lsort -real $bandx($n)]
+    rect metal1 [expr {[lindex $xs 0] - 0.19}] [expr {$bandy($n) - $TW / 2.0}] \
+        [expr {[lindex $xs end] + 0.19}] [expr {$bandy($n) + $TW / 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Wells, rails and supply pads
+# ---------------------------------------------------------------------------
+
+set prow [lsearch -index 0 $rows PF]
+set nw0 [expr {$bandy1 + 0.45}]
+set nw1 [expr {$pady - $PADW / 2.0 - 0.2}]
+rect nwell 0.1 $nw0 [expr {$width - 0.1}] $nw1
+
+rect metal2 0 0 $width $RH
+rect metal2 0 $vddy0 $width $height
+foreach {net yc} [list vss [expr {$RH / 2.0}] vdd [expr {$vddy0 + $RH / 2.0}]] {
+    set xc [expr {$width / 2.0}]
+    ctr via2 $xc $yc 1.2 1.2
+    ctr metal3 $xc $yc $PADW $PADW
+    lappend pins [list $net $xc $yc]
+}
+
+# ---------------------------------------------------------------------------
+# Port labels in the schematic's order
+# ---------------------------------------------------------------------------
+
+set order {vdd vss inp inn outp outn vb1 vb0 iz4 iz3 iz2 iz1 iz0 vcp}
+set k 1
+foreach net $order {
+    set idx [lsearch -index 0 $pins $net]
+    if {$idx < 0} continue
+    lassign [lindex $pins $idx] net x yv
+    ctr metal3 $x $yv $PADW $PADW
+    box values [iu [expr {$x - $PADW / 2.0}]] [iu [expr {$yv - $PADW / 2.0}]] \
+        [iu [expr {$x + $PADW / 2.0}]] [iu [expr {$yv + $PADW / 2.0}]]
+    label $net c metal3
+    port make $k
+    incr k
+}
+
+puts [format "SIZE %.2f x %.2f um" $width $height]
+foreach p $pins {
+    lassign $p net x yv
+    puts [format "PIN %s %.3f %.3f" $net $x $yv]
+}
+
+select top cell
+drc check
+drc catchup
+puts "DRC [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts "DRCWHY [llength $boxes] $why [lrange $boxes 0 1]"
+}
+
+save $cell
+gds write $cell.gds
+quit -noprompt
