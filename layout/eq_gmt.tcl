@@ -41,8 +41,11 @@ set PADW 1.60   ;# met3 pad
 # ---------------------------------------------------------------------------
 # Item forms: {tap} | {dev NAME MODEL W L NF S G D [grp]} | {rot NAME MODEL W L S G D [grp]}
 # @S is the half (p or n), @G the group.  Group-level devices (grp) are real in
-# the first slice of their group only and drawn as shorted dummies elsewhere.
+# one slice of their group only and drawn as shorted dummies elsewhere.
 
+# Rows run from the bottom up, each half from the slice edge towards the
+# axis.  The offset pairs MS, MO, MTI and MNS are the innermost devices of
+# their rows, so each p device sits next to its n mirror image.
 set rows {
     {NC rot {
         {tap}
@@ -52,11 +55,8 @@ set rows {
     } {
         {rot QN nfet_01v8_lvt 0.42 16 vss vb0 sense@G grp}
     }}
-    {NB n {
+    {NE n {
         {tap}
-        {dev C1  nfet_01v8 4.125 0.55 1 d1@S@G vcn@S@G vcn@S@G}
-        {dev C0  nfet_01v8 4.125 0.55 1 d0@S@G vcn@S@G a0@S@G}
-        {dev CI  nfet_01v8 4.125 0.55 1 di@S@G vcn@S@G servo@S@G}
         {dev SE0 nfet_01v8 0.525 0.5  1 st0@S@G sense@G vcn@S@G grp}
         {dev SE1 nfet_01v8 0.525 0.5  1 st1@S@G sense@G a0@S@G grp}
         {dev SE2 nfet_01v8 0.525 0.5  1 st2@S@G vcn@S@G servo@S@G grp}
@@ -64,13 +64,22 @@ set rows {
         {dev ND  nfet_01v8     0.42 0.8 1 vss cmg@G nd@G}
         {dev NDC nfet_01v8_lvt 1.25 0.5 1 nd@G vb1 cmg@G}
     }}
+    {NB n {
+        {tap}
+        {dev C1  nfet_01v8 4.125 0.55 1 d1@S@G vcn@S@G vcn@S@G}
+        {dev C0  nfet_01v8 4.125 0.55 1 d0@S@G vcn@S@G a0@S@G}
+        {dev CI  nfet_01v8 4.125 0.55 1 di@S@G vcn@S@G servo@S@G}
+    } {}}
+    {NS n {
+        {tap}
+        {dev NSC nfet_01v8_lvt 2.75 0.5 1 out@S vb1 ns@S@G}
+        {dev NS  nfet_01v8     1    0.8 1 ns@S@G cmg@G vss}
+    } {}}
     {NA n {
         {tap}
         {dev T1  nfet_01v8_lvt 0.69 1   1 vss vb1 d1@S@G}
         {dev T0  nfet_01v8_lvt 0.69 1   1 vss vb0 d0@S@G}
         {dev TI  nfet_01v8_lvt 0.69 1   1 vss in@S di@S@G}
-        {dev NS  nfet_01v8     1    0.8 1 vss cmg@G ns@S@G}
-        {dev NSC nfet_01v8_lvt 2.75 0.5 1 ns@S@G vb1 out@S}
     } {}}
     {BAND band {} {}}
     {PF p {
@@ -84,19 +93,22 @@ set rows {
         {dev ZDC pfet_01v8_lvt 1.25 2 1 zd@G vcp iz@G}
         {dev QS  pfet_01v8_lvt 1.25 2 1 vdd iz@G sense@G}
     }}
+    {PS p {
+        {tap}
+        {dev SC  pfet_01v8_lvt 1.05  0.5 1 di@S@G vcp s@S@G}
+        {dev S   pfet_01v8     0.525 0.4 2 vdd servo@S@G s@S@G}
+    } {}}
     {PE p {
         {tap}
-        {dev O   pfet_01v8     0.525 0.4 4 vdd servo@S@G o@S@G}
         {dev OC  pfet_01v8_lvt 1.05  0.5 2 o@S@G vcp out@S}
-        {dev S   pfet_01v8     0.525 0.4 2 vdd servo@S@G s@S@G}
-        {dev SC  pfet_01v8_lvt 1.05  0.5 1 s@S@G vcp di@S@G}
+        {dev O   pfet_01v8     0.525 0.4 4 vdd servo@S@G o@S@G}
     } {}}
     {PD p {
         {tap}
-        {dev MI  pfet_01v8_lvt 2.5  4   1 vdd a0@S@G mi@S@G}
-        {dev MC1 pfet_01v8_lvt 1.25 0.5 1 m1@S@G vcp vcn@S@G}
-        {dev MC0 pfet_01v8_lvt 1.25 0.5 1 m0@S@G vcp a0@S@G}
-        {dev MCI pfet_01v8_lvt 1.25 0.5 1 mi@S@G vcp servo@S@G}
+        {dev MC1 pfet_01v8_lvt 1.25 0.5 1 vcn@S@G vcp m1@S@G}
+        {dev MC0 pfet_01v8_lvt 1.25 0.5 1 a0@S@G vcp m0@S@G}
+        {dev MCI pfet_01v8_lvt 1.25 0.5 1 servo@S@G vcp mi@S@G}
+        {dev MI  pfet_01v8_lvt 2.5  4   1 mi@S@G a0@S@G vdd}
     } {}}
     {PC p {
         {tap}
@@ -124,13 +136,18 @@ if {$gmt_mode eq "slice"} {
 }
 set nslot [llength $slotgroup]
 
-# Group-level devices sit in the first slice of each group
+# Group-level devices sit in the slice of each group nearest the centre
 array set host {}
+array set hostd {}
 array set gcount {}
 for {set i 0} {$i < $nslot} {incr i} {
     set g [lindex $slotgroup $i]
     if {$g eq "d"} continue
-    if {![info exists host($g)]} { set host($g) $i }
+    set dist [expr {abs($i - ($nslot - 1) / 2.0)}]
+    if {![info exists host($g)] || $dist < $hostd($g)} {
+        set host($g) $i
+        set hostd($g) $dist
+    }
     incr gcount($g)
 }
 
