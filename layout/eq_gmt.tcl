@@ -498,8 +498,11 @@ for {set i 0} {$i < $nslot} {incr i} {
         if {$type eq "band"} continue
         set fy $rowy($rname)
         set rail [railof $type]
-        lassign [rowplace $items $XM] hplaced hx
+        # halves packed against the axis (or the centre devices)
         lassign [rowplace $citems 0.0] cplaced cx
+        lassign [rowplace $items 0.0] hplaced hx
+        set hin [expr {$cx > 0 ? $axis - $cx / 2.0 - $GAP : $axis - $GAP / 2.0}]
+        lassign [rowplace $items [expr {$hin - $hx}]] hplaced hx
         set coff [expr {$axis - $cx / 2.0}]
         set places {}
         foreach pl $hplaced {
