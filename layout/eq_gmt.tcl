@@ -209,14 +209,23 @@ proc devterms {item fx fy mirror} {
     return $out
 }
 
-proc rotterms {item fx fy} {
+# Rotated devices: the drain strip on top, the source at the bottom, and the
+# gate contact on the side away from the axis (left when turned by 90)
+proc rotterms {item fx fy mirror} {
     lassign $item kind name model w l ns ng nd
     set dx [devdx $l 1]
-    set xd [expr {$fx + 0.44 + $w / 2.0}]
+    set hp [expr {$w + 0.57}]
+    if {$mirror} {
+        set xd [expr {$fx + 0.13 + $w / 2.0}]
+        set xg [expr {$fx + $hp + 0.265}]
+    } else {
+        set xd [expr {$fx + 0.44 + $w / 2.0}]
+        set xg [expr {$fx - 0.265}]
+    }
     set out {}
     lappend out [list s $nd $xd [expr {$fy + $dx - 0.145}]]
     lappend out [list g $ns $xd [expr {$fy + 0.145}]]
-    lappend out [list s $ng [expr {$fx - 0.265}] [expr {$fy + $l + 0.12}]]
+    lappend out [list s $ng $xg [expr {$fy + $l + 0.12}]]
     return $out
 }
 
@@ -264,7 +273,7 @@ foreach row $rows {
         switch [lindex $it 0] {
             tap { set terms [list [list [expr {$type eq "rot" ? "g" : "s"}] [railof $type] 0 0]] }
             dev { set terms [devterms $it 0 0 0] }
-            rot { set terms [rotterms $it 0 0] }
+            rot { set terms [rotterms $it 0 0 0] }
         }
         foreach t $terms {
             lassign $t ch key
@@ -446,7 +455,7 @@ array set devdef {}
 proc place {model w l nf fx fy rot} {
     global devdef
     set id "$model,$w,$l,$nf"
-    if {$rot} {
+    if {$rot != 0} {
         box values [iu $fx] [iu $fy] [iu $fx] [iu $fy]
     } elseif {[ispmos $model]} {
         box values [iu [expr {$fx - 0.18}]] [iu [expr {$fy - 0.015}]] [iu [expr {$fx - 0.18}]] [iu [expr {$fy - 0.015}]]
@@ -458,15 +467,15 @@ proc place {model w l nf fx fy rot} {
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 \
             guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
         set devdef($id) [lindex [instance list celldef $name] 0]
-        if {$rot} {
+        if {$rot != 0} {
             select cell $name
-            rotate 90
+            rotate $rot
             select cell $name
             move to [iu $fx] [iu $fy]
             select clear
         }
-    } elseif {$rot} {
-        getcell $devdef($id) 90
+    } elseif {$rot != 0} {
+        getcell $devdef($id) $rot
     } else {
         getcell $devdef($id)
     }
@@ -537,10 +546,16 @@ for {set i 0} {$i < $nslot} {incr i} {
                 }
                 rot {
                     lassign $it kind name model w l
-                    place $model $w $l 1 $fx $fy 1
-                    set tl [rotterms $it $fx $fy]
-                    rect li1 [expr {$fx - 0.35}] [expr {$fy + $l + 0.12}] \
-                        [expr {$fx + 0.25}] [expr {$fy + $l + 0.29}]
+                    place $model $w $l 1 $fx $fy [expr {$mirror ? 270 : 90}]
+                    set tl [rotterms $it $fx $fy $mirror]
+                    set hp [expr {$w + 0.57}]
+                    if {$mirror} {
+                        rect li1 [expr {$fx + $hp - 0.25}] [expr {$fy + $l + 0.12}] \
+                            [expr {$fx + $hp + 0.35}] [expr {$fy + $l + 0.29}]
+                    } else {
+                        rect li1 [expr {$fx - 0.35}] [expr {$fy + $l + 0.12}] \
+                            [expr {$fx + 0.25}] [expr {$fy + $l + 0.29}]
+                    }
                 }
             }
             foreach t $tl {
