@@ -2,6 +2,8 @@
 # eq_gmt.tcl   Tunable input transconductor G_1b, slice array
 # ---------------------------------------------------------------------------
 
+# A caller that sets gmt_mode to slice gets a test cell of one group-0 slice
+# between dummy slices
 if {![info exists gmt_mode]} { set gmt_mode full }
 
 snap internal
@@ -10,23 +12,23 @@ cellname rename (UNNAMED) $cell
 load $cell
 
 # ---------------------------------------------------------------------------
-# Geometry helpers, um in and 5 nm internal units out
+# Geometry helpers in um, painted on the 5 nm internal grid
 # ---------------------------------------------------------------------------
 
-proc iu {v} { return [expr {int(round($v * 200.0))}] }
+proc grid {v} { return [expr {int(round($v * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
     if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
-    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
 }
 
-proc ctr {layer x y w h} {
+proc centred {layer x y w h} {
     rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
 }
 
-# Rules used by the wiring
+# Wiring rules
 set TW   0.26   ;# met1 track and met2 line width
 set TP   0.42   ;# track and line pitch
 set LIW  0.17   ;# li1 stub width
@@ -43,9 +45,10 @@ set PADW 1.60   ;# met3 pad
 # @S is the half (p or n), @G the group.  Group-level devices (grp) are real in
 # one slice of their group only and drawn as shorted dummies elsewhere.
 
-# Rows run from the bottom up, each half from the slice edge towards the
-# axis.  The offset pairs MS, MO, MTI and MNS are the innermost devices of
-# their rows, so each p device sits next to its n mirror image.
+# Rows are listed from the bottom up and the items of a half from the outside
+# in.  The halves are packed against the slice axis, and the offset pairs MS,
+# MO, MTI and MNS are the innermost devices of their rows, so each p device
+# sits next to its n mirror image.
 set rows {
     {NC rot {
         {tap}
@@ -191,7 +194,7 @@ proc itemtop {item} {
     }
 }
 
-# Terminal records: {channel key x ystart} where channel is g (below) or s (above)
+# Terminals as {channel key x y}, channel g below the row or s above it
 proc devterms {item fx fy mirror} {
     lassign $item kind name model w l nf ns ng nd
     set pitch [expr {$l + 0.29}]
@@ -229,8 +232,8 @@ proc rotterms {item fx fy mirror} {
     return $out
 }
 
-# Row layout from x0 on; a rotated device keeps 0.35 um on its left for the
-# gate's li1 jog
+# Row layout from x0 on.  A rotated device keeps 0.35 um free on its left
+# for the li1 jog of its gate.
 proc rowplace {items x0} {
     global GAP RGAP
     set x $x0
@@ -250,7 +253,7 @@ proc rowplace {items x0} {
 }
 
 # ---------------------------------------------------------------------------
-# Template pass: track keys per channel, row heights, line intervals
+# Track keys of every channel
 # ---------------------------------------------------------------------------
 
 proc railof {type} { return [expr {$type eq "p" ? "vdd" : "vss"}] }
@@ -258,8 +261,7 @@ proc railof {type} { return [expr {$type eq "p" ? "vdd" : "vss"}] }
 proc sidekey {k} { return [string match *@S* $k] }
 
 array set chan {}
-array set halfw {}
-set maxhalf 0.0
+set minwidth 0.0
 foreach row $rows {
     lassign $row rname type items citems
     if {$type eq "band"} continue
@@ -268,7 +270,7 @@ foreach row $rows {
     set chan($rname,s) [list $rail]
     lassign [rowplace $items $XM] placed hx
     lassign [rowplace $citems 0.0] placed cx
-    set maxhalf [expr {max($maxhalf, 2.0 * $hx + $cx + 2.0 * $GAP)}]
+    set minwidth [expr {max($minwidth, 2.0 * $hx + $cx + 2.0 * $GAP)}]
     foreach it [concat $items $citems] {
         switch [lindex $it 0] {
             tap { set terms [list [list [expr {$type eq "rot" ? "g" : "s"}] [railof $type] 0 0]] }
@@ -371,10 +373,11 @@ set height [expr {ceil($height * 10.0) / 10.0}]
 set vddy0 [expr {$height - $RH}]
 
 # ---------------------------------------------------------------------------
-# Line slots: every key has one vertical met2 line a slice half (or one at
-# the centre), and keys whose spans do not overlap share a slot
+# Line slots
 # ---------------------------------------------------------------------------
 
+# Every key has one met2 line in each half (or one at the centre).  Keys
+# whose spans do not overlap share a slot.
 array set span {}
 foreach n [array names tracky] {
     lassign [split $n ,] rname ch key
@@ -430,9 +433,8 @@ array set hslot $hs
 array set cslot $cs
 
 set XL0 [expr {$XM + 0.3}]
-set ws1 $maxhalf
-set ws2 [expr {2.0 * ($XL0 + $nh * $TP) + $nc * $TP + 0.8}]
-set WS [expr {ceil(max($ws1, $ws2) * 10.0) / 10.0}]
+set linewidth [expr {2.0 * ($XL0 + $nh * $TP) + $nc * $TP + 0.8}]
+set WS [expr {ceil(max($minwidth, $linewidth) * 10.0) / 10.0}]
 set axis [expr {$WS / 2.0}]
 set width [expr {$WS * $nslot}]
 
@@ -456,13 +458,15 @@ proc place {model w l nf fx fy rot} {
     global devdef
     set id "$model,$w,$l,$nf"
     if {$rot != 0} {
-        box values [iu $fx] [iu $fy] [iu $fx] [iu $fy]
+        box values [grid $fx] [grid $fy] [grid $fx] [grid $fy]
     } elseif {[ispmos $model]} {
-        box values [iu [expr {$fx - 0.18}]] [iu [expr {$fy - 0.015}]] [iu [expr {$fx - 0.18}]] [iu [expr {$fy - 0.015}]]
+        box values [grid [expr {$fx - 0.18}]] [grid [expr {$fy - 0.015}]] [grid [expr {$fx - 0.18}]] [grid [expr {$fy - 0.015}]]
     } else {
-        box values [iu $fx] [iu $fy] [iu $fx] [iu $fy]
+        box values [grid $fx] [grid $fy] [grid $fx] [grid $fy]
     }
     if {![info exists devdef($id)]} {
+        # The generator's own met1 is left out, because its gate pads on the
+        # short devices are under the met1 minimum area.  Wiring starts on li1.
         set name "gen[array size devdef]"
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 \
             guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
@@ -471,7 +475,7 @@ proc place {model w l nf fx fy rot} {
             select cell $name
             rotate $rot
             select cell $name
-            move to [iu $fx] [iu $fy]
+            move to [grid $fx] [grid $fy]
             select clear
         }
     } elseif {$rot != 0} {
@@ -493,8 +497,8 @@ proc tap {type x fy} {
         set cont [expr {$type eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
     }
     rect $layer $x $y0 [expr {$x + 0.5}] [expr {$y0 + 0.5}]
-    ctr $cont [expr {$x + 0.25}] [expr {$y0 + 0.25}] 0.17 0.17
-    ctr li1 [expr {$x + 0.25}] [expr {$y0 + 0.25}] $LIW 0.33
+    centred $cont [expr {$x + 0.25}] [expr {$y0 + 0.25}] 0.17 0.17
+    centred li1 [expr {$x + 0.25}] [expr {$y0 + 0.25}] $LIW 0.33
     return [list [expr {$x + 0.25}] [expr {$y0 + 0.25}]]
 }
 
@@ -610,7 +614,7 @@ foreach n [array names line] {
         [expr {$x + $TW / 2.0}] [expr {[lindex $ys end] + 0.2}]
     foreach yv $ys {
         if {($net eq "vdd" && $yv > $vddy0) || ($net eq "vss" && $yv < $RH)} continue
-        ctr via1 $x $yv 0.26 0.26
+        centred via1 $x $yv 0.26 0.26
     }
 }
 
@@ -626,7 +630,7 @@ foreach n [array names seg] {
         } else {
             rect li1 [expr {$tx - $LIW / 2.0}] [expr {$yt - 0.085}] [expr {$tx + $LIW / 2.0}] $ty
         }
-        ctr mcon $tx $yt 0.17 0.17
+        centred mcon $tx $yt 0.17 0.17
     }
     set ln "$i|$net|$key|$lside"
     if {[info exists linexs($ln)]} { lappend xs $linexs($ln) }
@@ -656,10 +660,10 @@ foreach pp $padplan {
     set yb $bandy([join $b ,])
     lappend bandx([join $b ,]) $x
     rect metal2 [expr {$x - $TW / 2.0}] [expr {$yb - 0.2}] [expr {$x + $TW / 2.0}] [expr {$pady + 0.25}]
-    ctr via1 $x $yb 0.26 0.26
-    ctr metal2 $x $pady 0.30 0.50
-    ctr via2 $x $pady 0.28 0.28
-    ctr metal3 $x $pady $PADW $PADW
+    centred via1 $x $yb 0.26 0.26
+    centred metal2 $x $pady 0.30 0.50
+    centred via2 $x $pady 0.28 0.28
+    centred metal3 $x $pady $PADW $PADW
     lappend pins [list $net $x $pady]
 }
 
@@ -684,8 +688,8 @@ rect metal2 0 0 $width $RH
 rect metal2 0 $vddy0 $width $height
 foreach {net yc} [list vss [expr {$RH / 2.0}] vdd [expr {$vddy0 + $RH / 2.0}]] {
     set xc [expr {$width / 2.0}]
-    ctr via2 $xc $yc 1.2 1.2
-    ctr metal3 $xc $yc $PADW $PADW
+    centred via2 $xc $yc 1.2 1.2
+    centred metal3 $xc $yc $PADW $PADW
     lappend pins [list $net $xc $yc]
 }
 
@@ -699,9 +703,9 @@ foreach net $order {
     set idx [lsearch -index 0 $pins $net]
     if {$idx < 0} continue
     lassign [lindex $pins $idx] net x yv
-    ctr metal3 $x $yv $PADW $PADW
-    box values [iu [expr {$x - $PADW / 2.0}]] [iu [expr {$yv - $PADW / 2.0}]] \
-        [iu [expr {$x + $PADW / 2.0}]] [iu [expr {$yv + $PADW / 2.0}]]
+    centred metal3 $x $yv $PADW $PADW
+    box values [grid [expr {$x - $PADW / 2.0}]] [grid [expr {$yv - $PADW / 2.0}]] \
+        [grid [expr {$x + $PADW / 2.0}]] [grid [expr {$yv + $PADW / 2.0}]]
     label $net c metal3
     port make $k
     incr k
