@@ -73,18 +73,28 @@ set rows {
         {dev C0  nfet_01v8 4.125 0.55 1 d0@S@G vcn@S@G a0@S@G}
         {dev CI  nfet_01v8 4.125 0.55 1 di@S@G vcn@S@G servo@S@G}
     } {}}
-    {NS n {
-        {tap}
-        {dev NSC nfet_01v8_lvt 2.75 0.5 1 out@S vb1 ns@S@G}
-        {dev NS  nfet_01v8     1    0.8 1 ns@S@G cmg@G vss}
-    } {}}
     {NA n {
         {tap}
         {dev T1  nfet_01v8_lvt 0.69 1   1 vss vb1 d1@S@G}
         {dev T0  nfet_01v8_lvt 0.69 1   1 vss vb0 d0@S@G}
         {dev TI  nfet_01v8_lvt 0.69 1   1 vss in@S di@S@G}
     } {}}
+    {NS n {
+        {tap}
+        {dev NSC nfet_01v8_lvt 2.75 0.5 1 out@S vb1 ns@S@G}
+        {dev NS  nfet_01v8     1    0.8 1 ns@S@G cmg@G vss}
+    } {}}
     {BAND band {} {}}
+    {PE p {
+        {tap}
+        {dev OC  pfet_01v8_lvt 1.05  0.5 2 o@S@G vcp out@S}
+        {dev O   pfet_01v8     0.525 0.4 4 vdd servo@S@G o@S@G}
+    } {}}
+    {PS p {
+        {tap}
+        {dev SC  pfet_01v8_lvt 1.05  0.5 1 di@S@G vcp s@S@G}
+        {dev S   pfet_01v8     0.525 0.4 2 vdd servo@S@G s@S@G}
+    } {}}
     {PF p {
         {tap}
         {dev K   pfet_01v8     0.525 0.4  1 vdd servo@S@G k@S@G}
@@ -96,16 +106,6 @@ set rows {
         {dev ZDC pfet_01v8_lvt 1.25 2 1 zd@G vcp iz@G}
         {dev QS  pfet_01v8_lvt 1.25 2 1 vdd iz@G sense@G}
     }}
-    {PS p {
-        {tap}
-        {dev SC  pfet_01v8_lvt 1.05  0.5 1 di@S@G vcp s@S@G}
-        {dev S   pfet_01v8     0.525 0.4 2 vdd servo@S@G s@S@G}
-    } {}}
-    {PE p {
-        {tap}
-        {dev OC  pfet_01v8_lvt 1.05  0.5 2 o@S@G vcp out@S}
-        {dev O   pfet_01v8     0.525 0.4 4 vdd servo@S@G o@S@G}
-    } {}}
     {PD p {
         {tap}
         {dev MC1 pfet_01v8_lvt 1.25 0.5 1 vcn@S@G vcp m1@S@G}
@@ -306,6 +306,11 @@ proc netname {key side g} { return [string map [list @S $side @G $g] $key] }
 # regions, keys of the n-channel rows only.  A line that comes down from the
 # p rows and one that comes up from the n rows can then share a slot.
 set globals {vcp vb1 vb0 out@S in@S}
+
+# The nets that matter at speed get a vss shield track on either side, so
+# the p and n tracks see the same neighbours and no coupling to each other.
+set critical {out@S in@S servo@S@G di@S@G d1@S@G d0@S@G}
+set nshield 0
 set groups {}
 foreach g [lsort [array names gcount]] { lappend groups $g }
 set bandlist {}
@@ -327,7 +332,15 @@ foreach class {P X N} {
             continue
         }
         set sl [expr {[sidekey $key] ? {p n} : {c}}]
-        foreach g $gl { foreach sd $sl { lappend bandlist [list $key $sd $g] } }
+        foreach g $gl {
+            foreach sd $sl {
+                if {$key in $critical && [lindex $bandlist end 0] ne "shield"} {
+                    lappend bandlist [list shield c [incr nshield]]
+                }
+                lappend bandlist [list $key $sd $g]
+            }
+            if {$key in $critical} { lappend bandlist [list shield c [incr nshield]] }
+        }
     }
 }
 set nband [llength $bandlist]
@@ -388,6 +401,7 @@ foreach n [array names tracky] {
 }
 foreach b $bandlist {
     set key [lindex $b 0]
+    if {$key eq "shield"} continue
     set yv $bandy([join $b ,])
     lassign $span($key) a c
     set span($key) [list [expr {min($a, $yv)}] [expr {max($c, $yv)}]]
@@ -667,12 +681,31 @@ foreach pp $padplan {
     lappend pins [list $net $x $pady]
 }
 
+# Shield tracks end on vss straps in the dummy slices
+set shieldys {}
+foreach b $bandlist {
+    if {[lindex $b 0] eq "shield"} { lappend shieldys $bandy([join $b ,]) }
+}
+if {[llength $shieldys] > 0} {
+    set shieldys [lsort -real $shieldys]
+    foreach x [list [expr {$WS / 2.0}] [expr {$width - $WS / 2.0}]] {
+        rect metal2 [expr {$x - $TW / 2.0}] [expr {$RH - 0.3}] \
+            [expr {$x + $TW / 2.0}] [expr {[lindex $shieldys end] + 0.2}]
+        foreach yv $shieldys {
+            centred via1 $x $yv 0.26 0.26
+            lappend bandx(shield,$yv) $x
+        }
+    }
+}
+
 foreach b $bandlist {
     set n [join $b ,]
+    set yb $bandy($n)
+    if {[lindex $b 0] eq "shield"} { set n shield,$yb }
     if {![info exists bandx($n)]} continue
     set xs [lsort -real $bandx($n)]
-    rect metal1 [expr {[lindex $xs 0] - 0.19}] [expr {$bandy($n) - $TW / 2.0}] \
-        [expr {[lindex $xs end] + 0.19}] [expr {$bandy($n) + $TW / 2.0}]
+    rect metal1 [expr {[lindex $xs 0] - 0.19}] [expr {$yb - $TW / 2.0}] \
+        [expr {[lindex $xs end] + 0.19}] [expr {$yb + $TW / 2.0}]
 }
 
 # ---------------------------------------------------------------------------
