@@ -452,16 +452,21 @@ set WS [expr {ceil(max($minwidth, $linewidth) * 10.0) / 10.0}]
 set axis [expr {$WS / 2.0}]
 set width [expr {$WS * $nslot}]
 
+# Half slots spread over the free width, to keep the coupling between
+# neighbouring lines low
+set free [expr {$axis - ($nc + 1) * $TP / 2.0 - 0.4 - $XL0}]
+set LP [expr {floor(max($TP, $free / ($nh - 0.5)) * 100.0) / 100.0}]
+
 proc linex {key side} {
-    global hslot cslot XL0 TP WS axis nc
+    global hslot cslot XL0 TP LP WS axis nc
     if {$side eq "c"} {
         return [expr {$axis + ($cslot($key) - ($nc - 1) / 2.0) * $TP}]
     }
-    set x [expr {$XL0 + $hslot($key) * $TP}]
+    set x [expr {$XL0 + $hslot($key) * $LP}]
     return [expr {$side eq "p" ? $x : $WS - $x}]
 }
 
-puts "SLICE $WS x $height um, $nh half slots, $nc centre slots, $nband band tracks"
+puts "SLICE $WS x $height um, $nh half slots at $LP um, $nc centre slots, $nband band tracks"
 
 # ---------------------------------------------------------------------------
 # Devices, li1 stubs and the terminal records of every slice
