@@ -284,7 +284,6 @@ foreach row $rows {
     }
 }
 
-
 # Keys in order of first use, and the region that uses each
 set allkeys {}
 array set inP {}
@@ -302,17 +301,18 @@ foreach row $rows {
 
 proc netname {key side g} { return [string map [list @S $side @G $g] $key] }
 
-# Band tracks, top to bottom: keys of the p-channel rows only, keys of both
-# regions, keys of the n-channel rows only.  A line that comes down from the
-# p rows and one that comes up from the n rows can then share a slot.
 set globals {vcp vb1 vb0 out@S in@S}
+set groups {}
+foreach g [lsort [array names gcount]] { lappend groups $g }
 
 # The nets that matter at speed get a vss shield track on either side, so
 # the p and n tracks see the same neighbours and no coupling to each other.
 set critical {out@S in@S servo@S@G di@S@G d1@S@G d0@S@G}
 set nshield 0
-set groups {}
-foreach g [lsort [array names gcount]] { lappend groups $g }
+
+# Band tracks from the top: keys of the p-channel rows only, keys of both
+# regions, keys of the n-channel rows only.  A line that comes down from the
+# p rows and one that comes up from the n rows can then share a slot.
 set bandlist {}
 foreach class {P X N} {
     foreach key $allkeys {
@@ -479,7 +479,9 @@ proc place {model w l nf fx fy rot} {
     if {$rot != 0} {
         box values [grid $fx] [grid $fy] [grid $fx] [grid $fy]
     } elseif {[ispmos $model]} {
-        box values [grid [expr {$fx - 0.18}]] [grid [expr {$fy - 0.015}]] [grid [expr {$fx - 0.18}]] [grid [expr {$fy - 0.015}]]
+        set px [grid [expr {$fx - 0.18}]]
+        set py [grid [expr {$fy - 0.015}]]
+        box values $px $py $px $py
     } else {
         box values [grid $fx] [grid $fy] [grid $fx] [grid $fy]
     }
