@@ -31,16 +31,27 @@ let cm2 = (v(xmacro.n2p) + v(xmacro.n2n)) / 2 - v(xmacro.vcmref)
 let outd = v(outp) - v(outn)
 meas tran idd_end avg idd from = 145u to = 150u
 meas tran out_end avg outd from = 145u to = 150u
-let off_cm = (abs(cm1) gt 0.02) or (abs(cm2) gt 0.02)
+let cm1_end = cm1[length(cm1) - 1]
+let cm2_end = cm2[length(cm2) - 1]
+let off_cm = (abs(cm1 - cm1_end) gt 0.01) or (abs(cm2 - cm2_end) gt 0.01)
 let off_idd = abs(idd / idd_end - 1) gt 0.05
 let late = vecmax((off_cm or off_idd) * time)
-let cm1_end = cm1[length(cm1) - 1] * 1000
-let cm2_end = cm2[length(cm2) - 1] * 1000
 let out_mv = out_end * 1000
-echo "end of run: n1 and n2 common mode $&cm1_end mV and $&cm2_end mV from vcm, output $&out_mv mV, supply $&idd_end A"
 
-* a node that never comes within 20 mV of vcm counts as the whole run
+* The common mode that each node settles to differs from vcm by the CMFB's own
+* offset under mismatch (up to about 20 mV), while a node caught in a wrong
+* equilibrium sits hundreds of millivolts away. Settling is therefore read
+* against each node's final value, and the final value against vcm.
+let cm1_mv = cm1_end * 1000
+let cm2_mv = cm2_end * 1000
+let cm_end_mv = abs(cm1_mv)
+if abs(cm2_mv) > cm_end_mv
+  let cm_end_mv = abs(cm2_mv)
+end
+echo "end of run: n1 and n2 common mode $&cm1_mv mV and $&cm2_mv mV from vcm, output $&out_mv mV, supply $&idd_end A"
+
+* a run that is still moving at its end counts as the whole run
 let app_settle_us = late * 1e6
-print app_settle_us
+print app_settle_us cm_end_mv
 .endc
 .end
