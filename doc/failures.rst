@@ -215,3 +215,25 @@ The pair went to 2/2 um and the loads to 2/1 um, the same W/L as the source unit
 current is unchanged. Over 12 samples of an operating point run of the core at code 15, the sigma of
 the common mode fell from 9.3 to 4.9 mV at n1 and from 19.0 to 10.5 mV at n2, the DC gain of the n2
 loop doubled, and the margins stayed at 72 deg or more at tt, ss and ff.
+
+20 Start-up criterion read the CMFB offset
+------------------------------------------
+
+In the sign-off run of the schematics, sample 17 of the startup_app bench was given the whole run
+(150 us) as its settling time. Every sample had powered up in about 2 us, but the common mode of n2
+in sample 17 rested 21.8 mV from vcm, just outside the 20 mV window that the bench took as settled,
+because the CMFB of n2 has an offset of its own under mismatch. The bench now reads settling
+against each node's final common mode (10 mV) and holds the final common mode against vcm in a row
+of its own (50 mV). With both CMFB loops cut in a copy of the macro, that row read 638 mV, and with
+only the n2 loop cut 17 mV, since the cancellation sinks of G_2b hold n2 on their own.
+
+21 Extracted fingers too slow to simulate
+-----------------------------------------
+
+Magic extracts every finger of a drawn device as a device of its own, so the core's 560 schematic
+instances become about 5,000. The startup_app bench at tt took 86 s on the schematics and had not
+finished after 12 minutes with every m = N instance of the core's cells written as N instances (a
+run on the same loaded machine, stopped there). That would put CI far past its limit. The core is
+therefore simulated on an extraction of its own, Magic's with parallel fingers merged into one
+instance with M (ext2spice merge conservative), which keeps every wiring capacitance that Magic
+finds and about as many devices as the schematics.
