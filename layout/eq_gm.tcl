@@ -1,0 +1,610 @@
+# ---------------------------------------------------------------------------
+# eq_gm.tcl   Transconductor eq_gm in mirrored rows of unit fingers
+# ---------------------------------------------------------------------------
+
+namespace eval eqgm {
+    variable pitch   0.6
+    variable width   0.32
+    variable gap     0.5
+    variable gapvt   1.0
+}
+
+# ===========================================================================
+# Drawing primitives
+# ===========================================================================
+
+proc eqgm::u {x} { return [expr {int(round($x * 200.0))}] }
+proc eqgm::g {x} { return [expr {round($x * 200.0) / 200.0}] }
+
+proc eqgm::rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc eqgm::via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc eqgm::hwire {layer x1 x2 y} {
+    variable width
+    set h [expr {$width / 2.0}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+}
+
+proc eqgm::vwire {layer x y1 y2} {
+    variable width
+    set h [expr {$width / 2.0}]
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+}
+
+# Met3 pad joined to a met1 wire end through met2
+proc eqgm::pad {name x y} {
+    via1 $x [expr {$y - 0.45}]
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.65}] [expr {$x + 0.4}] [expr {$y + 0.55}]
+    rect via2   [expr {$x - 0.3}] [expr {$y - 0.1}]  [expr {$x + 0.3}] [expr {$y + 0.5}]
+    rect metal3 [expr {$x - 0.8}] [expr {$y - 0.6}]  [expr {$x + 0.8}] [expr {$y + 1.0}]
+    label_pad $name $x [expr {$y + 0.2}]
+}
+
+proc eqgm::label_pad {name x y} {
+    variable ports
+    variable pins
+    box values [u [expr {$x - 0.5}]] [u [expr {$y - 0.5}]] [u [expr {$x + 0.5}]] [u [expr {$y + 0.5}]]
+    label $name c metal3
+    port make [expr {[lsearch $ports $name] + 1}]
+    lappend pins [list $name $x $y]
+}
+
+# ===========================================================================
+# Devices, nets and mirror
+# ===========================================================================
+
+# name type w l drain gate source
+proc eqgm::devices {mns_w} {
+    return [list \
+        MZD   pfet_01v8_lvt 1.25 2    zd     iz   vdd  \
+        MZDC  pfet_01v8_lvt 1.25 2    iz     vcp  zd   \
+        MND   nfet_01v8     0.42 0.8  nd     cmg  vss  \
+        MNDC  nfet_01v8_lvt 1.25 0.5  cmg    vb1  nd   \
+        MT1p  nfet_01v8_lvt 0.69 1    d1p    vb1  vss  \
+        MT0p  nfet_01v8_lvt 0.69 1    d0p    vb0  vss  \
+        MTIp  nfet_01v8_lvt 0.69 1    dip    inp  vss  \
+        MC1p  nfet_01v8     4.125 0.55 vcnp  vcnp d1p  \
+        MC0p  nfet_01v8     4.125 0.55 a0p   vcnp d0p  \
+        MCIp  nfet_01v8     4.125 0.55 servop vcnp dip \
+        MM1p  pfet_01v8_lvt 2.5  4    m1p    a0p  vdd  \
+        MM0p  pfet_01v8_lvt 2.5  4    m0p    a0p  vdd  \
+        MMIp  pfet_01v8_lvt 2.5  4    mip    a0p  vdd  \
+        MMC1p pfet_01v8_lvt 1.25 0.5  vcnp   vcp  m1p  \
+        MMC0p pfet_01v8_lvt 1.25 0.5  a0p    vcp  m0p  \
+        MMCIp pfet_01v8_lvt 1.25 0.5  servop vcp  mip  \
+        MZp   pfet_01v8_lvt 1.25 2    zp     iz   vdd  \
+        MZCp  pfet_01v8_lvt 1.25 2    d1p    vcp  zp   \
+        MSp   pfet_01v8     0.53 0.4  sp     servop vdd \
+        MSCp  pfet_01v8_lvt 1.05 0.5  dip    vcp  sp   \
+        MOp   pfet_01v8     0.53 0.4  op     servop vdd \
+        MOCp  pfet_01v8_lvt 1.05 0.5  outp   vcp  op   \
+        MKp   pfet_01v8     0.53 0.4  kp     servop vdd \
+        MKCp  pfet_01v8_lvt 1.05 0.5  cmg    vcp  kp   \
+        MNSp  nfet_01v8     $mns_w 0.8 nsp   cmg  vss  \
+        MNSCp nfet_01v8_lvt 2.75 0.5  outp   vb1  nsp  \
+        MSE0p nfet_01v8     0.53 0.5  vcnp   vdd  st0p \
+        MST0p nfet_01v8_lvt 0.42 16   st0p   vb0  vss  \
+        MSE1p nfet_01v8     0.53 0.5  a0p    vdd  st1p \
+        MST1p nfet_01v8_lvt 0.42 8    st1p   vb0  vss  \
+        MSE2p nfet_01v8     0.53 0.5  servop vcnp st2p \
+        MST2p nfet_01v8_lvt 0.42 8    st2p   vb0  vss  ]
+}
+
+set eqgm::pnets {d1p d0p dip vcnp a0p servop outp nsp st0p st1p st2p
+                 m1p m0p mip zp sp op kp inp}
+
+proc eqgm::side {net} {
+    variable pnets
+    if {[lsearch -exact $pnets $net] >= 0} { return p }
+    set p [string range $net 0 end-1]p
+    if {[string index $net end] eq "n" && [lsearch -exact $pnets $p] >= 0} { return n }
+    return c
+}
+
+proc eqgm::mirror_net {net} {
+    switch [side $net] {
+        p { return [string range $net 0 end-1]n }
+        n { return [string range $net 0 end-1]p }
+    }
+    return $net
+}
+
+# Devices of the n half are those of the p half with every net mirrored
+proc eqgm::dev {name} {
+    variable dev
+    if {[info exists dev($name)]} { return $dev($name) }
+    set base [string range $name 0 end-1]p
+    lassign $dev($base) type w l d gate s
+    return [list $type $w $l [mirror_net $d] [mirror_net $gate] [mirror_net $s]]
+}
+
+proc eqgm::mirror_dev {name} {
+    variable dev
+    if {[info exists dev($name)]} {
+        if {[string index $name end] eq "p"} { return [string range $name 0 end-1]n }
+        return $name
+    }
+    return [string range $name 0 end-1]p
+}
+
+# ===========================================================================
+# Floorplan
+# ===========================================================================
+
+# Rows from the vss rail up, each the half left of the axis from the outer
+# end inwards; the right half is its mirror image with p and n swapped.
+# Paired devices alternate at the inner end so that the pattern runs on
+# across the axis.
+proc eqgm::floorplan {} {
+    return {
+        {n {{MST2p 7}}}
+        {n {{MST2p 7} {MNDC 8}}}
+        {n {{MST1p 8} {MST2p 2}}}
+        {n {{MST0p 1} {MST1p 8}}}
+        {n {{MST0p 5}}}
+        {n {{MST0p 5}}}
+        {n {{MST0p 5}}}
+        {n {{MT1p 16} {MT0p 16} {MNSCp 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
+        {n {{MC1p 16} {MC0p 16} {MCIp 16} {MSE0p 1} {MSE1p 1} {MSE2p 1} {MND 8}
+            {MNSp 4} {MNSn 4} {MNSp 4} {MNSn 4}}}
+        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16} {MMCIp 16}}}
+        {p {{MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
+            {MOp 8} {MOn 8}}}
+        {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
+            {MSp 4} {MSn 4}}}
+        {p {{MMIp 10} {MZCp 14}}}
+        {p {{MM0p 13} {MMIp 6}}}
+        {p {{MM1p 16} {MM0p 3}}}
+        {p {{MZCp 38}}}
+        {p {{MZp 26} {MZCp 12}}}
+        {p {{MZp 38}}}
+    }
+}
+
+# Wire order in the channels; pads sit on the wires, so the pin nets are
+# kept at least four places apart.
+set eqgm::order_edge   {vss vdd inp d0p st0p st1p st2p outp d1p dip vcnp a0p
+                        servop nsp m1p m0p mip zp sp op kp}
+set eqgm::order_centre {vb1 vb0 cmg nd iz vcp zd vss vdd}
+set eqgm::pad_row      {inp 0 outp 1 vb1 0 vb0 1 iz 0 vcp 1}
+
+proc eqgm::chunk_width {nf l} { return [g [expr {$nf * $l + ($nf + 1) * 0.29}]] }
+
+proc eqgm::vt {type} { return [expr {[string match *lvt $type] ? 1 : 0}] }
+
+# ===========================================================================
+# Cell
+# ===========================================================================
+
+proc eqgm::draw {cell mns_w} {
+    variable dev
+    variable pitch
+    variable width
+    variable gap
+    variable gapvt
+    variable order_edge
+    variable order_centre
+    variable pad_row
+    variable ports
+    variable pins
+
+    set ports {vdd vss inp inn outp outn vb1 vb0 iz vcp}
+    set pins {}
+    array unset dev
+    foreach {name type w l d gate s} [devices $mns_w] {
+        set dev($name) [list $type $w $l $d $gate $s]
+    }
+
+    # Half rows with end dummies
+    set rows {}
+    set halflen 0
+    foreach row [floorplan] {
+        lassign $row kind list
+        set first [dev [lindex $list 0 0]]
+        set last  [dev [lindex $list end 0]]
+        set chunks {}
+        foreach end [list $first] {
+            lassign $end type w l
+            if {$l > 4} { set l 1 }
+            lappend chunks [list dummy $type $w $l 1]
+        }
+        foreach item $list {
+            lassign $item name nf
+            lassign [dev $name] type w l
+            lappend chunks [list $name $type $w $l $nf]
+        }
+        lassign $last type w l
+        if {$l > 4} { set l 1 }
+        lappend chunks [list dummy $type $w $l 1]
+
+        set x 0.0
+        set placed {}
+        set prev ""
+        foreach c $chunks {
+            lassign $c name type w l nf
+            if {$prev ne ""} {
+                set x [expr {$x + ([vt $prev] == [vt $type] ? $gap : $gapvt)}]
+            }
+            lappend placed [list $name $type $w $l $nf [g $x]]
+            set x [expr {$x + [chunk_width $nf $l]}]
+            set prev $type
+        }
+        if {$x > $halflen} { set halflen $x }
+        lappend rows [list $kind $placed]
+    }
+
+    # Track occurrences, to find the nets that need channel wires
+    array unset count
+    foreach row $rows {
+        lassign $row kind placed
+        set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+        array unset seen
+        foreach c $placed {
+            lassign $c name
+            if {$name eq "dummy"} {
+                set seen(t,$rail) 1
+                continue
+            }
+            foreach mirrored {0 1} {
+                set n [expr {$mirrored ? [mirror_dev $name] : $name}]
+                lassign [dev $n] type w l d gate s
+                set seen(t,$d) 1
+                set seen(t,$s) 1
+                set seen(b,$gate) 1
+            }
+        }
+        foreach key [array names seen] {
+            set net [lindex [split $key ,] 1]
+            incr count($net)
+        }
+    }
+    set wired {}
+    foreach net [array names count] {
+        if {$count($net) > 1 || [lsearch $ports $net] >= 0 || $net in {vss vdd}} {
+            lappend wired $net
+        }
+    }
+    foreach net [concat $ports [list inp outp]] {
+        if {[side $net] ne "n" && $net ni $wired} { lappend wired $net }
+    }
+
+    # Channel wires and x plan
+    set edge {}
+    foreach net $order_edge {
+        if {$net in $wired} { lappend edge $net }
+    }
+    foreach net $wired {
+        if {[side $net] eq "p" && $net ni $edge} { lappend edge $net }
+    }
+    set centre {}
+    foreach net $order_centre {
+        if {$net in $wired} { lappend centre $net }
+    }
+    foreach net $wired {
+        if {[side $net] eq "c" && $net ni $centre && $net ni {vss vdd}} { lappend centre $net }
+    }
+    set x0 0.8
+    set row_x0 [g [expr {$x0 + $pitch * ([llength $edge] - 1) + 1.2}]]
+    set centre_x0 [g [expr {$row_x0 + $halflen + 1.2}]]
+    set axis [g [expr {$centre_x0 + $pitch * ([llength $centre] - 1) / 2.0}]]
+    set cell_w [g [expr {2 * $axis}]]
+    array unset wx
+    set i 0
+    foreach net $edge {
+        set x [g [expr {$x0 + $pitch * $i}]]
+        lappend wx($net) $x
+        lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
+        incr i
+    }
+    set i 0
+    foreach net $centre {
+        lappend wx($net) [g [expr {$centre_x0 + $pitch * $i}]]
+        incr i
+    }
+    set i 0
+
+    # Chunks of both halves with their stripe nets, and track extents
+    set rowdata {}
+    foreach row $rows {
+        lassign $row kind placed
+        set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set items {}
+        foreach c $placed {
+            lassign $c name type w l nf x
+            set cw [chunk_width $nf $l]
+            foreach mirrored {0 1} {
+                if {$mirrored} {
+                    set left [g [expr {2 * $axis - ($row_x0 + $x + $cw)}]]
+                    set n [expr {$name eq "dummy" ? "dummy" : [mirror_dev $name]}]
+                } else {
+                    set left [g [expr {$row_x0 + $x}]]
+                    set n $name
+                }
+                if {$n eq "dummy"} {
+                    set d $rail
+                    set s $rail
+                    set gate $rail
+                } else {
+                    lassign [dev $n] type w l d gate s
+                }
+                set stripes {}
+                for {set k 0} {$k <= $nf} {incr k} {
+                    lappend stripes [expr {$k % 2 ? $d : $s}]
+                }
+                if {$mirrored} { set stripes [lreverse $stripes] }
+                lappend items [list $n $type $w $l $nf $left $stripes $gate]
+            }
+        }
+
+        array unset pts
+        foreach it $items {
+            lassign $it n type w l nf left stripes gate
+            set k 0
+            foreach net $stripes {
+                lappend pts(t,$net) [g [expr {$left + 0.145 + $k * ($l + 0.29)}]]
+                incr k
+            }
+            if {$n ne "dummy"} {
+                set j [expr {$nf / 2}]
+                lappend pts(b,$gate) [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
+            }
+        }
+
+        # Interval packing: nets crossing the axis get their own track, the
+        # rest share tracks with their mirror image.
+        set tracks {}
+        foreach key [lsort [array names pts]] {
+            lassign [split $key ,] where net
+            set xs $pts($key)
+            if {[info exists wx($net)] && $net in $wired} {
+                if {$net in {vss vdd}} {
+                    set xs [concat $xs $wx($net)]
+                } else {
+                    set xs [concat $xs $wx($net)]
+                }
+            }
+            set lo [tcl::mathfunc::min {*}$xs]
+            set hi [tcl::mathfunc::max {*}$xs]
+            lappend tracks [list $where $net $lo $hi]
+        }
+        array unset index
+        array unset used
+        foreach pass {cross left} {
+            foreach t $tracks {
+                lassign $t where net lo hi
+                set cross [expr {$lo < $axis && $hi > $axis}]
+                if {$pass eq "cross" && !$cross} continue
+                if {$pass eq "left" && ($cross || $hi > $axis)} continue
+                set i 0
+                while 1 {
+                    set ok 1
+                    if {[info exists used($where,$i)]} {
+                        set mlo [expr {2 * $axis - $hi}]
+                        set mhi [expr {2 * $axis - $lo}]
+                        foreach span $used($where,$i) {
+                            lassign $span a b
+                            if {$lo < $b + 1.0 && $hi > $a - 1.0} { set ok 0; break }
+                            if {!$cross && $mlo < $b + 1.0 && $mhi > $a - 1.0} { set ok 0; break }
+                        }
+                    }
+                    if {$ok} break
+                    incr i
+                }
+                set index($where,$net) $i
+                if {$cross} {
+                    lappend used($where,$i) [list $lo $hi]
+                } else {
+                    lappend used($where,$i) [list $lo $hi] \
+                        [list [expr {2 * $axis - $hi}] [expr {2 * $axis - $lo}]]
+                }
+            }
+        }
+        foreach t $tracks {
+            lassign $t where net lo hi
+            if {$lo > $axis} {
+                set index($where,$net) $index($where,[mirror_net $net])
+            }
+        }
+        set ntop 0
+        set nbot 0
+        foreach key [array names index] {
+            lassign [split $key ,] where
+            if {$where eq "t"} {
+                set ntop [expr {max($ntop, $index($key) + 1)}]
+            } else {
+                set nbot [expr {max($nbot, $index($key) + 1)}]
+            }
+        }
+        lappend rowdata [list $kind $items $tracks [array get index] $ntop $nbot]
+    }
+
+    # Rows bottom up
+    set y 2.6
+    set rowy {}
+    set wirepts {}
+    set ybase_p ""
+    foreach rd $rowdata {
+        lassign $rd kind items tracks idx ntop nbot
+        array unset index
+        array set index $idx
+        if {$kind eq "p" && $ybase_p eq ""} {
+            set y [g [expr {$y + 0.6}]]
+            set ybase_p $y
+        }
+        set ytap [g [expr {$y + 0.25}]]
+        set ygate0 [g [expr {$y + 1.06}]]
+        set ydev [g [expr {$ygate0 + $pitch * max(0, $nbot - 1) + 0.46}]]
+        set top 0
+        foreach it $items {
+            lassign $it n type w l
+            set t [expr {$ydev + ($kind eq "n" ? 0.44 : 0.485) + $w + 0.13}]
+            if {$t > $top} { set top $t }
+        }
+        set ysd0 [g [expr {$top + 0.46}]]
+
+        # Tap strip
+        if {$kind eq "n"} {
+            set tap psd; set tapc psc; set rail vss
+        } else {
+            set tap nsd; set tapc nsc; set rail vdd
+        }
+        rect $tap 0.3 [expr {$ytap - 0.25}] [expr {$cell_w - 0.3}] [expr {$ytap + 0.25}]
+        rect $tapc 0.5 [expr {$ytap - 0.085}] [expr {$cell_w - 0.5}] [expr {$ytap + 0.085}]
+        rect li 0.4 [expr {$ytap - 0.165}] [expr {$cell_w - 0.4}] [expr {$ytap + 0.165}]
+        foreach x $wx($rail) {
+            rect mcon [expr {$x - 0.085}] [expr {$ytap - 0.085}] [expr {$x + 0.085}] [expr {$ytap + 0.085}]
+            lappend wirepts [list $rail $x $ytap]
+        }
+
+        # Devices, gate straps and stripes
+        set k 0
+        foreach it $items {
+            lassign $it n type w l nf left stripes gate
+            set inst [format "%s_%d_%d" [expr {$n eq "dummy" ? "D" : $n}] [llength $rowy] $k]
+            incr k
+            box values [u $left] [u $ydev] [u $left] [u $ydev]
+            magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf $nf m 1 \
+                guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+            set cw [chunk_width $nf $l]
+            set sy1 [expr {$ydev + 0.05}]
+            set sy2 [expr {$ydev + 0.28}]
+            rect metal1 [expr {$left + 0.31}] $sy1 [expr {$left + $cw - 0.31}] $sy2
+            set dtop [expr {$ydev + ($kind eq "n" ? 0.44 : 0.485) + $w}]
+            if {$n eq "dummy"} {
+                rect metal1 [expr {$left + 0.03}] $sy1 [expr {$left + 0.26}] [expr {$ydev + 0.6}]
+                rect metal1 [expr {$left + 0.03}] $sy1 [expr {$left + 0.4}] $sy2
+            } else {
+                set j [expr {$nf / 2}]
+                set xg [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
+                set yt [expr {$ygate0 + $pitch * $index(b,$gate)}]
+                vwire metal1 $xg $yt $sy1
+                via1 $xg $yt
+            }
+            set s 0
+            foreach net $stripes {
+                set xs [g [expr {$left + 0.145 + $s * ($l + 0.29)}]]
+                set yt [expr {$ysd0 + $pitch * $index(t,$net)}]
+                rect metal1 [expr {$xs - 0.115}] [expr {$dtop - 0.1}] [expr {$xs + 0.115}] $yt
+                via1 $xs $yt
+                incr s
+            }
+        }
+
+        # Tracks
+        foreach t $tracks {
+            lassign $t where net lo hi
+            if {$where eq "t"} {
+                set yt [expr {$ysd0 + $pitch * $index(t,$net)}]
+            } else {
+                set yt [expr {$ygate0 + $pitch * $index(b,$net)}]
+            }
+            hwire metal2 $lo $hi $yt
+            if {[info exists wx($net)] && $net in $wired} {
+                foreach x $wx($net) {
+                    if {$x >= $lo - 0.01 && $x <= $hi + 0.01} {
+                        via1 $x $yt
+                        lappend wirepts [list $net $x $yt]
+                    }
+                }
+            }
+        }
+        lappend rowy [list $kind $y]
+        set y [g [expr {$ysd0 + $pitch * max(0, $ntop - 1) + 0.16 + 0.5}]]
+    }
+    set rows_top $y
+
+    # Wells
+    rect nwell 0 [expr {$ybase_p - 0.45}] $cell_w [expr {$rows_top + 0.2}]
+
+    # Pads, rails and wire ends
+    set ypad0 [g [expr {$rows_top + 1.2}]]
+    set ypad1 [g [expr {$ypad0 + 2.2}]]
+    set yrail [g [expr {$ypad1 + 1.6}]]
+    set cell_h [g [expr {$yrail + 2.0}]]
+    rect metal2 0 0 $cell_w 2.0
+    rect metal2 0 $yrail $cell_w $cell_h
+    foreach x $wx(vss) {
+        lappend wirepts [list vss $x 0.5]
+        foreach yv {0.5 1.0 1.5} { via1 $x $yv }
+    }
+    foreach x $wx(vdd) {
+        lappend wirepts [list vdd $x [expr {$yrail + 1.5}]]
+        foreach yv {0.5 1.0 1.5} { via1 $x [expr {$yrail + $yv}] }
+    }
+    array set prow $pad_row
+    foreach net {inp outp vb1 vb0 iz vcp} {
+        set yp [expr {$prow($net) ? $ypad1 : $ypad0}]
+        set nets [list $net]
+        if {[side $net] eq "p"} { lappend nets [mirror_net $net] }
+        foreach n $nets {
+            set x [lindex $wx($n) 0]
+            lappend wirepts [list $n $x [expr {$yp - 0.45}]]
+            set padx($n) $x
+            set pady($n) $yp
+        }
+    }
+
+    # Channel wires
+    array unset wspan
+    foreach p $wirepts {
+        lassign $p net x yv
+        set key $net,$x
+        if {![info exists wspan($key)]} {
+            set wspan($key) [list $yv $yv]
+        } else {
+            lassign $wspan($key) a b
+            set wspan($key) [list [expr {min($a, $yv)}] [expr {max($b, $yv)}]]
+        }
+    }
+    foreach key [array names wspan] {
+        lassign [split $key ,] net x
+        lassign $wspan($key) a b
+        vwire metal1 $x $a $b
+    }
+
+    # Supply pads and signal pads in port order
+    foreach yv [list 1.0 [expr {$yrail + 1.0}]] name {vss vdd} {
+        set x $axis
+        rect via2   [expr {$x - 0.3}] [expr {$yv - 0.3}] [expr {$x + 0.3}] [expr {$yv + 0.3}]
+        rect metal3 [expr {$x - 0.8}] [expr {$yv - 0.8}] [expr {$x + 0.8}] [expr {$yv + 0.8}]
+        set padx($name) $x
+        set pady($name) $yv
+    }
+    foreach name $ports {
+        if {$name in {vdd vss}} {
+            label_pad $name $padx($name) $pady($name)
+        } else {
+            pad $name $padx($name) $pady($name)
+        }
+    }
+
+    select top cell
+    foreach p $pins {
+        lassign $p name x yv
+        puts [format "PIN %s %.3f %.3f" $name $x $yv]
+    }
+    puts [format "SIZE %.3f %.3f" $cell_w $cell_h]
+}
+
+proc eqgm::make {cell mns_w} {
+    cellname rename (UNNAMED) $cell
+    snap internal
+    draw $cell $mns_w
+    save $cell
+    gds write $cell.gds
+}
+
+if {![info exists ::eqgm_library]} {
+    eqgm::make eq_gm 1
+    quit -noprompt
+}
