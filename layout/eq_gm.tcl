@@ -472,7 +472,16 @@ proc eqgm::draw {cell mns_w} {
             lassign $it n type w l nf left stripes gate
             set inst [format "%s_%d_%d" [expr {$n eq "dummy" ? "D" : $n}] [llength $rowy] $k]
             incr k
-            box values [u $left] [u $ydev] [u $left] [u $ydev]
+            # The pfet generator's cell box is its own n-well, 0.18 wider than
+            # the diffusion on each side and 0.015 below the gate contacts.
+            if {$kind eq "p"} {
+                set bx [expr {$left - 0.18}]
+                set by [expr {$ydev - 0.015}]
+            } else {
+                set bx $left
+                set by $ydev
+            }
+            box values [u $bx] [u $by] [u $bx] [u $by]
             magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf $nf m 1 \
                 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
             set cw [chunk_width $nf $l]
