@@ -46,6 +46,9 @@ DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/eq_*.tcl))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# eq_gms is drawn by eq_gm's procedures
+build/layout/eq_gms.gds: layout/eq_gm.tcl
+
 # A Tcl error stops the script before its last step, which writes the GDS
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
