@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval eqgm {
-    variable pitch   0.6
+    variable pitch   0.5
     variable width   0.32
     variable gap     0.5
     variable gapvt   1.0
@@ -393,8 +393,8 @@ proc eqgm::draw {cell mns_w} {
                         set mhi [expr {2 * $axis - $lo}]
                         foreach span $used($where,$i) {
                             lassign $span a b
-                            if {$lo < $b + 1.0 && $hi > $a - 1.0} { set ok 0; break }
-                            if {!$cross && $mlo < $b + 1.0 && $mhi > $a - 1.0} { set ok 0; break }
+                            if {$lo < $b + 0.7 && $hi > $a - 0.7} { set ok 0; break }
+                            if {!$cross && $mlo < $b + 0.7 && $mhi > $a - 0.7} { set ok 0; break }
                         }
                     }
                     if {$ok} break
@@ -442,7 +442,7 @@ proc eqgm::draw {cell mns_w} {
             set ybase_p $y
         }
         set ytap [g [expr {$y + 0.25}]]
-        set ygate0 [g [expr {$y + 1.06}]]
+        set ygate0 [g [expr {$y + 0.9}]]
         set ydev [g [expr {$ygate0 + $pitch * max(0, $nbot - 1) + 0.46}]]
         set top 0
         foreach it $items {
@@ -528,7 +528,7 @@ proc eqgm::draw {cell mns_w} {
             }
         }
         lappend rowy [list $kind $y]
-        set y [g [expr {$ysd0 + $pitch * max(0, $ntop - 1) + 0.16 + 0.5}]]
+        set y [g [expr {$ysd0 + $pitch * max(0, $ntop - 1) + 0.16 + 0.35}]]
     }
     set rows_top $y
 
