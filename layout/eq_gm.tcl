@@ -64,6 +64,7 @@ proc eqgm::label_pad {name x y} {
 # ===========================================================================
 
 # name type w l drain gate source
+# The schematic's 0.688 and 0.525 are given as the 5 nm grid values 0.69 and 0.53.
 proc eqgm::devices {mns_w} {
     return [list \
         MZD   pfet_01v8_lvt 1.25 2    zd     iz   vdd  \
@@ -141,9 +142,9 @@ proc eqgm::mirror_dev {name} {
 # Floorplan
 # ===========================================================================
 
-# Rows from the vss rail up, each the half left of the axis from the outer
-# end inwards; the right half is its mirror image with p and n swapped.
-# Paired devices alternate at the inner end so that the pattern runs on
+# Rows from the vss rail up. Each row lists the half left of the axis, from
+# the outer end inwards, and the right half is its mirror image with p and n
+# swapped. Paired devices alternate at the inner end, so the pattern runs on
 # across the axis.
 proc eqgm::floorplan {} {
     return {
@@ -157,22 +158,22 @@ proc eqgm::floorplan {} {
         {n {{MT1p 16} {MT0p 16} {MNSCp 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
         {n {{MC1p 16} {MC0p 16} {MCIp 16} {MSE0p 1} {MSE1p 1} {MSE2p 1} {MND 8}
             {MNSp 4} {MNSn 4} {MNSp 4} {MNSn 4}}}
-        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16} {MMCIp 16}}}
-        {p {{MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
+        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16}}}
+        {p {{MMCIp 16} {MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
             {MOp 8} {MOn 8}}}
         {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
             {MSp 4} {MSn 4}}}
-        {p {{MMIp 10} {MZCp 14}}}
+        {p {{MMIp 10} {MZCp 15}}}
         {p {{MM0p 13} {MMIp 6}}}
         {p {{MM1p 16} {MM0p 3}}}
         {p {{MZCp 38}}}
-        {p {{MZp 26} {MZCp 12}}}
+        {p {{MZp 26} {MZCp 11}}}
         {p {{MZp 38}}}
     }
 }
 
-# Wire order in the channels; pads sit on the wires, so the pin nets are
-# kept at least four places apart.
+# Wire order in the channels. Pads sit on their wires, so pin nets in one pad
+# row are kept at least four places apart.
 set eqgm::order_edge   {vss vdd inp d0p st0p st1p st2p outp d1p dip vcnp a0p
                         servop nsp m1p m0p mip zp sp op kp}
 set eqgm::order_centre {vb1 vb0 cmg nd iz vcp zd vss vdd}
@@ -206,6 +207,8 @@ proc eqgm::draw {cell mns_w} {
     }
 
     # Half rows with end dummies
+    # A dummy beside a start-up sink is 1 um long, because a dummy of 8 or
+    # 16 um would cost a finger of real device in every row.
     set rows {}
     set halflen 0
     foreach row [floorplan] {
@@ -213,11 +216,9 @@ proc eqgm::draw {cell mns_w} {
         set first [dev [lindex $list 0 0]]
         set last  [dev [lindex $list end 0]]
         set chunks {}
-        foreach end [list $first] {
-            lassign $end type w l
-            if {$l > 4} { set l 1 }
-            lappend chunks [list dummy $type $w $l 1]
-        }
+        lassign $first type w l
+        if {$l > 4} { set l 1 }
+        lappend chunks [list dummy $type $w $l 1]
         foreach item $list {
             lassign $item name nf
             lassign [dev $name] type w l
@@ -311,7 +312,6 @@ proc eqgm::draw {cell mns_w} {
         lappend wx($net) [g [expr {$centre_x0 + $pitch * $i}]]
         incr i
     }
-    set i 0
 
     # Chunks of both halves with their stripe nets, and track extents
     set rowdata {}
@@ -367,11 +367,7 @@ proc eqgm::draw {cell mns_w} {
             lassign [split $key ,] where net
             set xs $pts($key)
             if {[info exists wx($net)] && $net in $wired} {
-                if {$net in {vss vdd}} {
-                    set xs [concat $xs $wx($net)]
-                } else {
-                    set xs [concat $xs $wx($net)]
-                }
+                set xs [concat $xs $wx($net)]
             }
             set lo [tcl::mathfunc::min {*}$xs]
             set hi [tcl::mathfunc::max {*}$xs]
@@ -489,6 +485,7 @@ proc eqgm::draw {cell mns_w} {
             set sy2 [expr {$ydev + 0.28}]
             rect metal1 [expr {$left + 0.31}] $sy1 [expr {$left + $cw - 0.31}] $sy2
             set dtop [expr {$ydev + ($kind eq "n" ? 0.44 : 0.485) + $w}]
+            # A dummy's gate strap is tied to its own first stripe on the rail.
             if {$n eq "dummy"} {
                 rect metal1 [expr {$left + 0.03}] $sy1 [expr {$left + 0.26}] [expr {$ydev + 0.6}]
                 rect metal1 [expr {$left + 0.03}] $sy1 [expr {$left + 0.4}] $sy2
