@@ -177,7 +177,6 @@ proc eqgm::floorplan {} {
 set eqgm::order_edge   {vss vdd inp d0p st0p st1p st2p outp d1p dip vcnp a0p
                         servop nsp m1p m0p mip zp sp op kp}
 set eqgm::order_centre {vb1 vb0 cmg nd iz vcp zd vss vdd}
-set eqgm::pad_row      {inp 0 outp 1 vb1 0 vb0 1 iz 0 vcp 1}
 
 proc eqgm::chunk_width {nf l} { return [g [expr {$nf * $l + ($nf + 1) * 0.29}]] }
 
@@ -195,7 +194,6 @@ proc eqgm::draw {cell mns_w} {
     variable gapvt
     variable order_edge
     variable order_centre
-    variable pad_row
     variable ports
     variable pins
 
@@ -279,25 +277,61 @@ proc eqgm::draw {cell mns_w} {
         if {[side $net] ne "n" && $net ni $wired} { lappend wired $net }
     }
 
-    # Channel wires and x plan
+    # Channel of each p net: the edge, or the centre when its fingers lie
+    # mostly in the inner half of the rows
+    array unset dist
+    foreach row $rows {
+        lassign $row kind placed
+        foreach c $placed {
+            lassign $c name type w l nf x
+            if {$name eq "dummy"} continue
+            set d [expr {$halflen - $x - [chunk_width $nf $l] / 2.0}]
+            foreach mirrored {0 1} {
+                set n [expr {$mirrored ? [mirror_dev $name] : $name}]
+                lassign [dev $n] type w l dn gn sn
+                foreach net [list $dn $gn $sn] {
+                    if {[side $net] ne "p"} continue
+                    lappend dist($net) [expr {$mirrored ? 0.0 : $d}] $nf
+                }
+            }
+        }
+    }
     set edge {}
-    foreach net $order_edge {
-        if {$net in $wired} { lappend edge $net }
+    set inner {}
+    foreach net [concat $order_edge $wired] {
+        if {$net ni $wired || $net in $edge || $net in $inner} continue
+        if {$net in {vss vdd}} {
+            lappend edge $net
+            continue
+        }
+        if {[side $net] ne "p"} continue
+        set sum 0.0
+        set weight 0
+        foreach {d nf} $dist($net) {
+            set sum [expr {$sum + $d * $nf}]
+            incr weight $nf
+        }
+        if {$sum / $weight < $halflen / 2.0} {
+            lappend inner $net
+        } else {
+            lappend edge $net
+        }
     }
-    foreach net $wired {
-        if {[side $net] eq "p" && $net ni $edge} { lappend edge $net }
+    set shared {}
+    foreach net [concat $order_centre $wired] {
+        if {$net in $wired && [side $net] eq "c" && $net ni $shared && $net ni $edge} {
+            lappend shared $net
+        }
     }
-    set centre {}
-    foreach net $order_centre {
-        if {$net in $wired} { lappend centre $net }
-    }
-    foreach net $wired {
-        if {[side $net] eq "c" && $net ni $centre && $net ni {vss vdd}} { lappend centre $net }
-    }
+    if {"vss" ni $shared} { lappend shared vss }
+    if {"vdd" ni $shared} { lappend shared vdd }
+
+    # Channel wires and x plan
     set x0 0.8
+    set ncentre [expr {2 * [llength $inner] + [llength $shared]}]
     set row_x0 [g [expr {$x0 + $pitch * ([llength $edge] - 1) + 1.2}]]
     set centre_x0 [g [expr {$row_x0 + $halflen + 1.2}]]
-    set axis [g [expr {$centre_x0 + $pitch * ([llength $centre] - 1) / 2.0}]]
+    set axis [g [expr {$centre_x0 + $pitch * ($ncentre - 1) / 2.0}]]
     set cell_w [g [expr {2 * $axis}]]
     array unset wx
     set i 0
@@ -308,8 +342,12 @@ proc eqgm::draw {cell mns_w} {
         incr i
     }
     set i 0
-    foreach net $centre {
-        lappend wx($net) [g [expr {$centre_x0 + $pitch * $i}]]
+    foreach net [concat $inner $shared] {
+        set x [g [expr {$centre_x0 + $pitch * $i}]]
+        lappend wx($net) $x
+        if {[side $net] eq "p"} {
+            lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
+        }
         incr i
     }
 
@@ -532,11 +570,43 @@ proc eqgm::draw {cell mns_w} {
     # Wells
     rect nwell 0 [expr {$ybase_p - 0.45}] $cell_w [expr {$rows_top + 0.2}]
 
-    # Pads, rails and wire ends
+    # Pad rows, each pad at least 2 um from the next in its row
+    array unset taken
+    set nrows 1
+    foreach net {vb1 vb0 iz vcp inp outp} {
+        set nets [list $net]
+        if {[side $net] eq "p"} { lappend nets [mirror_net $net] }
+        set r 0
+        while 1 {
+            set ok 1
+            foreach n $nets {
+                set x [lindex $wx($n) 0]
+                if {[info exists taken($r)]} {
+                    foreach other $taken($r) {
+                        if {abs($other - $x) < 2.0} { set ok 0 }
+                    }
+                }
+            }
+            if {$ok} break
+            incr r
+        }
+        foreach n $nets {
+            set x [lindex $wx($n) 0]
+            lappend taken($r) $x
+            set padx($n) $x
+            set padrow($n) $r
+        }
+        set nrows [expr {max($nrows, $r + 1)}]
+    }
     set ypad0 [g [expr {$rows_top + 1.2}]]
-    set ypad1 [g [expr {$ypad0 + 2.2}]]
-    set yrail [g [expr {$ypad1 + 1.6}]]
+    set yrail [g [expr {$ypad0 + 2.2 * ($nrows - 1) + 1.6}]]
     set cell_h [g [expr {$yrail + 2.0}]]
+    foreach n [array names padx] {
+        set pady($n) [g [expr {$ypad0 + 2.2 * $padrow($n)}]]
+        lappend wirepts [list $n $padx($n) [expr {$pady($n) - 0.45}]]
+    }
+
+    # Rails
     rect metal2 0 0 $cell_w 2.0
     rect metal2 0 $yrail $cell_w $cell_h
     foreach x $wx(vss) {
@@ -546,18 +616,6 @@ proc eqgm::draw {cell mns_w} {
     foreach x $wx(vdd) {
         lappend wirepts [list vdd $x [expr {$yrail + 1.5}]]
         foreach yv {0.5 1.0 1.5} { via1 $x [expr {$yrail + $yv}] }
-    }
-    array set prow $pad_row
-    foreach net {inp outp vb1 vb0 iz vcp} {
-        set yp [expr {$prow($net) ? $ypad1 : $ypad0}]
-        set nets [list $net]
-        if {[side $net] eq "p"} { lappend nets [mirror_net $net] }
-        foreach n $nets {
-            set x [lindex $wx($n) 0]
-            lappend wirepts [list $n $x [expr {$yp - 0.45}]]
-            set padx($n) $x
-            set pady($n) $yp
-        }
     }
 
     # Channel wires
