@@ -413,8 +413,16 @@ proc eqgm::draw {cell mns_w} {
         }
         array unset index
         array unset used
-        foreach pass {cross left} {
+        # Crossing tracks go p, shared, n from the device outwards, so that the
+        # two nets of an interdigitated pair are not neighbours.
+        set ordered {}
+        foreach rank {p c n} {
             foreach t $tracks {
+                if {[side [lindex $t 1]] eq $rank} { lappend ordered $t }
+            }
+        }
+        foreach pass {cross left} {
+            foreach t $ordered {
                 lassign $t where net lo hi
                 set cross [expr {$lo < $axis && $hi > $axis}]
                 if {$pass eq "cross" && !$cross} continue
