@@ -484,15 +484,15 @@ proc eqgm::draw {cell mns_w} {
             set ybase_p $y
         }
         set ytap [g [expr {$y + 0.25}]]
-        set ygate0 [g [expr {$y + 0.9}]]
-        set ydev [g [expr {$ygate0 + $pitch * max(0, $nbot - 1) + 0.46}]]
+        set ygate0 [g [expr {$y + 0.65}]]
+        set ydev [g [expr {$ygate0 + $pitch * max(0, $nbot - 1) + 0.26}]]
         set top 0
         foreach it $items {
             lassign $it n type w l
             set t [expr {$ydev + ($kind eq "n" ? 0.44 : 0.485) + $w + 0.13}]
             if {$t > $top} { set top $t }
         }
-        set ysd0 [g [expr {$top + 0.46}]]
+        set ysd0 [g [expr {$top + 0.32}]]
 
         # Tap strip
         if {$kind eq "n"} {
@@ -571,7 +571,7 @@ proc eqgm::draw {cell mns_w} {
             }
         }
         lappend rowy [list $kind $y]
-        set y [g [expr {$ysd0 + $pitch * max(0, $ntop - 1) + 0.16 + 0.35}]]
+        set y [g [expr {$ysd0 + $pitch * max(0, $ntop - 1) + 0.16 + 0.2}]]
     }
     set rows_top $y
 
