@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 
 namespace eval eqgm {
-    variable pitch   0.5
-    variable width   0.32
+    variable pitch   0.4
+    variable width   0.26
     variable gap     0.5
     variable gapvt   1.0
 }
@@ -21,9 +21,11 @@ proc eqgm::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Met1 runs vertical and met2 horizontal, so each pad reaches 0.085 past
+# the cut along its own wire and stays within the wire's width across it.
 proc eqgm::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -176,7 +178,7 @@ proc eqgm::floorplan {} {
 # row are kept at least four places apart.
 set eqgm::order_edge   {vss vdd inp d0p st0p st1p st2p outp d1p dip vcnp a0p
                         servop nsp m1p m0p mip zp sp op kp}
-set eqgm::order_centre {vb1 vb0 cmg nd iz vcp zd vss vdd}
+set eqgm::order_centre {vb1 cmg vb0 nd vss iz vdd vcp zd}
 
 proc eqgm::chunk_width {nf l} { return [g [expr {$nf * $l + ($nf + 1) * 0.29}]] }
 
@@ -319,7 +321,8 @@ proc eqgm::draw {cell mns_w} {
     }
     set shared {}
     foreach net [concat $order_centre $wired] {
-        if {$net in $wired && [side $net] eq "c" && $net ni $shared && $net ni $edge} {
+        if {$net in $wired && [side $net] eq "c" && $net ni $shared
+                && ($net in {vss vdd} || $net ni $edge)} {
             lappend shared $net
         }
     }
