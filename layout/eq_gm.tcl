@@ -180,6 +180,11 @@ set eqgm::order_edge   {vss vdd inp d0p st0p st1p st2p outp d1p dip vcnp a0p
                         servop nsp m1p m0p mip zp sp op kp}
 set eqgm::order_centre {vb1 cmg vb0 nd vss iz vdd vcp zd}
 
+# Shared nets run across the axis, the others keep to their own half
+proc eqgm::track_half {net half} {
+    return [expr {[side $net] eq "c" ? "X" : $half}]
+}
+
 proc eqgm::chunk_width {nf l} { return [g [expr {$nf * $l + ($nf + 1) * 0.29}]] }
 
 proc eqgm::vt {type} { return [expr {[string match *lvt $type] ? 1 : 0}] }
@@ -279,6 +284,30 @@ proc eqgm::draw {cell mns_w} {
         if {[side $net] ne "n" && $net ni $wired} { lappend wired $net }
     }
 
+    # Nets of interdigitated pairs have fingers on both halves. Each such net
+    # gets a centre wire on either side of the axis and one link between the
+    # two, so that every track stays on its own half and the rows mirror
+    # exactly.
+    array unset split
+    array unset linked
+    foreach row $rows {
+        lassign $row kind placed
+        foreach c $placed {
+            lassign $c name
+            if {$name eq "dummy"} continue
+            lassign [dev [mirror_dev $name]] type w l dn gn sn
+            foreach net [list $dn $gn $sn] {
+                if {[side $net] eq "p"} {
+                    set split($net) 1
+                    set split([mirror_net $net]) 1
+                }
+            }
+        }
+    }
+    foreach net [array names split] {
+        if {$net ni $wired} { lappend wired $net }
+    }
+
     # Channel of each p net: the edge, or the centre when its fingers lie
     # mostly in the inner half of the rows
     array unset dist
@@ -307,6 +336,10 @@ proc eqgm::draw {cell mns_w} {
             continue
         }
         if {[side $net] ne "p"} continue
+        if {[info exists split($net)]} {
+            lappend inner $net
+            continue
+        }
         set sum 0.0
         set weight 0
         foreach {d nf} $dist($net) {
@@ -318,6 +351,10 @@ proc eqgm::draw {cell mns_w} {
         } else {
             lappend edge $net
         }
+    }
+    # The n wires of split pairs come last, away from their p partners
+    foreach net $inner {
+        if {[info exists split($net)]} { lappend inner [mirror_net $net] }
     }
     set shared {}
     foreach net [concat $order_centre $wired] {
@@ -348,7 +385,7 @@ proc eqgm::draw {cell mns_w} {
     foreach net [concat $inner $shared] {
         set x [g [expr {$centre_x0 + $pitch * $i}]]
         lappend wx($net) $x
-        if {[side $net] eq "p"} {
+        if {[side $net] ne "c"} {
             lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
         }
         incr i
@@ -383,21 +420,33 @@ proc eqgm::draw {cell mns_w} {
                     lappend stripes [expr {$k % 2 ? $d : $s}]
                 }
                 if {$mirrored} { set stripes [lreverse $stripes] }
-                lappend items [list $n $type $w $l $nf $left $stripes $gate]
+                lappend items [list $n $type $w $l $nf $left $stripes $gate \
+                    [expr {$mirrored ? "R" : "L"}]]
             }
         }
 
         array unset pts
         foreach it $items {
-            lassign $it n type w l nf left stripes gate
+            lassign $it n type w l nf left stripes gate half
             set k 0
             foreach net $stripes {
-                lappend pts(t,$net) [g [expr {$left + 0.145 + $k * ($l + 0.29)}]]
+                lappend pts(t,$net,[track_half $net $half]) \
+                    [g [expr {$left + 0.145 + $k * ($l + 0.29)}]]
                 incr k
             }
             if {$n ne "dummy"} {
                 set j [expr {$nf / 2}]
-                lappend pts(b,$gate) [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
+                lappend pts(b,$gate,[track_half $gate $half]) \
+                    [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
+            }
+        }
+        foreach net [array names split] {
+            if {[side $net] eq "p" && ![info exists linked($net)]
+                    && [llength [array names pts *,$net,*]] > 0} {
+                foreach n [list $net [mirror_net $net]] {
+                    set pts(t,$n,K) {}
+                    set linked($n) 1
+                }
             }
         }
 
@@ -405,59 +454,62 @@ proc eqgm::draw {cell mns_w} {
         # rest share tracks with their mirror image.
         set tracks {}
         foreach key [lsort [array names pts]] {
-            lassign [split $key ,] where net
+            lassign [split $key ,] where net half
             set xs $pts($key)
             if {[info exists wx($net)] && $net in $wired} {
-                set xs [concat $xs $wx($net)]
+                foreach x $wx($net) {
+                    if {$half in {X K} || ($half eq "L") == ($x < $axis)} {
+                        lappend xs $x
+                    }
+                }
             }
             set lo [tcl::mathfunc::min {*}$xs]
             set hi [tcl::mathfunc::max {*}$xs]
-            lappend tracks [list $where $net $lo $hi]
+            lappend tracks [list $where $net $half $lo $hi]
         }
         array unset index
         array unset used
-        # Crossing tracks go p, shared, n from the device outwards, so that the
-        # two nets of an interdigitated pair are not neighbours.
+        # First fit from the device outwards, in the order p, shared, n, so
+        # that a shared track lies between the two nets of a pair. Tracks on
+        # the right half take the index of their mirror image.
         set ordered {}
         foreach rank {p c n} {
             foreach t $tracks {
-                if {[side [lindex $t 1]] eq $rank} { lappend ordered $t }
+                lassign $t where net half
+                if {$half ne "R" && [side $net] eq $rank} { lappend ordered $t }
             }
         }
-        foreach pass {cross left} {
-            foreach t $ordered {
-                lassign $t where net lo hi
-                set cross [expr {$lo < $axis && $hi > $axis}]
-                if {$pass eq "cross" && !$cross} continue
-                if {$pass eq "left" && ($cross || $hi > $axis)} continue
-                set i 0
-                while 1 {
-                    set ok 1
-                    if {[info exists used($where,$i)]} {
-                        set mlo [expr {2 * $axis - $hi}]
-                        set mhi [expr {2 * $axis - $lo}]
-                        foreach span $used($where,$i) {
-                            lassign $span a b
-                            if {$lo < $b + 0.7 && $hi > $a - 0.7} { set ok 0; break }
-                            if {!$cross && $mlo < $b + 0.7 && $mhi > $a - 0.7} { set ok 0; break }
-                        }
-                    }
-                    if {$ok} break
-                    incr i
-                }
-                set index($where,$net) $i
-                if {$cross} {
-                    lappend used($where,$i) [list $lo $hi]
-                } else {
-                    lappend used($where,$i) [list $lo $hi] \
-                        [list [expr {2 * $axis - $hi}] [expr {2 * $axis - $lo}]]
-                }
+        foreach t $ordered {
+            lassign $t where net half lo hi
+            set cross [expr {$half in {X K}}]
+            set partner -10
+            if {$half eq "L" && [side $net] eq "n"
+                    && [info exists index($where,[mirror_net $net],L)]} {
+                set partner $index($where,[mirror_net $net],L)
             }
+            set mlo [expr {2 * $axis - $hi}]
+            set mhi [expr {2 * $axis - $lo}]
+            set i 0
+            while 1 {
+                set ok [expr {abs($i - $partner) > 1}]
+                if {$ok && [info exists used($where,$i)]} {
+                    foreach span $used($where,$i) {
+                        lassign $span a b
+                        if {$lo < $b + 0.7 && $hi > $a - 0.7} { set ok 0; break }
+                        if {!$cross && $mlo < $b + 0.7 && $mhi > $a - 0.7} { set ok 0; break }
+                    }
+                }
+                if {$ok} break
+                incr i
+            }
+            set index($where,$net,$half) $i
+            lappend used($where,$i) [list $lo $hi]
+            if {!$cross} { lappend used($where,$i) [list $mlo $mhi] }
         }
         foreach t $tracks {
-            lassign $t where net lo hi
-            if {$lo > $axis} {
-                set index($where,$net) $index($where,[mirror_net $net])
+            lassign $t where net half lo hi
+            if {$half eq "R"} {
+                set index($where,$net,R) $index($where,[mirror_net $net],L)
             }
         }
         set ntop 0
@@ -514,7 +566,7 @@ proc eqgm::draw {cell mns_w} {
         # Devices, gate straps and stripes
         set k 0
         foreach it $items {
-            lassign $it n type w l nf left stripes gate
+            lassign $it n type w l nf left stripes gate half
             set inst [format "%s_%d_%d" [expr {$n eq "dummy" ? "D" : $n}] [llength $rowy] $k]
             incr k
             # The pfet generator's cell box is its own n-well, 0.18 wider than
@@ -541,14 +593,14 @@ proc eqgm::draw {cell mns_w} {
             } else {
                 set j [expr {$nf / 2}]
                 set xg [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
-                set yt [expr {$ygate0 + $pitch * $index(b,$gate)}]
+                set yt [expr {$ygate0 + $pitch * $index(b,$gate,[track_half $gate $half])}]
                 vwire metal1 $xg $yt $sy1
                 via1 $xg $yt
             }
             set s 0
             foreach net $stripes {
                 set xs [g [expr {$left + 0.145 + $s * ($l + 0.29)}]]
-                set yt [expr {$ysd0 + $pitch * $index(t,$net)}]
+                set yt [expr {$ysd0 + $pitch * $index(t,$net,[track_half $net $half])}]
                 rect metal1 [expr {$xs - 0.115}] [expr {$dtop - 0.1}] [expr {$xs + 0.115}] $yt
                 via1 $xs $yt
                 incr s
@@ -557,12 +609,8 @@ proc eqgm::draw {cell mns_w} {
 
         # Tracks
         foreach t $tracks {
-            lassign $t where net lo hi
-            if {$where eq "t"} {
-                set yt [expr {$ysd0 + $pitch * $index(t,$net)}]
-            } else {
-                set yt [expr {$ygate0 + $pitch * $index(b,$net)}]
-            }
+            lassign $t where net half lo hi
+            set yt [expr {($where eq "t" ? $ysd0 : $ygate0) + $pitch * $index($where,$net,$half)}]
             hwire metal2 $lo $hi $yt
             if {[info exists wx($net)] && $net in $wired} {
                 foreach x $wx($net) {
