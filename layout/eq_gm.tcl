@@ -440,6 +440,7 @@ proc eqgm::draw {cell mns_w} {
                     [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
             }
         }
+        # Link of a split pair in the first row that holds it
         foreach net [array names split] {
             if {[side $net] eq "p" && ![info exists linked($net)]
                     && [llength [array names pts *,$net,*]] > 0} {
@@ -450,8 +451,7 @@ proc eqgm::draw {cell mns_w} {
             }
         }
 
-        # Interval packing: nets crossing the axis get their own track, the
-        # rest share tracks with their mirror image.
+        # Tracks, each reaching the net's wires on its own half
         set tracks {}
         foreach key [lsort [array names pts]] {
             lassign [split $key ,] where net half
@@ -482,6 +482,7 @@ proc eqgm::draw {cell mns_w} {
         foreach t $ordered {
             lassign $t where net half lo hi
             set cross [expr {$half in {X K}}]
+            # A split n net keeps at least one track from its p partner
             set partner -10
             if {$half eq "L" && [side $net] eq "n"
                     && [info exists index($where,[mirror_net $net],L)]} {
