@@ -57,9 +57,9 @@ build/layout/%.gds: layout/%.tcl
 	    < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
-# Magic's extraction of the drawn core with parallel fingers merged, and with the
+# Magic's extraction of each drawn block with parallel fingers merged, and with the
 # hierarchy's slashes as underscores, the way benches name inner nets
-PEX := build/pex/eq_biquad.spice
+PEX := $(DRAWN:%=build/pex/%.spice)
 
 pex: $(PEX)
 
@@ -105,7 +105,7 @@ pytest: $(PYTHON_DEPS)
 	  if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; exit $$status
 
 # pytest, then every sign-off configuration whole; the pending list is printed first
-test: netlists ladders pytest
+test: netlists ladders layout pex pytest
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

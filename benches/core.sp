@@ -1,32 +1,66 @@
-* core.sp   Boost of the core alone at codes 0 and 15, mid trim
+* core.sp   Boost of the core alone at codes 0 and 15, with bench biases
 
-* The core is fed by the macro's bias block and DAC as schematics, and loaded by
-* the buffer, with its CMFB correction outputs joined to n1 and n2 as in boost_eq.
+* Bench biases copy the macro's bias block at tt with the same kit devices where
+* a voltage is made (the vb0 diode, the vb1 to vb0 divider, the vcp diode), so
+* they follow the corner, and with its currents at tt, 1.8 V, 27 C, mid trim.
 .include ../spice/eq_biquad.spice
-.include tb_env.spice
+.param iu   = 1.458u
+.param iz   = 23.52u
+.param iz2b = 26.39u
+.param icm  = 10.14u
+.param ivb  = 10.08u
+.param ivcp = 5.00u
+.param code = 0
+.param b0 = 'floor(code/1)-2*floor(code/2)'
+.param b1 = 'floor(code/2)-2*floor(code/4)'
+.param b2 = 'floor(code/4)-2*floor(code/8)'
+.param b3 = 'floor(code/8)-2*floor(code/16)'
 
-xbias vdd 0 iref trim4 trim3 trim2 trim1 trim0 vb1 vb0 vcmref vcm vcp
-+ iz3 iz2 iz1 iz0 icm1 icm0 ibuf ibuf eq_bias
-xcore vdd 0 inp inn n1p n1n n2p n2n n1p n1n n2p n2n vb1 vb0 vcmref vcp
-+ iz0 iz1 iz2 izg4 izg3 izg2 izg1 izg0 icm0 icm1 eq_biquad
-xdac  vdd 0 iz3 izg4 izg3 izg2 izg1 izg0 boost3 boost2 boost1 boost0 eq_dac
-xbuf  vdd 0 n2p n2n outp outn ibuf eq_buf
+* supply
+vsupply vddsrc 0 dc {vdd}
+rsupply vddsrc vdd 0.2
+cdecap  vdd 0 100p
 
-* fixture wiring
-cwg4   izg4   0 20f
-cwg3   izg3   0 20f
-cwg2   izg2   0 20f
-cwg1   izg1   0 20f
-cwg0   izg0   0 20f
-cwoutp outp   0 50f
-cwoutn outn   0 50f
+* triode gate biases and the common-mode reference
+ivb  vdd vb1 {ivb}
+xr1  vcm vb1 0 sky130_fd_pr__res_high_po_0p35 L=12.95 mult=1 m=1
+xr2  vb0 vcm 0 sky130_fd_pr__res_high_po_0p35 L=12.95 mult=1 m=1
+xm15 vb0 vb0 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+cvb1 vb1 0 2p
+cvb0 vb0 0 2p
 
-* differential source, 50 ohm per side, slicer held in reset
+* PMOS cascode bias
+xm13 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 mult=1 m=1
+ivcp vcp 0 {ivcp}
+
+* cell currents, drawn from the iz pins; the groups of G_1b follow the code
+iz2a iz2a 0 {iz}
+iz1a iz1a 0 {iz}
+iz2b iz2b 0 {iz2b}
+ig0  izg0 0 {iu}
+ig1  izg1 0 {iu * (1 - b0)}
+ig2  izg2 0 {2 * iu * (1 - b1)}
+ig3  izg3 0 {4 * iu * (1 - b2)}
+ig4  izg4 0 {8 * iu * (1 - b3)}
+icm1 vdd icm1 {icm}
+icm2 vdd icm2 {icm}
+
+xcore vdd 0 inp inn n1p n1n n2p n2n n1p n1n n2p n2n vb1 vb0 vcm vcp
++ iz2a iz1a iz2b izg4 izg3 izg2 izg1 izg0 icm1 icm2 eq_biquad
+
+* the buffer's input as the load of n2
+cl2p n2p 0 30f
+cl2n n2n 0 30f
+
+* differential source, 50 ohm per side, into the application's input network
 vsrcp sp 0 dc 0 ac 0.5
 vsrcn sn 0 dc 0 ac 0.5 180
 rsrcp sp srcp 50
 rsrcn sn srcn 50
-vclk clk 0 {vdd}
+ccplp srcp inp 100p
+ccpln srcn inn 100p
+rbiasp inp vcm 200k
+rbiasn inn vcm 200k
 
 .control
 save v(inp) v(inn) v(n2p) v(n2n)
