@@ -54,6 +54,9 @@ build/layout/%.gds: layout/%.tcl
 	    < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
+# The core reads its leaves' GDS
+build/layout/eq_biquad.gds: $(patsubst %,build/layout/%.gds,eq_gmt eq_gm eq_gms eq_caps eq_cmfb)
+
 # Magic's extraction of the drawn core with parallel fingers merged, and with the
 # hierarchy's slashes as underscores, the way benches name inner nets
 PEX := build/pex/eq_biquad.spice

@@ -1,0 +1,579 @@
+# ---------------------------------------------------------------------------
+# eq_biquad.tcl   Biquad core: leaf placement, signal and supply wiring
+# ---------------------------------------------------------------------------
+
+# A copy left by an earlier run would be loaded and drawn over
+file delete -force eq_biquad.mag
+
+drc off
+snap internal
+gds noduplicates true
+set leaves {eq_gmt eq_gm eq_gms eq_caps eq_cmfb}
+foreach leaf $leaves {
+    gds read $leaf.gds
+}
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return [format "%.3fum" [grid $value]]
+}
+
+# Every met3 and met4 rectangle is kept, so the rail vias can be placed clear of them
+set drawn {}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box [um $xa] [um $ya] [um $xb] [um $yb]
+    paint $layer
+    if {$layer in {metal3 metal4 via3}} {
+        lappend ::drawn [list $xa $ya $xb $yb]
+    }
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via3 with its met3 and met4 landings
+proc v3 {x y} {
+    square metal3 $x $y 0.3
+    square metal4 $x $y 0.3
+    square via3 $x $y 0.2
+}
+
+# Via4 with its landings; met5 needs 4 um2 of area
+proc v4 {x y} {
+    square metal4 $x $y 0.6
+    square via4 $x $y 0.6
+    square metal5 $x $y 1.0
+}
+
+# Met3 track at height y between two points, with room for the end vias
+proc track {y xa xb} {
+    rect metal3 [expr {min($xa, $xb) - 0.4}] [expr {$y - 0.4}] [expr {max($xa, $xb) + 0.4}] [expr {$y + 0.4}]
+}
+
+proc vline {layer x ya yb width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($ya, $yb) - 0.4}] [expr {$x + $h}] [expr {max($ya, $yb) + 0.4}]
+}
+
+proc hline {layer y xa xb width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($xa, $xb) - 0.4}] [expr {$y - $h}] [expr {max($xa, $xb) + 0.4}] [expr {$y + $h}]
+}
+
+# ---------------------------------------------------------------------------
+# Leaf sizes and pins, read from the loaded cells
+# ---------------------------------------------------------------------------
+
+box 0 0 1um 1um
+set units [lindex [box values] 2]
+
+proc to_um {value} {
+    return [expr {double($value) / $::units}]
+}
+
+# pin(cell,name) holds the label's centre and half sizes, in the leaf's um
+foreach leaf $leaves {
+    load $leaf
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set size($leaf) [list [to_um [expr {$x2 - $x1}]] [to_um [expr {$y2 - $y1}]]]
+    set names($leaf) {}
+    set p [port first]
+    while {$p >= 0} {
+        set name [port $p name]
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        set pin($leaf,$name) [list \
+            [to_um [expr {($x1 + $x2) / 2.0}]] [to_um [expr {($y1 + $y2) / 2.0}]] \
+            [to_um [expr {($x2 - $x1) / 2.0}]] [to_um [expr {($y2 - $y1) / 2.0}]]]
+        lappend names($leaf) $name
+        set p [port $p next]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+# One tower on the core's axis, bottom to top: G_1b, the MIM array, G_2a,
+# G_1a, the n1 CMFB, G_2b, the n2 CMFB. Each leaf's pins face up into the
+# channel above it. Edge pads sit in the outer 2 um, the side straps inside them.
+set pitch      2.5
+set edge_pad   2.0
+set strap_w    8.0
+set x_vss      4.0
+set x_vdd      [expr {$x_vss + $strap_w + 2.0}]
+set side       [expr {$x_vdd + $strap_w}]
+
+lassign $size(eq_gmt) w_gmt h_gmt
+lassign $size(eq_gm) w_gm h_gm
+lassign $size(eq_gms) w_gms h_gms
+lassign $size(eq_caps) w_caps h_caps
+lassign $size(eq_cmfb) w_cm h_cm
+
+# G_1b overlaps the side straps where it has no pins
+set x_gmt $x_vss
+foreach name $names(eq_gmt) {
+    lassign $pin(eq_gmt,$name) px
+    set x_gmt [expr {max($x_gmt, $side + 3.0 - $px)}]
+}
+set width [grid [expr {2 * $x_gmt + $w_gmt}]]
+set axis  [expr {$width / 2.0}]
+
+proc ax {offset} {
+    return [expr {$::axis + $offset}]
+}
+
+# Channel heights: levels of met3 tracks at a 2.5 um pitch, 2 um above the lower cell
+set levels(0) 5
+set levels(2) 3
+set levels(3) 4
+set levels(5) 5
+set levels(6) 2
+proc channel {k} {
+    return [expr {2.0 + ($::levels($k) - 1) * $::pitch + 1.5}]
+}
+
+set rows {
+    xgm4  eq_gmt
+    xcaps eq_caps
+    xg2a  eq_gm
+    xg1a  eq_gms
+    xcm1  eq_cmfb
+    xg2b  eq_gm
+    xcm2  eq_cmfb
+}
+set gaps [list [expr {[channel 0] + 3.0}] 5.5 [channel 2] [channel 3] 4.0 [channel 5] [channel 6]]
+
+set y 0.0
+set k 0
+foreach {inst cell} $rows {
+    lassign $size($cell) w h
+    set cellof($inst) $cell
+    set ox($inst) [grid [expr {$axis - $w / 2.0}]]
+    set oy($inst) [grid $y]
+    set top($inst) [grid [expr {$y + $h}]]
+    set y [expr {$y + $h + [lindex $gaps $k]}]
+    incr k
+}
+set height [grid [expr {$y - [lindex $gaps end] + [channel 6] + 3.0}]]
+
+# Channel k lies above row k; level n counts from 1
+set k 0
+foreach {inst cell} $rows {
+    set below($k) $inst
+    incr k
+}
+proc level {k n} {
+    return [expr {$::top($::below($k)) + 2.0 + ($n - 1) * $::pitch}]
+}
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+
+load eq_biquad
+select top cell
+foreach {inst cell} $rows {
+    box [um $ox($inst)] [um $oy($inst)] [um $ox($inst)] [um $oy($inst)]
+    getcell $cell child 0 0 parent [um $ox($inst)] [um $oy($inst)]
+    identify $inst
+}
+select clear
+
+# Pin centre of an instance in core coordinates
+proc px {inst name} {
+    return [expr {$::ox($inst) + [lindex $::pin($::cellof($inst),$name) 0]}]
+}
+proc py {inst name} {
+    return [expr {$::oy($inst) + [lindex $::pin($::cellof($inst),$name) 1]}]
+}
+
+# A met3 stub at pad height must pass no other pad of its cell
+proc stub {inst name x} {
+    set cell $::cellof($inst)
+    set x0 [px $inst $name]
+    set y0 [py $inst $name]
+    set xa [expr {min($x0, $x) - 0.4}]
+    set xb [expr {max($x0, $x) + 0.4}]
+    foreach other $::names($cell) {
+        if {$other eq $name} continue
+        lassign $::pin($cell,$other) cx cy hw hh
+        set hw [expr {max($hw, 0.8)}]
+        set hh [expr {max($hh, 0.8)}]
+        set cx [expr {$cx + $::ox($inst)}]
+        set cy [expr {$cy + $::oy($inst)}]
+        if {$cx + $hw + 0.3 > $xa && $cx - $hw - 0.3 < $xb && abs($cy - $y0) < $hh + 0.7} {
+            error "stub of $inst/$name to x $x would cross pad $other"
+        }
+    }
+    track $y0 $x0 $x
+    v3 $x $y0
+}
+
+# Met4 riser from a pad to a height, with via3 at both ends
+proc riser {inst name y {width 1.0}} {
+    set x [px $inst $name]
+    set y0 [py $inst $name]
+    v3 $x $y0
+    vline metal4 $x $y0 $y $width
+    v3 $x $y
+    return $x
+}
+
+# Met3 track out to an edge pad; the pad is met4 and becomes the port
+proc edge {net y x side} {
+    if {$side eq "left"} {
+        set xp [expr {$::edge_pad / 2.0}]
+    } else {
+        set xp [expr {$::width - $::edge_pad / 2.0}]
+    }
+    track $y $x $xp
+    v3 $xp $y
+    set h [expr {$::edge_pad / 2.0}]
+    set ::port_rect($net) [list metal4 [expr {$xp - $h}] [expr {$y - $h}] [expr {$xp + $h}] [expr {$y + $h}]]
+    rect metal4 {*}[lrange $::port_rect($net) 1 end]
+}
+
+# ---------------------------------------------------------------------------
+# Trunk positions about the axis
+# ---------------------------------------------------------------------------
+
+# n1 runs over the MIM pads of its own net; n2 sits just outside its pads, so
+# that three bias lines fit between the n2 trunks on met5 over the array
+set n1x [expr {([px xcaps n1n] - [px xcaps n1p]) / 2.0}]
+set n2x [grid [expr {([px xcaps n2n] - [px xcaps n2p]) / 2.0 + 1.05}]]
+set x5(vb1) -3.8
+set x5(vb0)  0.0
+set x5(vcp)  3.8
+set x4(vb1) -3.8
+set x4(vb0) -5.4
+set x4(vcp)  3.8
+set x4(vcm)  5.4
+set trunk_w 1.2
+set bias_w  0.8
+
+set caps_lo $oy(xcaps)
+set caps_hi $top(xcaps)
+set via_lo [expr {$caps_lo - 1.5}]
+set via_hi [expr {$caps_hi + 1.5}]
+
+# ---------------------------------------------------------------------------
+# Trunks: met4 over the transistor cells, met5 over the MIM array
+# ---------------------------------------------------------------------------
+
+# Ends of each trunk on met4, above the array; the cmfb inputs end n1 and n2
+set end(n1) [py xcm1 inp]
+set end(n2) [py xcm2 inp]
+foreach {net sign group} {n1p -1 n1 n1n 1 n1 n2p -1 n2 n2n 1 n2} {
+    set x [expr {$sign * ($group eq "n1" ? $n1x : $n2x)}]
+    set tx($net) [ax $x]
+    v4 $tx($net) $via_lo
+    v4 $tx($net) $via_hi
+    vline metal5 $tx($net) $via_lo $via_hi 1.6
+    vline metal4 $tx($net) $via_hi $end($group) $trunk_w
+}
+
+# MIM pads: p nets at the bottom edge, n nets at the top
+foreach net {n1p n2p} {
+    lassign $pin(eq_caps,$net) cx cy hw hh
+    rect metal4 [expr {$tx($net) - $trunk_w / 2.0}] [expr {$via_lo - 0.6}] \
+        [expr {$tx($net) + $trunk_w / 2.0}] $caps_lo
+    rect metal4 [expr {$ox(xcaps) + $cx - $hw}] [expr {$caps_lo - 0.3}] [expr {$ox(xcaps) + $cx + $hw}] [expr {$caps_lo + 1.0}]
+}
+foreach net {n1n n2n} {
+    lassign $pin(eq_caps,$net) cx cy hw hh
+    rect metal4 [expr {$tx($net) - $trunk_w / 2.0}] $caps_hi \
+        [expr {$tx($net) + $trunk_w / 2.0}] [expr {$via_hi + 0.6}]
+    rect metal4 [expr {$ox(xcaps) + $cx - $hw}] [expr {$caps_hi - 1.0}] [expr {$ox(xcaps) + $cx + $hw}] [expr {$caps_hi + 0.3}]
+}
+
+# Bias lines cross the array on met5; vb0 steps aside above it, clear of the iz risers
+foreach net {vb1 vb0 vcp} {
+    v4 [ax $x5($net)] $via_lo
+    v4 [ax $x5($net)] $via_hi
+    vline metal5 [ax $x5($net)] $via_lo $via_hi 1.6
+}
+set y_step [expr {$via_hi + 1.8}]
+vline metal4 [ax 0] $via_hi $y_step $bias_w
+v3 [ax 0] $y_step
+track $y_step [ax 0] [ax $x4(vb0)]
+v3 [ax $x4(vb0)] $y_step
+
+set bias_top [level 6 2]
+vline metal4 [ax $x4(vb1)] $via_hi $bias_top $bias_w
+vline metal4 [ax $x4(vcp)] $via_hi $bias_top $bias_w
+vline metal4 [ax $x4(vb0)] $y_step [level 6 1] $bias_w
+
+# ---------------------------------------------------------------------------
+# Channel 0: G_1b outputs, inputs, group currents and bias
+# ---------------------------------------------------------------------------
+
+# Crossed outputs: outp feeds n1n, outn feeds n1p
+set x [riser xgm4 outp [level 0 4]]
+track [level 0 4] $x $tx(n1n)
+v3 $tx(n1n) [level 0 4]
+vline metal4 $tx(n1n) [level 0 4] $via_lo $trunk_w
+set x [riser xgm4 outn [level 0 5]]
+track [level 0 5] $x $tx(n1p)
+v3 $tx(n1p) [level 0 5]
+vline metal4 $tx(n1p) [level 0 5] $via_lo $trunk_w
+
+# Group currents to the side pads
+foreach {name net lev side} {iz2 izg2 1 left iz3 izg3 2 left iz4 izg4 3 left iz1 izg1 1 right iz0 izg0 2 right} {
+    set x [riser xgm4 $name [level 0 $lev]]
+    edge $net [level 0 $lev] $x $side
+}
+
+# Bias: vb1 and vcp at pad height, vb0 through level 1
+stub xgm4 vb1 [ax $x5(vb1)]
+vline metal4 [ax $x5(vb1)] [py xgm4 vb1] $via_lo $bias_w
+stub xgm4 vcp [ax $x5(vcp)]
+vline metal4 [ax $x5(vcp)] [py xgm4 vcp] $via_lo $bias_w
+set x [riser xgm4 vb0 [level 0 1]]
+track [level 0 1] $x [ax $x5(vb0)]
+v3 [ax $x5(vb0)] [level 0 1]
+vline metal4 [ax $x5(vb0)] [level 0 1] $via_lo $bias_w
+
+# Inputs rise beside the array to its side pads, and on to the edge pads
+foreach {name net caps_pin side} {inp inp vinp left inn inn vinn right} {
+    set y [py xcaps $caps_pin]
+    set x [riser xgm4 $name $y]
+    edge $net $y [px xcaps $caps_pin] $side
+}
+
+# MIM array's vss pad: down into the channel, up to a met5 strip to the left straps
+set x_cv [px xcaps vss]
+set y_cv [expr {$caps_lo - 1.5}]
+lassign $pin(eq_caps,vss) cx cy hw hh
+rect metal3 [expr {$x_cv - $hw}] [expr {$y_cv - 0.7}] [expr {$x_cv + $hw}] [expr {$caps_lo + 1.0}]
+square via3 $x_cv $y_cv 0.5
+square metal4 $x_cv $y_cv 0.7
+square via4 $x_cv $y_cv 0.6
+rect metal5 $x_vss [expr {$y_cv - 1.0}] [expr {$x_cv + 1.0}] [expr {$y_cv + 1.0}]
+set strap5(vss) [list [list $x_vss [expr {$y_cv - 1.0}] [expr {$x_cv + 1.0}] [expr {$y_cv + 1.0}]]]
+
+# ---------------------------------------------------------------------------
+# Transistor cells above the array
+# ---------------------------------------------------------------------------
+
+# Pad-height stubs of the bias pins, and the iz riser
+proc gm_bias {inst k lev net side} {
+    stub $inst vb1 [ax $::x4(vb1)]
+    stub $inst vb0 [ax $::x4(vb0)]
+    stub $inst vcp [ax $::x4(vcp)]
+    set x [riser $inst iz [level $k $lev] 0.6]
+    edge $net [level $k $lev] $x $side
+}
+
+# G_2a: n2 in, outputs crossed into n1
+stub xg2a inp $tx(n2p)
+stub xg2a inn $tx(n2n)
+set x [riser xg2a outp [level 2 1]]
+track [level 2 1] $x $tx(n1n)
+v3 $tx(n1n) [level 2 1]
+set x [riser xg2a outn [level 2 2]]
+track [level 2 2] $x $tx(n1p)
+v3 $tx(n1p) [level 2 2]
+gm_bias xg2a 2 3 iz2a right
+
+# G_1a: n1 in, n2 out
+stub xg1a inp $tx(n1p)
+stub xg1a inn $tx(n1n)
+foreach {name net} {outp n2p outn n2n} {
+    set x [riser xg1a $name [level 3 1]]
+    track [level 3 1] $x $tx($net)
+    v3 $tx($net) [level 3 1]
+}
+gm_bias xg1a 3 2 iz1a right
+
+# G_2b: n2 in, outputs crossed back into n2
+stub xg2b inp $tx(n2p)
+stub xg2b inn $tx(n2n)
+set x [riser xg2b outp [level 5 1]]
+track [level 5 1] $x $tx(n2n)
+v3 $tx(n2n) [level 5 1]
+set x [riser xg2b outn [level 5 2]]
+track [level 5 2] $x $tx(n2p)
+v3 $tx(n2p) [level 5 2]
+gm_bias xg2b 5 3 iz2b right
+
+# ---------------------------------------------------------------------------
+# CMFB cells
+# ---------------------------------------------------------------------------
+
+# Sense inputs from the trunks, correction outputs and bias down to the channel below
+proc cmfb {inst k p n cp cn ibias} {
+    set y [py $inst inp]
+    hline metal4 $y $::tx($p) [px $inst inp] 1.0
+    v3 [px $inst inp] $y
+    hline metal4 $y $::tx($n) [px $inst inn] 1.0
+    v3 [px $inst inn] $y
+
+    set lev [expr {$::levels($k) - 1}]
+    foreach {name net side} [list cmp $cp left cmn $cn right] {
+        set x [riser $inst $name [level $k $lev]]
+        edge $net [level $k $lev] $x $side
+    }
+    set x [riser $inst ibias [level $k [expr {$lev - 1}]]]
+    edge $ibias [level $k [expr {$lev - 1}]] $x left
+
+    # The net's own pins, beside the correction outputs
+    set lev $::levels($k)
+    v3 $::tx($p) [level $k $lev]
+    edge $p [level $k $lev] $::tx($p) left
+    v3 $::tx($n) [level $k $lev]
+    edge $n [level $k $lev] $::tx($n) right
+
+    stub $inst vcm [ax $::x4(vcm)]
+}
+cmfb xcm1 3 n1p n1n c1p c1n icm1
+cmfb xcm2 5 n2p n2n c2p c2n icm2
+
+# The n1 trunks end in xcm1; n1n starts at level 4 of channel 0 and n1p at level 5
+vline metal4 [ax $x4(vcm)] [py xcm1 vcm] [level 6 1] $bias_w
+
+# ---------------------------------------------------------------------------
+# Channel 6: bias pins at the top edge
+# ---------------------------------------------------------------------------
+
+set half [expr {$edge_pad / 2.0}]
+foreach {net lev xp} {vb0 1 -15.0 vcm 1 15.0 vb1 2 -9.0 vcp 2 9.0} {
+    set y [level 6 $lev]
+    v3 [ax $x4($net)] $y
+    track $y [ax $x4($net)] [ax $xp]
+    v3 [ax $xp] $y
+    vline metal4 [ax $xp] $y [expr {$height - 0.4}] 1.0
+    set port_rect($net) [list metal4 [expr {[ax $xp] - $half}] [expr {$height - $edge_pad}] [expr {[ax $xp] + $half}] $height]
+    rect metal4 {*}[lrange $port_rect($net) 1 end]
+}
+
+# ---------------------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------------------
+
+# Side straps on met4 the full height, vss outside vdd
+foreach {net x} [list vss $x_vss vdd $x_vdd] {
+    rect metal4 $x 0 [expr {$x + $strap_w}] $height
+    rect metal4 [expr {$width - $x - $strap_w}] 0 [expr {$width - $x}] $height
+}
+set port_rect(vss) [list metal4 $x_vss 0 [expr {$x_vss + $strap_w}] $edge_pad]
+set port_rect(vdd) [list metal4 $x_vdd 0 [expr {$x_vdd + $strap_w}] $edge_pad]
+
+# A rail via stack must keep 0.4 um from every met3 and met4 drawn here and
+# from every pad of the cells
+proc clear_at {x y} {
+    set xa [expr {$x - 1.0}]
+    set xb [expr {$x + 1.0}]
+    set ya [expr {$y - 1.0}]
+    set yb [expr {$y + 1.0}]
+    foreach r $::drawn {
+        lassign $r x1 y1 x2 y2
+        if {$x2 > $xa && $x1 < $xb && $y2 > $ya && $y1 < $yb} {return 0}
+    }
+    foreach {inst cell} $::rows {
+        foreach name $::names($cell) {
+            lassign $::pin($cell,$name) cx cy hw hh
+            set hw [expr {max($hw, 1.0)}]
+            set hh [expr {max($hh, 1.0)}]
+            set cx [expr {$cx + $::ox($inst)}]
+            set cy [expr {$cy + $::oy($inst)}]
+            if {$cx + $hw > $xa && $cx - $hw < $xb && $cy + $hh > $ya && $cy - $hh < $yb} {return 0}
+        }
+    }
+    return 1
+}
+
+# Met5 strap over a rail, with via stacks down to the met2 rail every 4 um
+proc rail {inst net} {
+    set cell $::cellof($inst)
+    set y [py $inst $net]
+    lassign $::size($cell) w h
+    if {$net eq "vdd"} {
+        set y1 [expr {$y - 1.0}]
+        set y2 [expr {$::top($inst) + 1.0}]
+    } else {
+        set y1 [expr {max(0.0, $::oy($inst) - 1.0)}]
+        set y2 [expr {$y + 1.0}]
+    }
+    rect metal5 $::x_vss $y1 [expr {$::width - $::x_vss}] $y2
+    lappend ::strap5($net) [list $::x_vss $y1 [expr {$::width - $::x_vss}] $y2]
+    set count 0
+    for {set x [expr {$::ox($inst) + 2.0}]} {$x < $::ox($inst) + $w - 2.0} {set x [expr {$x + 4.0}]} {
+        if {![clear_at $x $y]} continue
+        set stacks($x) 1
+        incr count
+    }
+    foreach x [array names stacks] {
+        square via2 $x $y 0.5
+        square metal3 $x $y 0.6
+        square via3 $x $y 0.5
+        box [um [expr {$x - 0.6}]] [um [expr {$y - 0.6}]] [um [expr {$x + 0.6}]] [um [expr {$y + 0.6}]]
+        paint metal4
+        paint via4
+    }
+    puts [format "RAIL %s %s %d stacks" $inst $net $count]
+}
+
+foreach {inst cell} $rows {
+    if {$cell eq "eq_caps"} continue
+    rail $inst vss
+    rail $inst vdd
+}
+
+# Via4 arrays where each met5 strap crosses the side straps of its net
+foreach net {vss vdd} {
+    set x [expr {$net eq "vss" ? $x_vss : $x_vdd}]
+    foreach s $strap5($net) {
+        lassign $s x1 y1 x2 y2
+        foreach xa [list $x [expr {$width - $x - $strap_w}]] {
+            if {$xa + $strap_w < $x1 || $xa > $x2} continue
+            rect via4 [expr {$xa + 0.5}] [expr {$y1 + 0.3}] [expr {$xa + $strap_w - 0.5}] [expr {$y2 - 0.3}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports, in the order of the schematic's subcircuit line
+# ---------------------------------------------------------------------------
+
+set port_order {vdd vss inp inn n1p n1n n2p n2n c1p c1n c2p c2n vb1 vb0 vcm vcp
+    iz2a iz1a iz2b izg4 izg3 izg2 izg1 izg0 icm1 icm2}
+foreach net $port_order {
+    lassign $port_rect($net) layer x1 y1 x2 y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make
+    puts [format "PIN %s %.3f %.3f" $net [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# ---------------------------------------------------------------------------
+# Checks and output
+# ---------------------------------------------------------------------------
+
+select top cell
+puts [format "SIZE %.3f x %.3f um" $width $height]
+foreach {inst cell} $rows {
+    puts [format "PLACE %s %s %.3f %.3f" $inst $cell $ox($inst) $oy($inst)]
+}
+drc on
+drc check
+drc catchup
+puts "DRC [drc list count total]"
+
+save eq_biquad
+gds write eq_biquad.gds
+quit -noprompt
