@@ -520,6 +520,16 @@ foreach x [lane_x vss] {
 draw_tracks
 draw_risers
 
+# Probe labels on the vcasc and gate risers, not ports
+foreach net {vcasc gate} {
+    set key [lindex [array names riser_y $net,*] 0]
+    set x [lindex [split $key ,] 1]
+    set y [expr {([tcl::mathfunc::min {*}$riser_y($key)] + [tcl::mathfunc::max {*}$riser_y($key)]) / 2.0}]
+    set xo [expr {$x + $ox}]
+    box [um [expr {$xo - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$xo + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c metal1
+}
+
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
