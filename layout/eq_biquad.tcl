@@ -51,7 +51,7 @@ proc v3 {x y} {
     square via3 $x $y 0.2
 }
 
-# Via4 with its landings; met5 needs 4 um2 of area
+# Via4 with its landings, the met5 one 2 um square for the 4 um2 area rule
 proc v4 {x y} {
     square metal4 $x $y 0.6
     square via4 $x $y 0.6
@@ -110,7 +110,7 @@ foreach leaf $leaves {
 
 # One tower on the core's axis, bottom to top: G_1b, the MIM array, G_2a,
 # G_1a, the n1 CMFB, G_2b, the n2 CMFB. Each leaf's pins face up into the
-# channel above it. Edge pads sit in the outer 2 um, the side straps inside them.
+# channel above it. Edge pads take the outer 2 um, the side straps lie inside them.
 set pitch      2.5
 set edge_pad   2.0
 set strap_w    8.0
@@ -119,10 +119,6 @@ set x_vdd      [expr {$x_vss + $strap_w + 2.0}]
 set side       [expr {$x_vdd + $strap_w}]
 
 lassign $size(eq_gmt) w_gmt h_gmt
-lassign $size(eq_gm) w_gm h_gm
-lassign $size(eq_gms) w_gms h_gms
-lassign $size(eq_caps) w_caps h_caps
-lassign $size(eq_cmfb) w_cm h_cm
 
 # G_1b overlaps the side straps where it has no pins
 set x_gmt $x_vss
@@ -137,7 +133,7 @@ proc ax {offset} {
     return [expr {$::axis + $offset}]
 }
 
-# Channel heights: levels of met3 tracks at a 2.5 um pitch, 2 um above the lower cell
+# Met3 track levels of each channel, at a 2.5 um pitch from 2 um above the lower cell
 set levels(0) 5
 set levels(2) 3
 set levels(3) 4
@@ -156,6 +152,8 @@ set rows {
     xg2b  eq_gm
     xcm2  eq_cmfb
 }
+# Channel 0 gets 3 um more for the via4 row under the array. Above the array
+# and above xcm1 only the via4 row and the straps need room.
 set gaps [list [expr {[channel 0] + 3.0}] 5.5 [channel 2] [channel 3] 4.0 [channel 5] [channel 6]]
 
 set y 0.0
@@ -163,15 +161,15 @@ set k 0
 foreach {inst cell} $rows {
     lassign $size($cell) w h
     set cellof($inst) $cell
-    set ox($inst) [grid [expr {$axis - $w / 2.0}]]
-    set oy($inst) [grid $y]
+    set left($inst) [grid [expr {$axis - $w / 2.0}]]
+    set bottom($inst) [grid $y]
     set top($inst) [grid [expr {$y + $h}]]
     set y [expr {$y + $h + [lindex $gaps $k]}]
     incr k
 }
 set height [grid [expr {$y - [lindex $gaps end] + [channel 6] + 3.0}]]
 
-# Channel k lies above row k; level n counts from 1
+# Channel k lies above row k, and its levels count from 1
 set k 0
 foreach {inst cell} $rows {
     set below($k) $inst
@@ -188,18 +186,18 @@ proc level {k n} {
 load eq_biquad
 select top cell
 foreach {inst cell} $rows {
-    box [um $ox($inst)] [um $oy($inst)] [um $ox($inst)] [um $oy($inst)]
-    getcell $cell child 0 0 parent [um $ox($inst)] [um $oy($inst)]
+    box [um $left($inst)] [um $bottom($inst)] [um $left($inst)] [um $bottom($inst)]
+    getcell $cell child 0 0 parent [um $left($inst)] [um $bottom($inst)]
     identify $inst
 }
 select clear
 
 # Pin centre of an instance in core coordinates
 proc px {inst name} {
-    return [expr {$::ox($inst) + [lindex $::pin($::cellof($inst),$name) 0]}]
+    return [expr {$::left($inst) + [lindex $::pin($::cellof($inst),$name) 0]}]
 }
 proc py {inst name} {
-    return [expr {$::oy($inst) + [lindex $::pin($::cellof($inst),$name) 1]}]
+    return [expr {$::bottom($inst) + [lindex $::pin($::cellof($inst),$name) 1]}]
 }
 
 # A met3 stub at pad height must pass no other pad of its cell
@@ -214,8 +212,8 @@ proc stub {inst name x} {
         lassign $::pin($cell,$other) cx cy hw hh
         set hw [expr {max($hw, 0.8)}]
         set hh [expr {max($hh, 0.8)}]
-        set cx [expr {$cx + $::ox($inst)}]
-        set cy [expr {$cy + $::oy($inst)}]
+        set cx [expr {$cx + $::left($inst)}]
+        set cy [expr {$cy + $::bottom($inst)}]
         if {$cx + $hw + 0.3 > $xa && $cx - $hw - 0.3 < $xb && abs($cy - $y0) < $hh + 0.7} {
             error "stub of $inst/$name to x $x would cross pad $other"
         }
@@ -234,7 +232,7 @@ proc riser {inst name y {width 1.0}} {
     return $x
 }
 
-# Met3 track out to an edge pad; the pad is met4 and becomes the port
+# Met3 track out to a met4 edge pad, which becomes the port
 proc edge {net y x side} {
     if {$side eq "left"} {
         set xp [expr {$::edge_pad / 2.0}]
@@ -252,85 +250,85 @@ proc edge {net y x side} {
 # Trunk positions about the axis
 # ---------------------------------------------------------------------------
 
-# n1 runs over the MIM pads of its own net; n2 sits just outside its pads, so
-# that three bias lines fit between the n2 trunks on met5 over the array
-set n1x [expr {([px xcaps n1n] - [px xcaps n1p]) / 2.0}]
-set n2x [grid [expr {([px xcaps n2n] - [px xcaps n2p]) / 2.0 + 1.05}]]
-set x5(vb1) -3.8
-set x5(vb0)  0.0
-set x5(vcp)  3.8
-set x4(vb1) -3.8
-set x4(vb0) -5.4
-set x4(vcp)  3.8
-set x4(vcm)  5.4
+# n1 runs over the MIM pads of its own net. n2 sits just outside its pads, so
+# that three bias lines fit between the n2 trunks on met5 over the array.
+set n1_offset [expr {([px xcaps n1n] - [px xcaps n1p]) / 2.0}]
+set n2_offset [grid [expr {([px xcaps n2n] - [px xcaps n2p]) / 2.0 + 1.05}]]
+set x_met5(vb1) -3.8
+set x_met5(vb0)  0.0
+set x_met5(vcp)  3.8
+set x_met4(vb1) -3.8
+set x_met4(vb0) -5.4
+set x_met4(vcp)  3.8
+set x_met4(vcm)  5.4
 set trunk_w 1.2
 set bias_w  0.8
 
-set caps_lo $oy(xcaps)
+set caps_lo $bottom(xcaps)
 set caps_hi $top(xcaps)
 set via_lo [expr {$caps_lo - 1.5}]
 set via_hi [expr {$caps_hi + 1.5}]
 
 # ---------------------------------------------------------------------------
-# Trunks: met4 over the transistor cells, met5 over the MIM array
+# Trunks, met4 over the transistor cells and met5 over the MIM array
 # ---------------------------------------------------------------------------
 
-# Ends of each trunk on met4, above the array; the cmfb inputs end n1 and n2
+# The CMFB inputs end n1 and n2 above the array
 set end(n1) [py xcm1 inp]
 set end(n2) [py xcm2 inp]
 foreach {net sign group} {n1p -1 n1 n1n 1 n1 n2p -1 n2 n2n 1 n2} {
-    set x [expr {$sign * ($group eq "n1" ? $n1x : $n2x)}]
-    set tx($net) [ax $x]
-    v4 $tx($net) $via_lo
-    v4 $tx($net) $via_hi
-    vline metal5 $tx($net) $via_lo $via_hi 1.6
-    vline metal4 $tx($net) $via_hi $end($group) $trunk_w
+    set x [expr {$sign * ($group eq "n1" ? $n1_offset : $n2_offset)}]
+    set trunk($net) [ax $x]
+    v4 $trunk($net) $via_lo
+    v4 $trunk($net) $via_hi
+    vline metal5 $trunk($net) $via_lo $via_hi 1.6
+    vline metal4 $trunk($net) $via_hi $end($group) $trunk_w
 }
 
-# MIM pads: p nets at the bottom edge, n nets at the top
+# MIM pads, p nets at the bottom edge and n nets at the top
 foreach net {n1p n2p} {
     lassign $pin(eq_caps,$net) cx cy hw hh
-    rect metal4 [expr {$tx($net) - $trunk_w / 2.0}] [expr {$via_lo - 0.6}] \
-        [expr {$tx($net) + $trunk_w / 2.0}] $caps_lo
-    rect metal4 [expr {$ox(xcaps) + $cx - $hw}] [expr {$caps_lo - 0.3}] [expr {$ox(xcaps) + $cx + $hw}] [expr {$caps_lo + 1.0}]
+    rect metal4 [expr {$trunk($net) - $trunk_w / 2.0}] [expr {$via_lo - 0.6}] \
+        [expr {$trunk($net) + $trunk_w / 2.0}] $caps_lo
+    rect metal4 [expr {$left(xcaps) + $cx - $hw}] [expr {$caps_lo - 0.3}] [expr {$left(xcaps) + $cx + $hw}] [expr {$caps_lo + 1.0}]
 }
 foreach net {n1n n2n} {
     lassign $pin(eq_caps,$net) cx cy hw hh
-    rect metal4 [expr {$tx($net) - $trunk_w / 2.0}] $caps_hi \
-        [expr {$tx($net) + $trunk_w / 2.0}] [expr {$via_hi + 0.6}]
-    rect metal4 [expr {$ox(xcaps) + $cx - $hw}] [expr {$caps_hi - 1.0}] [expr {$ox(xcaps) + $cx + $hw}] [expr {$caps_hi + 0.3}]
+    rect metal4 [expr {$trunk($net) - $trunk_w / 2.0}] $caps_hi \
+        [expr {$trunk($net) + $trunk_w / 2.0}] [expr {$via_hi + 0.6}]
+    rect metal4 [expr {$left(xcaps) + $cx - $hw}] [expr {$caps_hi - 1.0}] [expr {$left(xcaps) + $cx + $hw}] [expr {$caps_hi + 0.3}]
 }
 
-# Bias lines cross the array on met5; vb0 steps aside above it, clear of the iz risers
+# Bias lines cross the array on met5. Above it vb0 steps aside, clear of the iz risers.
 foreach net {vb1 vb0 vcp} {
-    v4 [ax $x5($net)] $via_lo
-    v4 [ax $x5($net)] $via_hi
-    vline metal5 [ax $x5($net)] $via_lo $via_hi 1.6
+    v4 [ax $x_met5($net)] $via_lo
+    v4 [ax $x_met5($net)] $via_hi
+    vline metal5 [ax $x_met5($net)] $via_lo $via_hi 1.6
 }
 set y_step [expr {$via_hi + 1.8}]
 vline metal4 [ax 0] $via_hi $y_step $bias_w
 v3 [ax 0] $y_step
-track $y_step [ax 0] [ax $x4(vb0)]
-v3 [ax $x4(vb0)] $y_step
+track $y_step [ax 0] [ax $x_met4(vb0)]
+v3 [ax $x_met4(vb0)] $y_step
 
 set bias_top [level 6 2]
-vline metal4 [ax $x4(vb1)] $via_hi $bias_top $bias_w
-vline metal4 [ax $x4(vcp)] $via_hi $bias_top $bias_w
-vline metal4 [ax $x4(vb0)] $y_step [level 6 1] $bias_w
+vline metal4 [ax $x_met4(vb1)] $via_hi $bias_top $bias_w
+vline metal4 [ax $x_met4(vcp)] $via_hi $bias_top $bias_w
+vline metal4 [ax $x_met4(vb0)] $y_step [level 6 1] $bias_w
 
 # ---------------------------------------------------------------------------
-# Channel 0: G_1b outputs, inputs, group currents and bias
+# Channel above G_1b
 # ---------------------------------------------------------------------------
 
-# Crossed outputs: outp feeds n1n, outn feeds n1p
+# Crossed outputs, outp into n1n and outn into n1p
 set x [riser xgm4 outp [level 0 4]]
-track [level 0 4] $x $tx(n1n)
-v3 $tx(n1n) [level 0 4]
-vline metal4 $tx(n1n) [level 0 4] $via_lo $trunk_w
+track [level 0 4] $x $trunk(n1n)
+v3 $trunk(n1n) [level 0 4]
+vline metal4 $trunk(n1n) [level 0 4] $via_lo $trunk_w
 set x [riser xgm4 outn [level 0 5]]
-track [level 0 5] $x $tx(n1p)
-v3 $tx(n1p) [level 0 5]
-vline metal4 $tx(n1p) [level 0 5] $via_lo $trunk_w
+track [level 0 5] $x $trunk(n1p)
+v3 $trunk(n1p) [level 0 5]
+vline metal4 $trunk(n1p) [level 0 5] $via_lo $trunk_w
 
 # Group currents to the side pads
 foreach {name net lev side} {iz2 izg2 1 left iz3 izg3 2 left iz4 izg4 3 left iz1 izg1 1 right iz0 izg0 2 right} {
@@ -338,15 +336,15 @@ foreach {name net lev side} {iz2 izg2 1 left iz3 izg3 2 left iz4 izg4 3 left iz1
     edge $net [level 0 $lev] $x $side
 }
 
-# Bias: vb1 and vcp at pad height, vb0 through level 1
-stub xgm4 vb1 [ax $x5(vb1)]
-vline metal4 [ax $x5(vb1)] [py xgm4 vb1] $via_lo $bias_w
-stub xgm4 vcp [ax $x5(vcp)]
-vline metal4 [ax $x5(vcp)] [py xgm4 vcp] $via_lo $bias_w
+# Bias, vb1 and vcp at pad height and vb0 through level 1
+stub xgm4 vb1 [ax $x_met5(vb1)]
+vline metal4 [ax $x_met5(vb1)] [py xgm4 vb1] $via_lo $bias_w
+stub xgm4 vcp [ax $x_met5(vcp)]
+vline metal4 [ax $x_met5(vcp)] [py xgm4 vcp] $via_lo $bias_w
 set x [riser xgm4 vb0 [level 0 1]]
-track [level 0 1] $x [ax $x5(vb0)]
-v3 [ax $x5(vb0)] [level 0 1]
-vline metal4 [ax $x5(vb0)] [level 0 1] $via_lo $bias_w
+track [level 0 1] $x [ax $x_met5(vb0)]
+v3 [ax $x_met5(vb0)] [level 0 1]
+vline metal4 [ax $x_met5(vb0)] [level 0 1] $via_lo $bias_w
 
 # Inputs rise beside the array to its side pads, and on to the edge pads
 foreach {name net caps_pin side} {inp inp vinp left inn inn vinn right} {
@@ -355,16 +353,16 @@ foreach {name net caps_pin side} {inp inp vinp left inn inn vinn right} {
     edge $net $y [px xcaps $caps_pin] $side
 }
 
-# MIM array's vss pad: down into the channel, up to a met5 strip to the left straps
-set x_cv [px xcaps vss]
-set y_cv [expr {$caps_lo - 1.5}]
+# vss pad of the MIM array, through the channel to a met5 strip and the left straps
+set x_caps_vss [px xcaps vss]
+set y_caps_vss [expr {$caps_lo - 1.5}]
 lassign $pin(eq_caps,vss) cx cy hw hh
-rect metal3 [expr {$x_cv - $hw}] [expr {$y_cv - 0.7}] [expr {$x_cv + $hw}] [expr {$caps_lo + 1.0}]
-square via3 $x_cv $y_cv 0.5
-square metal4 $x_cv $y_cv 0.7
-square via4 $x_cv $y_cv 0.6
-rect metal5 $x_vss [expr {$y_cv - 1.0}] [expr {$x_cv + 1.0}] [expr {$y_cv + 1.0}]
-set strap5(vss) [list [list $x_vss [expr {$y_cv - 1.0}] [expr {$x_cv + 1.0}] [expr {$y_cv + 1.0}]]]
+rect metal3 [expr {$x_caps_vss - $hw}] [expr {$y_caps_vss - 0.7}] [expr {$x_caps_vss + $hw}] [expr {$caps_lo + 1.0}]
+square via3 $x_caps_vss $y_caps_vss 0.5
+square metal4 $x_caps_vss $y_caps_vss 0.7
+square via4 $x_caps_vss $y_caps_vss 0.6
+rect metal5 $x_vss [expr {$y_caps_vss - 1.0}] [expr {$x_caps_vss + 1.0}] [expr {$y_caps_vss + 1.0}]
+set strap5(vss) [list [list $x_vss [expr {$y_caps_vss - 1.0}] [expr {$x_caps_vss + 1.0}] [expr {$y_caps_vss + 1.0}]]]
 
 # ---------------------------------------------------------------------------
 # Transistor cells above the array
@@ -372,43 +370,43 @@ set strap5(vss) [list [list $x_vss [expr {$y_cv - 1.0}] [expr {$x_cv + 1.0}] [ex
 
 # Pad-height stubs of the bias pins, and the iz riser
 proc gm_bias {inst k lev net side} {
-    stub $inst vb1 [ax $::x4(vb1)]
-    stub $inst vb0 [ax $::x4(vb0)]
-    stub $inst vcp [ax $::x4(vcp)]
+    stub $inst vb1 [ax $::x_met4(vb1)]
+    stub $inst vb0 [ax $::x_met4(vb0)]
+    stub $inst vcp [ax $::x_met4(vcp)]
     set x [riser $inst iz [level $k $lev] 0.6]
     edge $net [level $k $lev] $x $side
 }
 
-# G_2a: n2 in, outputs crossed into n1
-stub xg2a inp $tx(n2p)
-stub xg2a inn $tx(n2n)
+# G_2a, n2 in and outputs crossed into n1
+stub xg2a inp $trunk(n2p)
+stub xg2a inn $trunk(n2n)
 set x [riser xg2a outp [level 2 1]]
-track [level 2 1] $x $tx(n1n)
-v3 $tx(n1n) [level 2 1]
+track [level 2 1] $x $trunk(n1n)
+v3 $trunk(n1n) [level 2 1]
 set x [riser xg2a outn [level 2 2]]
-track [level 2 2] $x $tx(n1p)
-v3 $tx(n1p) [level 2 2]
+track [level 2 2] $x $trunk(n1p)
+v3 $trunk(n1p) [level 2 2]
 gm_bias xg2a 2 3 iz2a right
 
-# G_1a: n1 in, n2 out
-stub xg1a inp $tx(n1p)
-stub xg1a inn $tx(n1n)
+# G_1a, n1 in and n2 out
+stub xg1a inp $trunk(n1p)
+stub xg1a inn $trunk(n1n)
 foreach {name net} {outp n2p outn n2n} {
     set x [riser xg1a $name [level 3 1]]
-    track [level 3 1] $x $tx($net)
-    v3 $tx($net) [level 3 1]
+    track [level 3 1] $x $trunk($net)
+    v3 $trunk($net) [level 3 1]
 }
 gm_bias xg1a 3 2 iz1a right
 
-# G_2b: n2 in, outputs crossed back into n2
-stub xg2b inp $tx(n2p)
-stub xg2b inn $tx(n2n)
+# G_2b, n2 in and outputs crossed back into n2
+stub xg2b inp $trunk(n2p)
+stub xg2b inn $trunk(n2n)
 set x [riser xg2b outp [level 5 1]]
-track [level 5 1] $x $tx(n2n)
-v3 $tx(n2n) [level 5 1]
+track [level 5 1] $x $trunk(n2n)
+v3 $trunk(n2n) [level 5 1]
 set x [riser xg2b outn [level 5 2]]
-track [level 5 2] $x $tx(n2p)
-v3 $tx(n2p) [level 5 2]
+track [level 5 2] $x $trunk(n2p)
+v3 $trunk(n2p) [level 5 2]
 gm_bias xg2b 5 3 iz2b right
 
 # ---------------------------------------------------------------------------
@@ -418,9 +416,9 @@ gm_bias xg2b 5 3 iz2b right
 # Sense inputs from the trunks, correction outputs and bias down to the channel below
 proc cmfb {inst k p n cp cn ibias} {
     set y [py $inst inp]
-    hline metal4 $y $::tx($p) [px $inst inp] 1.0
+    hline metal4 $y $::trunk($p) [px $inst inp] 1.0
     v3 [px $inst inp] $y
-    hline metal4 $y $::tx($n) [px $inst inn] 1.0
+    hline metal4 $y $::trunk($n) [px $inst inn] 1.0
     v3 [px $inst inn] $y
 
     set lev [expr {$::levels($k) - 1}]
@@ -433,28 +431,28 @@ proc cmfb {inst k p n cp cn ibias} {
 
     # The net's own pins, beside the correction outputs
     set lev $::levels($k)
-    v3 $::tx($p) [level $k $lev]
-    edge $p [level $k $lev] $::tx($p) left
-    v3 $::tx($n) [level $k $lev]
-    edge $n [level $k $lev] $::tx($n) right
+    v3 $::trunk($p) [level $k $lev]
+    edge $p [level $k $lev] $::trunk($p) left
+    v3 $::trunk($n) [level $k $lev]
+    edge $n [level $k $lev] $::trunk($n) right
 
-    stub $inst vcm [ax $::x4(vcm)]
+    stub $inst vcm [ax $::x_met4(vcm)]
 }
 cmfb xcm1 3 n1p n1n c1p c1n icm1
 cmfb xcm2 5 n2p n2n c2p c2n icm2
 
-# The n1 trunks end in xcm1; n1n starts at level 4 of channel 0 and n1p at level 5
-vline metal4 [ax $x4(vcm)] [py xcm1 vcm] [level 6 1] $bias_w
+# vcm from xcm1 through xcm2 to its top pin
+vline metal4 [ax $x_met4(vcm)] [py xcm1 vcm] [level 6 1] $bias_w
 
 # ---------------------------------------------------------------------------
-# Channel 6: bias pins at the top edge
+# Bias pins at the top edge
 # ---------------------------------------------------------------------------
 
 set half [expr {$edge_pad / 2.0}]
 foreach {net lev xp} {vb0 1 -15.0 vcm 1 15.0 vb1 2 -9.0 vcp 2 9.0} {
     set y [level 6 $lev]
-    v3 [ax $x4($net)] $y
-    track $y [ax $x4($net)] [ax $xp]
+    v3 [ax $x_met4($net)] $y
+    track $y [ax $x_met4($net)] [ax $xp]
     v3 [ax $xp] $y
     vline metal4 [ax $xp] $y [expr {$height - 0.4}] 1.0
     set port_rect($net) [list metal4 [expr {[ax $xp] - $half}] [expr {$height - $edge_pad}] [expr {[ax $xp] + $half}] $height]
@@ -489,8 +487,8 @@ proc clear_at {x y} {
             lassign $::pin($cell,$name) cx cy hw hh
             set hw [expr {max($hw, 1.0)}]
             set hh [expr {max($hh, 1.0)}]
-            set cx [expr {$cx + $::ox($inst)}]
-            set cy [expr {$cy + $::oy($inst)}]
+            set cx [expr {$cx + $::left($inst)}]
+            set cy [expr {$cy + $::bottom($inst)}]
             if {$cx + $hw > $xa && $cx - $hw < $xb && $cy + $hh > $ya && $cy - $hh < $yb} {return 0}
         }
     }
@@ -506,13 +504,13 @@ proc rail {inst net} {
         set y1 [expr {$y - 1.0}]
         set y2 [expr {$::top($inst) + 1.0}]
     } else {
-        set y1 [expr {max(0.0, $::oy($inst) - 1.0)}]
+        set y1 [expr {max(0.0, $::bottom($inst) - 1.0)}]
         set y2 [expr {$y + 1.0}]
     }
     rect metal5 $::x_vss $y1 [expr {$::width - $::x_vss}] $y2
     lappend ::strap5($net) [list $::x_vss $y1 [expr {$::width - $::x_vss}] $y2]
     set count 0
-    for {set x [expr {$::ox($inst) + 2.0}]} {$x < $::ox($inst) + $w - 2.0} {set x [expr {$x + 4.0}]} {
+    for {set x [expr {$::left($inst) + 2.0}]} {$x < $::left($inst) + $w - 2.0} {set x [expr {$x + 4.0}]} {
         if {![clear_at $x $y]} continue
         set stacks($x) 1
         incr count
@@ -567,7 +565,7 @@ foreach net $port_order {
 select top cell
 puts [format "SIZE %.3f x %.3f um" $width $height]
 foreach {inst cell} $rows {
-    puts [format "PLACE %s %s %.3f %.3f" $inst $cell $ox($inst) $oy($inst)]
+    puts [format "PLACE %s %s %.3f %.3f" $inst $cell $left($inst) $bottom($inst)]
 }
 drc on
 drc check
