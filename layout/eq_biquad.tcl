@@ -250,10 +250,12 @@ proc edge {net y x side} {
 # Trunk positions about the axis
 # ---------------------------------------------------------------------------
 
-# n1 runs over the MIM pads of its own net. n2 sits just outside its pads, so
-# that three bias lines fit between the n2 trunks on met5 over the array.
+# n1 runs over the MIM pads of its own net. n2 crosses the array just outside
+# its pads, so that three bias lines fit between the n2 trunks on met5, and
+# steps out above the array to keep 3.6 um from the bias lines.
 set n1_offset [expr {([px xcaps n1n] - [px xcaps n1p]) / 2.0}]
 set n2_offset [grid [expr {([px xcaps n2n] - [px xcaps n2p]) / 2.0 + 1.05}]]
+set n2_outer  10.0
 set x_met5(vb1) -3.8
 set x_met5(vb0)  0.0
 set x_met5(vcp)  3.8
@@ -277,25 +279,31 @@ set via_hi [expr {$caps_hi + 1.5}]
 set end(n1) [py xcm1 inp]
 set end(n2) [py xcm2 inp]
 foreach {net sign group} {n1p -1 n1 n1n 1 n1 n2p -1 n2 n2n 1 n2} {
-    set x [expr {$sign * ($group eq "n1" ? $n1_offset : $n2_offset)}]
-    set trunk($net) [ax $x]
-    v4 $trunk($net) $via_lo
-    v4 $trunk($net) $via_hi
-    vline metal5 $trunk($net) $via_lo $via_hi 1.6
+    if {$group eq "n1"} {
+        set array_x($net) [ax [expr {$sign * $n1_offset}]]
+        set trunk($net) $array_x($net)
+    } else {
+        set array_x($net) [ax [expr {$sign * $n2_offset}]]
+        set trunk($net) [ax [expr {$sign * $n2_outer}]]
+    }
+    v4 $array_x($net) $via_lo
+    v4 $array_x($net) $via_hi
+    vline metal5 $array_x($net) $via_lo $via_hi 1.6
+    hline metal4 $via_hi $array_x($net) $trunk($net) $trunk_w
     vline metal4 $trunk($net) $via_hi $end($group) $trunk_w
 }
 
 # MIM pads, p nets at the bottom edge and n nets at the top
 foreach net {n1p n2p} {
     lassign $pin(eq_caps,$net) cx cy hw hh
-    rect metal4 [expr {$trunk($net) - $trunk_w / 2.0}] [expr {$via_lo - 0.6}] \
-        [expr {$trunk($net) + $trunk_w / 2.0}] $caps_lo
+    rect metal4 [expr {$array_x($net) - $trunk_w / 2.0}] [expr {$via_lo - 0.6}] \
+        [expr {$array_x($net) + $trunk_w / 2.0}] $caps_lo
     rect metal4 [expr {$left(xcaps) + $cx - $hw}] [expr {$caps_lo - 0.3}] [expr {$left(xcaps) + $cx + $hw}] [expr {$caps_lo + 1.0}]
 }
 foreach net {n1n n2n} {
     lassign $pin(eq_caps,$net) cx cy hw hh
-    rect metal4 [expr {$trunk($net) - $trunk_w / 2.0}] $caps_hi \
-        [expr {$trunk($net) + $trunk_w / 2.0}] [expr {$via_hi + 0.6}]
+    rect metal4 [expr {$array_x($net) - $trunk_w / 2.0}] $caps_hi \
+        [expr {$array_x($net) + $trunk_w / 2.0}] [expr {$via_hi + 0.6}]
     rect metal4 [expr {$left(xcaps) + $cx - $hw}] [expr {$caps_hi - 1.0}] [expr {$left(xcaps) + $cx + $hw}] [expr {$caps_hi + 0.3}]
 }
 
