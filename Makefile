@@ -60,9 +60,9 @@ build/layout/%.gds: layout/%.tcl
 # The core reads its leaves' GDS
 build/layout/eq_biquad.gds: $(patsubst %,build/layout/%.gds,eq_gmt eq_gm eq_gms eq_caps eq_cmfb)
 
-# Magic's extraction of each drawn block with parallel fingers merged, and with the
+# Magic's extraction of the drawn core with parallel fingers merged, and with the
 # hierarchy's slashes as underscores, the way benches name inner nets
-PEX := $(DRAWN:%=build/pex/%.spice)
+PEX := build/pex/eq_biquad.spice
 
 pex: $(PEX)
 

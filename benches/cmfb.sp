@@ -2,7 +2,6 @@
 
 * The core is wired as in boost_eq, except that the correction outputs of its
 * CMFB loops are brought out through the injection sources.
-.include ../spice/eq_biquad.spice
 .include tb_env.spice
 
 xbias vdd 0 iref trim4 trim3 trim2 trim1 trim0 vb1 vb0 vcmref vcm vcp

@@ -3,7 +3,6 @@
 * Bench biases copy the macro's bias block at tt with the same kit devices where
 * a voltage is made (the vb0 diode, the vb1 to vb0 divider, the vcp diode), so
 * they follow the corner, and with its currents at tt, 1.8 V, 27 C, mid trim.
-.include ../spice/eq_biquad.spice
 .param iu   = 1.458u
 .param iz   = 23.52u
 .param iz2b = 26.39u

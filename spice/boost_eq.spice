@@ -1,7 +1,6 @@
 * ---------------------------------------------------------------------------
 * boost_eq.spice   Boost equalizer macro: core, DAC, bias, buffer
 * ---------------------------------------------------------------------------
-.include eq_biquad.spice
 
 .subckt boost_eq vdd vss inp inn outp outn vcm iref
 + boost3 boost2 boost1 boost0 trim4 trim3 trim2 trim1 trim0

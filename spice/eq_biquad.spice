@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * eq_biquad.spice   Biquad core: transconductors, CMFB loops, capacitors
 * ---------------------------------------------------------------------------
-* The core is the drawn block. The boost DAC stays at the macro level and feeds
-* the five group currents izg4 to izg0 of G_1b.
+* The core is the drawn block (layout/eq_biquad.tcl), so its wiring comes from
+* the extraction and this level holds no estimated wire loads. The boost DAC
+* stays at the macro level and feeds the five group currents izg4 to izg0 of G_1b.
 *
 * Crossed outputs invert the difference signal:
 *   n1 = -(gm4 vin + gmax v2) / (s C1),   n2: s C2 (v2 - vin) = gmax (v1 - v2)
@@ -28,15 +29,4 @@ xcaps vss n1p n1n n2p n2n inp inn eq_caps
 xcm1  vdd vss n1p n1n c1p c1n vcm icm1 eq_cmfb
 xcm2  vdd vss n2p n2n c2p c2n vcm icm2 eq_cmfb
 
-* estimated wire loads of the core as a schematic
-cwn1p n1p  vss 40f
-cwn1n n1n  vss 40f
-cwn2p n2p  vss 40f
-cwn2n n2n  vss 40f
-cwinp inp  vss 30f
-cwinn inn  vss 30f
-cwvb1 vb1  vss 60f
-cwvb0 vb0  vss 60f
-cwvcp vcp  vss 60f
-cwvcm vcm  vss 40f
 .ends eq_biquad
