@@ -19,7 +19,7 @@ endif
 LEAVES   := eq_gm eq_gms eq_gmt eq_dac eq_cmfb eq_caps eq_bias eq_buf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout pex ladders eye test pytest signoff clean
+.PHONY: all netlists layout pex figures ladders eye test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -73,6 +73,12 @@ build/pex/%.spice: build/layout/%.gds layout/extract.tcl
 	    < /dev/null > $*.log 2>&1
 	@test -s build/pex/$*.raw.spice || { echo "Magic extracted nothing from $*, see build/pex/$*.log"; exit 1; }
 	sed '/^\*/!s#/#_#g' build/pex/$*.raw.spice > $@
+
+# Picture of the drawn core for the README, made with KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+figures: build/layout/eq_biquad.gds
+	$(KLAYOUT_PYTHON) doc/figures/layout_png.py $< doc/figures/eq_biquad_layout.png
 
 # ---------------------------------------------------------------------------
 # Python environment

@@ -27,7 +27,8 @@ at 30 MHz, and the production tester finds the trim code from the phase at 30 MH
 ```
 
 A cross (x) marks an output whose difference signal is inverted. The core `eq_biquad` holds the four
-transconductors, the DAC, two CMFB loops and the MIM arrays. The macro adds the bias block and the
+transconductors, two CMFB loops and the MIM arrays, and is drawn in Magic. The macro adds the DAC,
+the bias block and the
 source-follower buffer.
 
 The main values of the circuit are listed in the table below.
@@ -89,6 +90,13 @@ The tests (pytest on the product scripts, then `signoff run` whole on every conf
 
     make test
 
+`make layout` draws the core and its leaf cells from `layout/` into `build/layout`, and `make pex`
+extracts the core with Magic into `build/pex/eq_biquad.spice`, the netlist that every bench
+simulates. Magic writes a device for every finger, which made the benches several times slower, so
+the extraction merges parallel fingers into one instance and leaves out capacitors under 0.5 fF
+(6 % of the capacitance of eq_gmt, the largest share of any cell). Both steps run as part of
+`make test`.
+
 `make test` needs no other set-up. It builds its own venv in `build/venv` with pytest and NumPy
 from PyPI, unless `PYTHON` names an interpreter that already has them. `make pytest` runs the
 pytest part alone. `.ci/run` installs make, patch, rsync and the venv module when
@@ -101,10 +109,12 @@ matches a fresh fit within 0.01 dB of gain and 0.1 ohm of output impedance.
 ## 4 Tools
 
 The project needs the sign-off command `signoff`, which runs the benches of `signoff/boost.toml`
-at the typical, slow and fast corners and holds each figure to the locked limits. Its last line is
-the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-check that failed is on the pending list. Besides `signoff`, the build calls xschem (leaf
-netlists), ngspice 45 and Python 3 with NumPy.
+at the typical, slow and fast corners and holds each figure to the locked limits, and checks the
+drawn core of `signoff/core.toml` in DRC, LVS and its own bench. Its last line is the verdict, and
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is
+on the pending list. Besides `signoff`, the build calls xschem (leaf netlists), Magic (layout and
+extraction), ngspice 45 and Python 3 with NumPy. `make figures` draws the layout picture with
+KLayout's Python module (`$PYTHON_EXE`).
 
 ## 5 Layout of the repository
 
@@ -114,8 +124,9 @@ The folders are listed in the table below.
 |---|---|
 | `xschem/` | leaf schematics and symbols: eq_gm, eq_gms, eq_gmt, eq_dac, eq_cmfb, eq_caps, eq_bias, eq_buf |
 | `spice/` | hand-written levels: eq_biquad (core), boost_eq (macro) |
+| `layout/` | Magic Tcl, one script a drawn block (eq_gm, eq_gms, eq_gmt, eq_cmfb, eq_caps, eq_biquad), and the extraction script |
 | `benches/` | ngspice decks, command benches, the StrongARM slicer and the generated CAT5 ladders |
 | `eqtools/` | product scripts: trim tester, eye measurement, CAT5 ladder generator |
 | `tests/` | pytest of the product scripts, with `cases/` and `faults/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table, failure notes, attempt records and recorded runs |
+| `signoff/` | sign-off configurations (macro and drawn core), locked limits and the pending list |
+| `doc/` | design review table, failure notes, attempt records, recorded runs and figures |
