@@ -73,6 +73,19 @@ meas ac glow find gain at = 1k
 meas ac g20 find gain at = 20meg
 let b0 = 20 * log10(g20 / glow)
 set boost0 = "$&b0"
+
+* pole frequency and Q as the tester sees them: the -90 deg point of n2 at
+* code 0, and Q from the slope of the phase there
+let phase = 180 / pi * cph((v(n2n) - v(n2p)) / (v(inp) - v(inn)))
+meas ac f0 when phase = -90 fall = 1
+let fa = f0 * 0.99
+let fb = f0 * 1.01
+meas ac pa find phase at = $&fa
+meas ac pb find phase at = $&fb
+let f0_mhz = f0 / 1e6
+let q = -f0 * (pb - pa) * pi / 180 / (fb - fa) / 2
+set f0_text = "$&f0_mhz"
+set q_text = "$&q"
 destroy all
 
 * code 15
@@ -85,6 +98,8 @@ meas ac g20 find gain at = 20meg
 let boost15_db = 20 * log10(g20 / glow)
 let boost0_db = $boost0
 let span_db = boost15_db - boost0_db
-print boost0_db boost15_db span_db
+let f0_mhz = $f0_text
+let q = $q_text
+print boost0_db boost15_db span_db f0_mhz q
 .endc
 .end
