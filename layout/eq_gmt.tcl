@@ -50,6 +50,7 @@ set PADW 1.60   ;# met3 pad
 # MO, MTI and MNS are the innermost devices of their rows, so each p device
 # sits next to its n mirror image.
 set rows {
+    {NBAND band N {}}
     {NC rot {
         {tap}
         {rot ST0 nfet_01v8_lvt 0.42 16 vss vb0 st0@S@G}
@@ -84,7 +85,7 @@ set rows {
         {dev NSC nfet_01v8_lvt 2.75 0.5 1 out@S vb1 ns@S@G}
         {dev NS  nfet_01v8     1    0.8 1 ns@S@G cmg@G vss}
     } {}}
-    {BAND band {} {}}
+    {XBAND band X {}}
     {PE p {
         {tap}
         {dev OC  pfet_01v8_lvt 1.05  0.5 2 o@S@G vcp out@S}
@@ -126,6 +127,7 @@ set rows {
         {tap}
         {dev Z   pfet_01v8_lvt 1.25 2 4 vdd iz@G z@S@G}
     } {}}
+    {PBAND band P {}}
 }
 
 # Array slots.  Group 4 takes the outer odd and inner even slots, group 3 the
@@ -305,42 +307,60 @@ set globals {vcp vb1 vb0 out@S in@S}
 set groups {}
 foreach g [lsort [array names gcount]] { lappend groups $g }
 
-# The nets that matter at speed get a vss shield track on either side, so
-# the p and n tracks see the same neighbours and no coupling to each other.
-set critical {out@S in@S servo@S@G di@S@G d1@S@G d0@S@G}
-set nshield 0
-
-# Band tracks from the top: keys of the p-channel rows only, keys of both
-# regions, keys of the n-channel rows only.  A line that comes down from the
-# p rows and one that comes up from the n rows can then share a slot.
+# Three bands of group tracks.  A net of the p rows only runs in the band
+# above them and one of the n rows only in the band at the bottom, so the
+# middle band holds only the nets that cross from n to p, and the lines that
+# cross it (servo, d1, di among them) stay short.  The pad nets and the d0
+# and ns nets stay in the middle band, next to their rows or pad lines.  The
+# bottom band is below NC, because NE's taps must stay within 15 um of the
+# long ST devices.
+set middle {in@S out@S vb0 vb1 d0@S@G ns@S@G}
 set bandlist {}
-foreach class {P X N} {
-    foreach key $allkeys {
-        if {$key in {vdd vss}} continue
-        set p [info exists inP($key)]
-        set n [info exists inN($key)]
-        set cls [expr {$p && !$n ? "P" : ($n && !$p ? "N" : "X")}]
-        if {$cls ne $class} continue
-        if {[string match *@G* $key]} {
-            set gl {}
-            foreach g $groups {
-                if {$key eq "iz@G" || $gcount($g) > 1} { lappend gl $g }
-            }
-        } elseif {$key in $globals} {
-            set gl {-}
-        } else {
-            continue
+array set bandof {}
+foreach key $allkeys {
+    if {$key in {vdd vss}} continue
+    set p [info exists inP($key)]
+    set n [info exists inN($key)]
+    set cls [expr {$p && !$n ? "P" : ($n && !$p ? "N" : "X")}]
+    if {$key in $middle} { set cls X }
+    if {[string match *@G* $key]} {
+        set gl {}
+        foreach g $groups {
+            if {$key eq "iz@G" || $gcount($g) > 1} { lappend gl $g }
         }
-        set sl [expr {[sidekey $key] ? {p n} : {c}}]
-        foreach g $gl {
-            foreach sd $sl {
-                if {$key in $critical && [lindex $bandlist end 0] ne "shield"} {
-                    lappend bandlist [list shield c [incr nshield]]
-                }
-                lappend bandlist [list $key $sd $g]
-            }
-            if {$key in $critical} { lappend bandlist [list shield c [incr nshield]] }
+    } elseif {$key in $globals} {
+        set gl {-}
+    } else {
+        continue
+    }
+    set sl [expr {[sidekey $key] ? {p n} : {c}}]
+    foreach g $gl {
+        foreach sd $sl {
+            lappend bandlist [list $key $sd $g]
+            lappend bandof($cls) [list $key $sd $g]
         }
+    }
+}
+
+# The tracks of the sensitive nets run on met3, each between two met1
+# tracks, so that no two of them are closer than two track pitches
+set upper {servo@S@G d1@S@G di@S@G d0@S@G out@S in@S}
+set hi {}
+set lo {}
+foreach b $bandof(X) {
+    if {[lindex $b 0] in $upper} { lappend hi $b } else { lappend lo $b }
+}
+set bandof(X) {}
+while {[llength $hi] + [llength $lo] > 0} {
+    if {[llength $hi] > 0} {
+        lappend bandof(X) [lindex $hi 0]
+        set hi [lrange $hi 1 end]
+    }
+    if {[llength $lo] > 0} {
+        lappend bandof(X) [lindex $lo 0]
+        set lo [lrange $lo 1 end]
+    } else {
+        lappend bandof(X) gap
     }
 }
 set nband [llength $bandlist]
@@ -352,14 +372,16 @@ array set tracky {}
 foreach row $rows {
     lassign $row rname type items citems
     if {$type eq "band"} {
-        set bandy0 [expr {$y + 0.4}]
+        set tracks [lreverse $bandof($items)]
+        set b0 [expr {$y + 0.4}]
         set k 0
-        foreach b [lreverse $bandlist] {
-            set bandy([join $b ,]) [expr {$bandy0 + $k * $TP}]
+        foreach b $tracks {
+            set bandy([join $b ,]) [expr {$b0 + $k * $TP}]
             incr k
         }
-        set bandy1 [expr {$bandy0 + ($nband - 1) * $TP}]
-        set y [expr {$bandy1 + 0.7}]
+        set b1 [expr {$b0 + ([llength $tracks] - 1) * $TP}]
+        if {$items eq "X"} { lassign [list $b0 $b1] bandy0 bandy1 }
+        set y [expr {$b1 + 0.7}]
         continue
     }
     set ng [llength $chan($rname,g)]
@@ -401,7 +423,6 @@ foreach n [array names tracky] {
 }
 foreach b $bandlist {
     set key [lindex $b 0]
-    if {$key eq "shield"} continue
     set yv $bandy([join $b ,])
     lassign $span($key) a c
     set span($key) [list [expr {min($a, $yv)}] [expr {max($c, $yv)}]]
@@ -504,6 +525,12 @@ proc place {model w l nf fx fy rot} {
     } else {
         getcell $devdef($id)
     }
+}
+
+proc via23 {x y} {
+    centred metal2 $x $y 0.30 0.50
+    centred via2 $x $y 0.28 0.28
+    centred metal3 $x $y 0.40 0.40
 }
 
 proc tap {type x fy} {
@@ -621,7 +648,9 @@ foreach n [array names line] {
     set b [list $key $lside $g]
     if {![info exists bandy([join $b ,])]} { set b [list $key $lside -] }
     set ext 0
+    set yup {}
     if {[info exists bandy([join $b ,])]} {
+        if {$key in $upper} { set yup $bandy([join $b ,]) }
         lappend ys $bandy([join $b ,])
         lappend bandx([join $b ,]) $x
         set ext 1
@@ -633,9 +662,10 @@ foreach n [array names line] {
     set ys [lsort -real $ys]
     rect metal2 [expr {$x - $TW / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$x + $TW / 2.0}] [expr {[lindex $ys end] + 0.2}]
+    if {$net ni {vdd vss}} { label $net c metal2 }
     foreach yv $ys {
         if {($net eq "vdd" && $yv > $vddy0) || ($net eq "vss" && $yv < $RH)} continue
-        centred via1 $x $yv 0.26 0.26
+        if {$yv eq $yup} { via23 $x $yv } else { centred via1 $x $yv 0.26 0.26 }
     }
 }
 
@@ -681,38 +711,25 @@ foreach pp $padplan {
     set yb $bandy([join $b ,])
     lappend bandx([join $b ,]) $x
     rect metal2 [expr {$x - $TW / 2.0}] [expr {$yb - 0.2}] [expr {$x + $TW / 2.0}] [expr {$pady + 0.25}]
-    centred via1 $x $yb 0.26 0.26
+    if {[lindex $b 0] in $upper} { via23 $x $yb } else { centred via1 $x $yb 0.26 0.26 }
     centred metal2 $x $pady 0.30 0.50
     centred via2 $x $pady 0.28 0.28
     centred metal3 $x $pady $PADW $PADW
     lappend pins [list $net $x $pady]
 }
 
-# Shield tracks end on vss straps in the dummy slices
-set shieldys {}
-foreach b $bandlist {
-    if {[lindex $b 0] eq "shield"} { lappend shieldys $bandy([join $b ,]) }
-}
-if {[llength $shieldys] > 0} {
-    set shieldys [lsort -real $shieldys]
-    foreach x [list [expr {$WS / 2.0}] [expr {$width - $WS / 2.0}]] {
-        rect metal2 [expr {$x - $TW / 2.0}] [expr {$RH - 0.3}] \
-            [expr {$x + $TW / 2.0}] [expr {[lindex $shieldys end] + 0.2}]
-        foreach yv $shieldys {
-            centred via1 $x $yv 0.26 0.26
-            lappend bandx(shield,$yv) $x
-        }
-    }
-}
-
 foreach b $bandlist {
     set n [join $b ,]
     set yb $bandy($n)
-    if {[lindex $b 0] eq "shield"} { set n shield,$yb }
     if {![info exists bandx($n)]} continue
     set xs [lsort -real $bandx($n)]
-    rect metal1 [expr {[lindex $xs 0] - 0.19}] [expr {$yb - $TW / 2.0}] \
-        [expr {[lindex $xs end] + 0.19}] [expr {$yb + $TW / 2.0}]
+    if {[lindex $b 0] in $upper} {
+        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$yb - 0.15}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$yb + 0.15}]
+    } else {
+        rect metal1 [expr {[lindex $xs 0] - 0.19}] [expr {$yb - $TW / 2.0}] \
+            [expr {[lindex $xs end] + 0.19}] [expr {$yb + $TW / 2.0}]
+    }
 }
 
 # ---------------------------------------------------------------------------
