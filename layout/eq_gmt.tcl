@@ -156,6 +156,9 @@ for {set i 0} {$i < $nslot} {incr i} {
     incr gcount($g)
 }
 
+# Ports in the schematic's order
+set ports {vdd vss inp inn outp outn vb1 vb0 iz4 iz3 iz2 iz1 iz0 vcp}
+
 # Pads of the signal ports: {net slot half}
 if {$gmt_mode eq "slice"} {
     set padplan {{inp 0 p} {outp 0 n} {iz0 1 p} {vcp 1 n} {vb1 2 p} {vb0 2 n} {inn 3 p} {outn 3 n}}
@@ -342,27 +345,34 @@ foreach key $allkeys {
     }
 }
 
-# The tracks of the sensitive nets run on met3, each between two met1
-# tracks, so that no two of them are closer than two track pitches
-set upper {servo@S@G d1@S@G di@S@G d0@S@G out@S in@S}
+# The tracks of the sensitive nets run on met3 at a wide pitch, in p and n
+# pairs spread up and down from the middle band.  The nets of the short
+# lines take the places nearest the band.
+set upper {in@S out@S d0@S@G di@S@G servo@S@G d1@S@G}
+set HP 1.60
+set pairs {}
+foreach key $upper {
+    foreach b $bandof(X) {
+        if {[lindex $b 0] eq $key && [lindex $b 1] eq "p"} {
+            lappend pairs [list $b [lreplace $b 1 1 n]]
+        }
+    }
+}
 set hi {}
 set lo {}
 foreach b $bandof(X) {
-    if {[lindex $b 0] in $upper} { lappend hi $b } else { lappend lo $b }
+    if {[lindex $b 0] ni $upper} { lappend lo $b }
 }
-set bandof(X) {}
-while {[llength $hi] + [llength $lo] > 0} {
-    if {[llength $hi] > 0} {
-        lappend bandof(X) [lindex $hi 0]
-        set hi [lrange $hi 1 end]
-    }
-    if {[llength $lo] > 0} {
-        lappend bandof(X) [lindex $lo 0]
-        set lo [lrange $lo 1 end]
-    } else {
-        lappend bandof(X) gap
-    }
+set bandof(X) $lo
+array set upperk {}
+set j 0
+foreach pr $pairs {
+    set k [expr {$j == 0 ? 0 : ($j % 2 ? $j + 1 : -$j)}]
+    set upperk([join [lindex $pr 0] ,]) [expr {$k - 0.5}]
+    set upperk([join [lindex $pr 1] ,]) [expr {$k + 0.5}]
+    incr j
 }
+
 set nband [llength $bandlist]
 
 # Vertical plan, bottom to top
@@ -380,7 +390,12 @@ foreach row $rows {
             incr k
         }
         set b1 [expr {$b0 + ([llength $tracks] - 1) * $TP}]
-        if {$items eq "X"} { lassign [list $b0 $b1] bandy0 bandy1 }
+        if {$items eq "X"} {
+            lassign [list $b0 $b1] bandy0 bandy1
+            foreach n [array names upperk] {
+                set bandy($n) [expr {($b0 + $b1) / 2.0 + $upperk($n) * $HP}]
+            }
+        }
         set y [expr {$b1 + 0.7}]
         continue
     }
@@ -662,7 +677,8 @@ foreach n [array names line] {
     set ys [lsort -real $ys]
     rect metal2 [expr {$x - $TW / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$x + $TW / 2.0}] [expr {[lindex $ys end] + 0.2}]
-    if {$net ni {vdd vss}} { label $net c metal2 }
+    # probe label on the lines of inner nets, none on a port's own net
+    if {$net ni $ports} { label $net c metal2 }
     foreach yv $ys {
         if {($net eq "vdd" && $yv > $vddy0) || ($net eq "vss" && $yv < $RH)} continue
         if {$yv eq $yup} { via23 $x $yv } else { centred via1 $x $yv 0.26 0.26 }
@@ -754,9 +770,8 @@ foreach {net yc} [list vss [expr {$RH / 2.0}] vdd [expr {$vddy0 + $RH / 2.0}]] {
 # Port labels in the schematic's order
 # ---------------------------------------------------------------------------
 
-set order {vdd vss inp inn outp outn vb1 vb0 iz4 iz3 iz2 iz1 iz0 vcp}
 set k 1
-foreach net $order {
+foreach net $ports {
     set idx [lsearch -index 0 $pins $net]
     if {$idx < 0} continue
     lassign [lindex $pins $idx] net x yv
