@@ -345,33 +345,30 @@ foreach key $allkeys {
     }
 }
 
-# The tracks of the sensitive nets run on met3 at a wide pitch, in p and n
-# pairs spread up and down from the middle band.  The nets of the short
-# lines take the places nearest the band.
-set upper {in@S out@S d0@S@G di@S@G servo@S@G d1@S@G}
-set HP 1.60
-set pairs {}
-foreach key $upper {
-    foreach b $bandof(X) {
-        if {[lindex $b 0] eq $key && [lindex $b 1] eq "p"} {
-            lappend pairs [list $b [lreplace $b 1 1 n]]
-        }
-    }
-}
-set hi {}
+# The tracks of the sensitive nets run on met3 at a wide pitch, as p and n
+# pairs spread out from the middle band: the nets of the n rows below it and
+# those of the p rows above, in the order listed, so each track stays within
+# the height that its lines span anyway.
+set below {out@S in@S d0@S@G}
+set above {di@S@G servo@S@G d1@S@G}
+set upper [concat $below $above]
+set HP 2.40
 set lo {}
 foreach b $bandof(X) {
     if {[lindex $b 0] ni $upper} { lappend lo $b }
 }
-set bandof(X) $lo
 array set upperk {}
-set j 0
-foreach pr $pairs {
-    set k [expr {$j == 0 ? 0 : ($j % 2 ? $j + 1 : -$j)}]
-    set upperk([join [lindex $pr 0] ,]) [expr {$k - 0.5}]
-    set upperk([join [lindex $pr 1] ,]) [expr {$k + 0.5}]
-    incr j
+foreach keys [list $below $above] dir {-1 1} {
+    set k 0.5
+    foreach key $keys {
+        foreach b $bandof(X) {
+            if {[lindex $b 0] ne $key} continue
+            set upperk([join $b ,]) [expr {$dir * $k}]
+            set k [expr {$k + 1}]
+        }
+    }
 }
+set bandof(X) $lo
 
 set nband [llength $bandlist]
 
@@ -446,19 +443,35 @@ set span(vdd) [list [lindex $span(vdd) 0] $height]
 set span(vss) [list 0.0 [lindex $span(vss) 1]]
 set span(pad) [list [expr {$bandy0 - 0.3}] $height]
 
-proc assignslots {keys} {
+proc overlaps {key other} {
     global span
+    lassign $span($key) a b
+    lassign $span($other) c d
+    return [expr {!($b + 0.6 < $c || $d + 0.6 < $a)}]
+}
+
+# A sensitive line takes no slot beside another sensitive line or a pad line
+# that runs at the same height.  The pad lines are only in some slices, and
+# they would make the p and n lines of a group differ.
+proc assignslots {keys} {
+    global upper
     set slots {}
     array set slot {}
     foreach key $keys {
-        lassign $span($key) a b
         set i 0
         while 1 {
             set ok 1
             if {$i < [llength $slots]} {
                 foreach other [lindex $slots $i] {
-                    lassign $span($other) c d
-                    if {!($b + 0.6 < $c || $d + 0.6 < $a)} { set ok 0; break }
+                    if {[overlaps $key $other]} { set ok 0; break }
+                }
+            }
+            if {$ok && $key in $upper} {
+                foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                    if {$j < 0 || $j >= [llength $slots]} continue
+                    foreach other [lindex $slots $j] {
+                        if {$other in [concat $upper pad] && [overlaps $key $other]} { set ok 0 }
+                    }
                 }
             }
             if {$ok} break
