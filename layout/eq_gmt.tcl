@@ -450,11 +450,14 @@ proc overlaps {key other} {
     return [expr {!($b + 0.6 < $c || $d + 0.6 < $a)}]
 }
 
-# A sensitive line takes no slot beside another sensitive line or a pad line
-# that runs at the same height.  The pad lines are only in some slices, and
-# they would make the p and n lines of a group differ.
+# The lines that run beside the sensitive ones over most of the slice (vcn,
+# a0, the pad lines) and the sensitive lines themselves take no neighbouring
+# slots where they run at the same height.  The pad lines are only in some
+# slices, and beside a sensitive line they would make its p and n nets differ.
+set apart [concat $upper pad vcn@S@G a0@S@G]
+
 proc assignslots {keys} {
-    global upper
+    global apart
     set slots {}
     array set slot {}
     foreach key $keys {
@@ -466,11 +469,11 @@ proc assignslots {keys} {
                     if {[overlaps $key $other]} { set ok 0; break }
                 }
             }
-            if {$ok && $key in $upper} {
+            if {$ok && $key in $apart} {
                 foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
                     if {$j < 0 || $j >= [llength $slots]} continue
                     foreach other [lindex $slots $j] {
-                        if {$other in [concat $upper pad] && [overlaps $key $other]} { set ok 0 }
+                        if {$other in $apart && [overlaps $key $other]} { set ok 0 }
                     }
                 }
             }
@@ -687,14 +690,25 @@ foreach n [array names line] {
     if {$net eq "vss"} { lappend ys 0.3; set ext 1 }
     if {[llength $ys] < 2 && !$ext} continue
     set linexs($n) $x
+    # signal lines at the met2 minimum width, for less coupling between them
     set ys [lsort -real $ys]
-    rect metal2 [expr {$x - $TW / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
-        [expr {$x + $TW / 2.0}] [expr {[lindex $ys end] + 0.2}]
+    set lw [expr {$net in {vdd vss} ? $TW : 0.14}]
+    rect metal2 [expr {$x - $lw / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$x + $lw / 2.0}] [expr {[lindex $ys end] + 0.2}]
     # probe label on the lines of inner nets, none on a port's own net
     if {$net ni $ports} { label $net c metal2 }
+    # via landings closer than a notch are joined
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        if {$yb - $ya < 0.8} { rect metal2 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb }
+    }
     foreach yv $ys {
         if {($net eq "vdd" && $yv > $vddy0) || ($net eq "vss" && $yv < $RH)} continue
-        if {$yv eq $yup} { via23 $x $yv } else { centred via1 $x $yv 0.26 0.26 }
+        if {$yv eq $yup} {
+            via23 $x $yv
+        } else {
+            centred metal2 $x $yv 0.26 0.40
+            centred via1 $x $yv 0.26 0.26
+        }
     }
 }
 
