@@ -319,7 +319,7 @@ foreach g [lsort [array names gcount]] { lappend groups $g }
 # long ST devices.
 set middle {in@S out@S vb0 vb1 d0@S@G ns@S@G}
 set bandlist {}
-array set bandof {}
+array set bandof {N {} X {} P {}}
 foreach key $allkeys {
     if {$key in {vdd vss}} continue
     set p [info exists inP($key)]
