@@ -5,9 +5,15 @@
 namespace eval eqgm {
     variable pitch   0.4
     variable width   0.26
+    variable narrow  0.14
     variable gap     0.5
     variable gapvt   1.0
 }
+
+# Nets whose wiring capacitance loads the servo loop and the triode drains.
+# Their tracks and channel wires are drawn at minimum width with a free slot
+# on either side.
+set eqgm::quiet {servop servon d1p d1n dip din d0p d0n}
 
 # ===========================================================================
 # Drawing primitives
@@ -29,16 +35,25 @@ proc eqgm::via1 {x y} {
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc eqgm::hwire {layer x1 x2 y} {
+proc eqgm::wire_width {net} {
     variable width
-    set h [expr {$width / 2.0}]
+    variable narrow
+    variable quiet
+    return [expr {$net in $quiet ? $narrow : $width}]
+}
+
+proc eqgm::hwire {layer x1 x2 y {w ""}} {
+    variable width
+    if {$w eq ""} { set w $width }
+    set h [expr {$w / 2.0}]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
 }
 
-proc eqgm::vwire {layer x y1 y2} {
+proc eqgm::vwire {layer x y1 y2 {w ""}} {
     variable width
-    set h [expr {$width / 2.0}]
+    if {$w eq ""} { set w $width }
+    set h [expr {$w / 2.0}]
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
 }
@@ -158,10 +173,10 @@ proc eqgm::floorplan {} {
         {n {{MST0p 5}}}
         {n {{MST0p 5}}}
         {n {{MT1p 16} {MT0p 16} {MNSCp 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
-        {n {{MC1p 16} {MC0p 16} {MCIp 16} {MSE0p 1} {MSE1p 1} {MSE2p 1} {MND 8}
+        {n {{MC1p 16} {MC0p 16} {MSE0p 1} {MSE1p 1} {MND 8} {MSE2p 1} {MCIp 16}
             {MNSp 4} {MNSn 4} {MNSp 4} {MNSn 4}}}
-        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16}}}
-        {p {{MMCIp 16} {MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
+        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16} {MMCIp 16}}}
+        {p {{MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
             {MOp 8} {MOn 8}}}
         {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
             {MSp 4} {MSn 4}}}
@@ -201,6 +216,7 @@ proc eqgm::draw {cell mns_w} {
     variable gapvt
     variable order_edge
     variable order_centre
+    variable quiet
     variable ports
     variable pins
 
@@ -367,19 +383,28 @@ proc eqgm::draw {cell mns_w} {
     if {"vdd" ni $shared} { lappend shared vdd }
 
     # Channel wires and x plan
+    # A quiet wire in the edge channel has a free slot on either side
     set x0 0.8
     set ncentre [expr {2 * [llength $inner] + [llength $shared]}]
-    set row_x0 [g [expr {$x0 + $pitch * ([llength $edge] - 1) + 1.2}]]
+    set slot {}
+    set i 0
+    set last ""
+    foreach net $edge {
+        if {$net in $quiet && $last ni $quiet && $i > 0} { incr i }
+        if {$net ni $quiet && $last in $quiet} { incr i }
+        lappend slot $i
+        set last $net
+        incr i
+    }
+    set row_x0 [g [expr {$x0 + $pitch * [lindex $slot end] + 1.2}]]
     set centre_x0 [g [expr {$row_x0 + $halflen + 1.2}]]
     set axis [g [expr {$centre_x0 + $pitch * ($ncentre - 1) / 2.0}]]
     set cell_w [g [expr {2 * $axis}]]
     array unset wx
-    set i 0
-    foreach net $edge {
+    foreach net $edge i $slot {
         set x [g [expr {$x0 + $pitch * $i}]]
         lappend wx($net) $x
         lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
-        incr i
     }
     set i 0
     foreach net [concat $inner $shared] {
@@ -490,11 +515,14 @@ proc eqgm::draw {cell mns_w} {
             }
             set mlo [expr {2 * $axis - $hi}]
             set mhi [expr {2 * $axis - $lo}]
+            # A quiet net also claims the slots on either side of its own
+            set reach [expr {$net in $quiet ? 1 : 0}]
             set i 0
             while 1 {
                 set ok [expr {abs($i - $partner) > 1}]
-                if {$ok && [info exists used($where,$i)]} {
-                    foreach span $used($where,$i) {
+                for {set j [expr {$i - $reach}]} {$ok && $j <= $i + $reach} {incr j} {
+                    if {![info exists used($where,$j)]} continue
+                    foreach span $used($where,$j) {
                         lassign $span a b
                         if {$lo < $b + 0.7 && $hi > $a - 0.7} { set ok 0; break }
                         if {!$cross && $mlo < $b + 0.7 && $mhi > $a - 0.7} { set ok 0; break }
@@ -504,8 +532,10 @@ proc eqgm::draw {cell mns_w} {
                 incr i
             }
             set index($where,$net,$half) $i
-            lappend used($where,$i) [list $lo $hi]
-            if {!$cross} { lappend used($where,$i) [list $mlo $mhi] }
+            for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
+                lappend used($where,$j) [list $lo $hi]
+                if {!$cross} { lappend used($where,$j) [list $mlo $mhi] }
+            }
         }
         foreach t $tracks {
             lassign $t where net half lo hi
@@ -612,7 +642,7 @@ proc eqgm::draw {cell mns_w} {
         foreach t $tracks {
             lassign $t where net half lo hi
             set yt [expr {($where eq "t" ? $ysd0 : $ygate0) + $pitch * $index($where,$net,$half)}]
-            hwire metal2 $lo $hi $yt
+            hwire metal2 $lo $hi $yt [wire_width $net]
             if {[info exists wx($net)] && $net in $wired} {
                 foreach x $wx($net) {
                     if {$x >= $lo - 0.01 && $x <= $hi + 0.01} {
@@ -693,7 +723,7 @@ proc eqgm::draw {cell mns_w} {
     foreach key [array names wspan] {
         lassign [split $key ,] net x
         lassign $wspan($key) a b
-        vwire metal1 $x $a $b
+        vwire metal1 $x $a $b [wire_width $net]
     }
 
     # Supply pads and signal pads in port order
