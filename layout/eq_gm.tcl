@@ -262,8 +262,23 @@ proc eqgm::draw {cell mns_w} {
             set prev $type
         }
         if {$x > $halflen} { set halflen $x }
-        lappend rows [list $kind $placed]
+        lappend rows [list $kind $placed $x]
     }
+
+    # Every row ends at the centre channel, so that the pairs run on across
+    # the axis and the nets wired in the centre keep short tracks
+    set aligned {}
+    foreach row $rows {
+        lassign $row kind placed len
+        set shift [expr {$halflen - $len}]
+        set moved {}
+        foreach c $placed {
+            lset c 5 [g [expr {[lindex $c 5] + $shift}]]
+            lappend moved $c
+        }
+        lappend aligned [list $kind $moved]
+    }
+    set rows $aligned
 
     # Track occurrences, to find the nets that need channel wires
     array unset count
@@ -494,14 +509,20 @@ proc eqgm::draw {cell mns_w} {
         }
         array unset index
         array unset used
-        # First fit from the device outwards, in the order p, shared, n, so
-        # that a shared track lies between the two nets of a pair. Tracks on
-        # the right half take the index of their mirror image.
+        # First fit from the device outwards, quiet nets first, then in the
+        # order p, shared, n, so that a shared track lies between the two
+        # nets of a pair. Tracks on the right half take the index of their
+        # mirror image.
         set ordered {}
-        foreach rank {p c n} {
-            foreach t $tracks {
-                lassign $t where net half
-                if {$half ne "R" && [side $net] eq $rank} { lappend ordered $t }
+        foreach first {1 0} {
+            foreach rank {p c n} {
+                foreach t $tracks {
+                    lassign $t where net half
+                    if {$half ne "R" && [side $net] eq $rank
+                            && ($net in $quiet) == $first} {
+                        lappend ordered $t
+                    }
+                }
             }
         }
         foreach t $ordered {
@@ -624,7 +645,7 @@ proc eqgm::draw {cell mns_w} {
             } else {
                 set j [expr {$nf / 2}]
                 set xg [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
-                set yt [expr {$ygate0 + $pitch * $index(b,$gate,[track_half $gate $half])}]
+                set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$gate,[track_half $gate $half]))}]
                 vwire metal1 $xg $yt $sy1
                 via1 $xg $yt
             }
@@ -641,7 +662,11 @@ proc eqgm::draw {cell mns_w} {
         # Tracks
         foreach t $tracks {
             lassign $t where net half lo hi
-            set yt [expr {($where eq "t" ? $ysd0 : $ygate0) + $pitch * $index($where,$net,$half)}]
+            if {$where eq "t"} {
+                set yt [expr {$ysd0 + $pitch * $index(t,$net,$half)}]
+            } else {
+                set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$net,$half))}]
+            }
             hwire metal2 $lo $hi $yt [wire_width $net]
             if {[info exists wx($net)] && $net in $wired} {
                 foreach x $wx($net) {
