@@ -6,6 +6,7 @@ namespace eval eqgm {
     variable pitch   0.4
     variable width   0.26
     variable narrow  0.14
+    variable input_offset 8.2
     variable gap     0.5
     variable gapvt   1.0
 }
@@ -172,10 +173,10 @@ proc eqgm::floorplan {} {
         {n {{MST0p 5}}}
         {n {{MST0p 5}}}
         {n {{MST0p 5}}}
-        {n {{MT1p 16} {MT0p 16} {MNSCp 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
-        {n {{MC1p 16} {MC0p 16} {MSE0p 1} {MSE1p 1} {MND 8} {MSE2p 1} {MCIp 16}
+        {n {{MT0p 16} {MNSCp 16} {MT1p 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
+        {n {{MC0p 16} {MSE0p 1} {MSE1p 1} {MND 8} {MC1p 16} {MSE2p 1} {MCIp 16}
             {MNSp 4} {MNSn 4} {MNSp 4} {MNSn 4}}}
-        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16} {MMCIp 16}}}
+        {p {{MOCp 32} {MKCp 16} {MMC1p 16} {MMC0p 16} {MSCp 16} {MMCIp 16}}}
         {p {{MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
             {MOp 8} {MOn 8}}}
         {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
@@ -217,6 +218,7 @@ proc eqgm::draw {cell mns_w} {
     variable order_edge
     variable order_centre
     variable quiet
+    variable input_offset
     variable ports
     variable pins
 
@@ -398,9 +400,22 @@ proc eqgm::draw {cell mns_w} {
     if {"vdd" ni $shared} { lappend shared vdd }
 
     # Channel wires and x plan
-    # A quiet wire in the edge channel has a free slot on either side
+    # A quiet wire has a free slot on either side. The input wire takes the
+    # centre slot nearest its pad place, 8.2 um from the axis.
+    set slots {}
+    foreach net $inner {
+        if {$net eq "inp"} continue
+        if {$net in $quiet && [llength $slots] > 0 && [lindex $slots end] ne ""} {
+            lappend slots ""
+        }
+        lappend slots $net
+        if {$net in $quiet} { lappend slots "" }
+    }
+    set total [expr {[llength $slots] + 1}]
+    set k [expr {max(0, int(round($total + ([llength $shared] - 1) / 2.0 - $input_offset / $pitch)))}]
+    set inner_slots [linsert $slots $k inp]
     set x0 0.8
-    set ncentre [expr {2 * [llength $inner] + [llength $shared]}]
+    set ncentre [expr {2 * [llength $inner_slots] + [llength $shared]}]
     set slot {}
     set i 0
     set last ""
@@ -422,13 +437,14 @@ proc eqgm::draw {cell mns_w} {
         lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
     }
     set i 0
-    foreach net [concat $inner $shared] {
+    foreach net [concat $inner_slots $shared] {
         set x [g [expr {$centre_x0 + $pitch * $i}]]
+        incr i
+        if {$net eq ""} continue
         lappend wx($net) $x
         if {[side $net] ne "c"} {
             lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
         }
-        incr i
     }
 
     # Chunks of both halves with their stripe nets, and track extents
@@ -536,9 +552,11 @@ proc eqgm::draw {cell mns_w} {
             }
             set mlo [expr {2 * $axis - $hi}]
             set mhi [expr {2 * $axis - $lo}]
-            # A quiet net also claims the slots on either side of its own
+            # A quiet net also claims the slots on either side of its own.
+            # Below a row this keeps slot 0 free, so that its track does not
+            # run along the other gate straps.
             set reach [expr {$net in $quiet ? 1 : 0}]
-            set i 0
+            set i [expr {$where eq "b" ? $reach : 0}]
             while 1 {
                 set ok [expr {abs($i - $partner) > 1}]
                 for {set j [expr {$i - $reach}]} {$ok && $j <= $i + $reach} {incr j} {
