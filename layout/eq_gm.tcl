@@ -664,14 +664,15 @@ proc eqgm::draw {cell mns_w} {
                 set j [expr {$nf / 2}]
                 set xg [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
                 set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$gate,[track_half $gate $half]))}]
-                vwire metal1 $xg $yt $sy1
+                vwire metal1 $xg $yt $sy1 [wire_width $gate]
                 via1 $xg $yt
             }
             set s 0
             foreach net $stripes {
                 set xs [g [expr {$left + 0.145 + $s * ($l + 0.29)}]]
                 set yt [expr {$ysd0 + $pitch * $index(t,$net,[track_half $net $half])}]
-                rect metal1 [expr {$xs - 0.115}] [expr {$dtop - 0.1}] [expr {$xs + 0.115}] $yt
+                set h [expr {$net in $quiet ? 0.07 : 0.115}]
+                rect metal1 [expr {$xs - $h}] [expr {$dtop - 0.1}] [expr {$xs + $h}] $yt
                 via1 $xs $yt
                 incr s
             }
