@@ -648,9 +648,13 @@ proc eqgm::draw {cell mns_w} {
                 set bx $left
                 set by $ydev
             }
+            # The wide cascodes get no metal1 over their diffusion stripes,
+            # only one contact at the top end of each, because full stripes
+            # doubled the drain to source capacitance on the quiet nets.
+            set cover [expr {$n ne "dummy" && $w > 4 ? 0 : 100}]
             box values [u $bx] [u $by] [u $bx] [u $by]
             magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf $nf m 1 \
-                guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+                guard 0 topc 0 botc 1 full_metal 1 viasrc $cover viadrn $cover viagate 100
             set cw [chunk_width $nf $l]
             set sy1 [expr {$ydev + 0.05}]
             set sy2 [expr {$ydev + 0.28}]
@@ -673,6 +677,10 @@ proc eqgm::draw {cell mns_w} {
                 set yt [expr {$ysd0 + $pitch * $index(t,$net,[track_half $net $half])}]
                 set h [expr {$net in $quiet ? 0.07 : 0.115}]
                 rect metal1 [expr {$xs - $h}] [expr {$dtop - 0.1}] [expr {$xs + $h}] $yt
+                if {$cover == 0} {
+                    rect mcon   [expr {$xs - 0.085}] [expr {$dtop - 0.27}] [expr {$xs + 0.085}] [expr {$dtop - 0.1}]
+                    rect metal1 [expr {$xs - 0.115}] [expr {$dtop - 0.35}] [expr {$xs + 0.115}] [expr {$dtop - 0.02}]
+                }
                 via1 $xs $yt
                 incr s
             }
