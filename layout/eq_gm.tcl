@@ -12,7 +12,7 @@ namespace eval eqgm {
 }
 
 # Nets whose wiring capacitance loads the servo loop and the triode drains.
-# Their tracks and channel wires are drawn at minimum width with a free slot
+# Their tracks and channel wires are drawn at minimum width with free slots
 # on either side.
 set eqgm::quiet {servop servon d1p d1n dip din d0p d0n}
 
@@ -41,6 +41,30 @@ proc eqgm::wire_width {net} {
     variable narrow
     variable quiet
     return [expr {$net in $quiet ? $narrow : $width}]
+}
+
+# Free slots kept on either side of a net's tracks and channel wire. The
+# triode drains d1p and d1n keep two, because their long runs beside the
+# zp and vdd tracks of the cascode rows were the largest part of their load.
+proc eqgm::clearance {net} {
+    variable quiet
+    if {$net in {d1p d1n}} { return 2 }
+    return [expr {$net in $quiet ? 1 : 0}]
+}
+
+# Slot index of each net in a channel, with the clearances kept free
+proc eqgm::spread {nets} {
+    set slots {}
+    set i 0
+    set last ""
+    foreach net $nets {
+        if {$last ne ""} {
+            incr i [expr {1 + max([clearance $last], [clearance $net])}]
+        }
+        lappend slots $i
+        set last $net
+    }
+    return $slots
 }
 
 proc eqgm::hwire {layer x1 x2 y {w ""}} {
@@ -400,32 +424,19 @@ proc eqgm::draw {cell mns_w} {
     if {"vdd" ni $shared} { lappend shared vdd }
 
     # Channel wires and x plan
-    # A quiet wire has a free slot on either side. The input wire takes the
-    # centre slot nearest its pad place, 8.2 um from the axis.
+    # Channel slots keep the clearance of the quiet wires free. The input
+    # wire takes the centre slot nearest its pad place, 8.2 um from the axis.
     set slots {}
-    foreach net $inner {
-        if {$net eq "inp"} continue
-        if {$net in $quiet && [llength $slots] > 0 && [lindex $slots end] ne ""} {
-            lappend slots ""
-        }
+    foreach net [lsearch -all -inline -not -exact $inner inp] i [spread [lsearch -all -inline -not -exact $inner inp]] {
+        while {[llength $slots] < $i} { lappend slots "" }
         lappend slots $net
-        if {$net in $quiet} { lappend slots "" }
     }
     set total [expr {[llength $slots] + 1}]
     set k [expr {max(0, int(round($total + ([llength $shared] - 1) / 2.0 - $input_offset / $pitch)))}]
     set inner_slots [linsert $slots $k inp]
     set x0 0.8
     set ncentre [expr {2 * [llength $inner_slots] + [llength $shared]}]
-    set slot {}
-    set i 0
-    set last ""
-    foreach net $edge {
-        if {$net in $quiet && $last ni $quiet && $i > 0} { incr i }
-        if {$net ni $quiet && $last in $quiet} { incr i }
-        lappend slot $i
-        set last $net
-        incr i
-    }
+    set slot [spread $edge]
     set row_x0 [g [expr {$x0 + $pitch * [lindex $slot end] + 1.2}]]
     set centre_x0 [g [expr {$row_x0 + $halflen + 1.2}]]
     set axis [g [expr {$centre_x0 + $pitch * ($ncentre - 1) / 2.0}]]
@@ -555,7 +566,7 @@ proc eqgm::draw {cell mns_w} {
             # A quiet net also claims the slots on either side of its own.
             # Below a row this keeps slot 0 free, so that its track does not
             # run along the other gate straps.
-            set reach [expr {$net in $quiet ? 1 : 0}]
+            set reach [clearance $net]
             set i [expr {$where eq "b" ? $reach : 0}]
             while 1 {
                 set ok [expr {abs($i - $partner) > 1}]
@@ -648,10 +659,13 @@ proc eqgm::draw {cell mns_w} {
                 set bx $left
                 set by $ydev
             }
-            # The wide cascodes get no metal1 over their diffusion stripes,
-            # only one contact at the top end of each, because full stripes
-            # doubled the drain to source capacitance on the quiet nets.
-            set cover [expr {$n ne "dummy" && $w > 4 ? 0 : 100}]
+            # Devices on a quiet drain or source net get no metal1 over their
+            # diffusion stripes, only one contact at the top end of each,
+            # because full stripes doubled the drain to source capacitance.
+            set cover 100
+            foreach net $stripes {
+                if {$n ne "dummy" && $net in $quiet} { set cover 0 }
+            }
             box values [u $bx] [u $by] [u $bx] [u $by]
             magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf $nf m 1 \
                 guard 0 topc 0 botc 1 full_metal 1 viasrc $cover viadrn $cover viagate 100
