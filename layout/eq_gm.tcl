@@ -3,12 +3,12 @@
 # ---------------------------------------------------------------------------
 
 namespace eval eqgm {
-    variable pitch   0.4
-    variable width   0.26
-    variable narrow  0.14
+    variable pitch        0.4
+    variable width        0.26
+    variable narrow       0.14
+    variable gap          0.5
+    variable gapvt        1.0
     variable input_offset 8.2
-    variable gap     0.5
-    variable gapvt   1.0
 }
 
 # Nets whose wiring capacitance loads the servo loop and the triode drains.
@@ -424,10 +424,11 @@ proc eqgm::draw {cell mns_w} {
     if {"vdd" ni $shared} { lappend shared vdd }
 
     # Channel wires and x plan
-    # Channel slots keep the clearance of the quiet wires free. The input
-    # wire takes the centre slot nearest its pad place, 8.2 um from the axis.
+    # The input wire takes the centre slot nearest its pad place, 8.2 um from
+    # the axis, where the core expects the input pins.
+    set others [lsearch -all -inline -not -exact $inner inp]
     set slots {}
-    foreach net [lsearch -all -inline -not -exact $inner inp] i [spread [lsearch -all -inline -not -exact $inner inp]] {
+    foreach net $others i [spread $others] {
         while {[llength $slots] < $i} { lappend slots "" }
         lappend slots $net
     }
