@@ -206,11 +206,11 @@ proc eqgm::floorplan {} {
         {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
             {MSp 4} {MSn 4}}}
         {p {{MMIp 10} {MZCp 15}}}
-        {p {{MM0p 13} {MMIp 6}}}
-        {p {{MM1p 16} {MM0p 3}}}
         {p {{MZCp 38}}}
         {p {{MZp 26} {MZCp 11}}}
         {p {{MZp 38}}}
+        {p {{MM0p 13} {MMIp 6}}}
+        {p {{MM1p 16} {MM0p 3}}}
     }
 }
 
