@@ -3,11 +3,18 @@
 # ---------------------------------------------------------------------------
 
 namespace eval eqgm {
-    variable pitch   0.4
-    variable width   0.26
-    variable gap     0.5
-    variable gapvt   1.0
+    variable pitch        0.4
+    variable width        0.26
+    variable narrow       0.14
+    variable gap          0.5
+    variable gapvt        1.0
+    variable input_offset 8.2
 }
+
+# Nets whose wiring capacitance loads the servo loop and the triode drains.
+# Their tracks and channel wires are drawn at minimum width with free slots
+# on either side.
+set eqgm::quiet {servop servon d1p d1n dip din d0p d0n}
 
 # ===========================================================================
 # Drawing primitives
@@ -29,16 +36,49 @@ proc eqgm::via1 {x y} {
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc eqgm::hwire {layer x1 x2 y} {
+proc eqgm::wire_width {net} {
     variable width
-    set h [expr {$width / 2.0}]
+    variable narrow
+    variable quiet
+    return [expr {$net in $quiet ? $narrow : $width}]
+}
+
+# Free slots kept on either side of a net's tracks and channel wire. The
+# triode drains d1p and d1n keep two, because their long runs beside the
+# zp and vdd tracks of the cascode rows were the largest part of their load.
+proc eqgm::clearance {net} {
+    variable quiet
+    if {$net in {d1p d1n}} { return 2 }
+    return [expr {$net in $quiet ? 1 : 0}]
+}
+
+# Slot index of each net in a channel, with the clearances kept free
+proc eqgm::spread {nets} {
+    set slots {}
+    set i 0
+    set last ""
+    foreach net $nets {
+        if {$last ne ""} {
+            incr i [expr {1 + max([clearance $last], [clearance $net])}]
+        }
+        lappend slots $i
+        set last $net
+    }
+    return $slots
+}
+
+proc eqgm::hwire {layer x1 x2 y {w ""}} {
+    variable width
+    if {$w eq ""} { set w $width }
+    set h [expr {$w / 2.0}]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
 }
 
-proc eqgm::vwire {layer x y1 y2} {
+proc eqgm::vwire {layer x y1 y2 {w ""}} {
     variable width
-    set h [expr {$width / 2.0}]
+    if {$w eq ""} { set w $width }
+    set h [expr {$w / 2.0}]
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
 }
@@ -157,20 +197,20 @@ proc eqgm::floorplan {} {
         {n {{MST0p 5}}}
         {n {{MST0p 5}}}
         {n {{MST0p 5}}}
-        {n {{MT1p 16} {MT0p 16} {MNSCp 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
-        {n {{MC1p 16} {MC0p 16} {MCIp 16} {MSE0p 1} {MSE1p 1} {MSE2p 1} {MND 8}
+        {n {{MT0p 16} {MNSCp 16} {MT1p 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
+        {n {{MC0p 16} {MSE0p 1} {MSE1p 1} {MND 8} {MC1p 16} {MSE2p 1} {MCIp 16}
             {MNSp 4} {MNSn 4} {MNSp 4} {MNSn 4}}}
-        {p {{MOCp 32} {MSCp 16} {MKCp 16} {MMC1p 16} {MMC0p 16}}}
-        {p {{MMCIp 16} {MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
+        {p {{MOCp 32} {MKCp 16} {MMC1p 16} {MMC0p 16} {MSCp 16} {MMCIp 16}}}
+        {p {{MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
             {MOp 8} {MOn 8}}}
         {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
             {MSp 4} {MSn 4}}}
         {p {{MMIp 10} {MZCp 15}}}
-        {p {{MM0p 13} {MMIp 6}}}
-        {p {{MM1p 16} {MM0p 3}}}
         {p {{MZCp 38}}}
         {p {{MZp 26} {MZCp 11}}}
         {p {{MZp 38}}}
+        {p {{MM0p 13} {MMIp 6}}}
+        {p {{MM1p 16} {MM0p 3}}}
     }
 }
 
@@ -201,6 +241,8 @@ proc eqgm::draw {cell mns_w} {
     variable gapvt
     variable order_edge
     variable order_centre
+    variable quiet
+    variable input_offset
     variable ports
     variable pins
 
@@ -246,8 +288,23 @@ proc eqgm::draw {cell mns_w} {
             set prev $type
         }
         if {$x > $halflen} { set halflen $x }
-        lappend rows [list $kind $placed]
+        lappend rows [list $kind $placed $x]
     }
+
+    # Every row ends at the centre channel, so that the pairs run on across
+    # the axis and the nets wired in the centre keep short tracks
+    set aligned {}
+    foreach row $rows {
+        lassign $row kind placed len
+        set shift [expr {$halflen - $len}]
+        set moved {}
+        foreach c $placed {
+            lset c 5 [g [expr {[lindex $c 5] + $shift}]]
+            lappend moved $c
+        }
+        lappend aligned [list $kind $moved]
+    }
+    set rows $aligned
 
     # Track occurrences, to find the nets that need channel wires
     array unset count
@@ -367,28 +424,39 @@ proc eqgm::draw {cell mns_w} {
     if {"vdd" ni $shared} { lappend shared vdd }
 
     # Channel wires and x plan
+    # The input wire takes the centre slot nearest its pad place, 8.2 um from
+    # the axis, where the core expects the input pins.
+    set others [lsearch -all -inline -not -exact $inner inp]
+    set slots {}
+    foreach net $others i [spread $others] {
+        while {[llength $slots] < $i} { lappend slots "" }
+        lappend slots $net
+    }
+    set total [expr {[llength $slots] + 1}]
+    set k [expr {max(0, int(round($total + ([llength $shared] - 1) / 2.0 - $input_offset / $pitch)))}]
+    set inner_slots [linsert $slots $k inp]
     set x0 0.8
-    set ncentre [expr {2 * [llength $inner] + [llength $shared]}]
-    set row_x0 [g [expr {$x0 + $pitch * ([llength $edge] - 1) + 1.2}]]
+    set ncentre [expr {2 * [llength $inner_slots] + [llength $shared]}]
+    set slot [spread $edge]
+    set row_x0 [g [expr {$x0 + $pitch * [lindex $slot end] + 1.2}]]
     set centre_x0 [g [expr {$row_x0 + $halflen + 1.2}]]
     set axis [g [expr {$centre_x0 + $pitch * ($ncentre - 1) / 2.0}]]
     set cell_w [g [expr {2 * $axis}]]
     array unset wx
-    set i 0
-    foreach net $edge {
+    foreach net $edge i $slot {
         set x [g [expr {$x0 + $pitch * $i}]]
         lappend wx($net) $x
         lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
-        incr i
     }
     set i 0
-    foreach net [concat $inner $shared] {
+    foreach net [concat $inner_slots $shared] {
         set x [g [expr {$centre_x0 + $pitch * $i}]]
+        incr i
+        if {$net eq ""} continue
         lappend wx($net) $x
         if {[side $net] ne "c"} {
             lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
         }
-        incr i
     }
 
     # Chunks of both halves with their stripe nets, and track extents
@@ -469,14 +537,20 @@ proc eqgm::draw {cell mns_w} {
         }
         array unset index
         array unset used
-        # First fit from the device outwards, in the order p, shared, n, so
-        # that a shared track lies between the two nets of a pair. Tracks on
-        # the right half take the index of their mirror image.
+        # First fit from the device outwards, quiet nets first, then in the
+        # order p, shared, n, so that a shared track lies between the two
+        # nets of a pair. Tracks on the right half take the index of their
+        # mirror image.
         set ordered {}
-        foreach rank {p c n} {
-            foreach t $tracks {
-                lassign $t where net half
-                if {$half ne "R" && [side $net] eq $rank} { lappend ordered $t }
+        foreach first {1 0} {
+            foreach rank {p c n} {
+                foreach t $tracks {
+                    lassign $t where net half
+                    if {$half ne "R" && [side $net] eq $rank
+                            && ($net in $quiet) == $first} {
+                        lappend ordered $t
+                    }
+                }
             }
         }
         foreach t $ordered {
@@ -490,11 +564,16 @@ proc eqgm::draw {cell mns_w} {
             }
             set mlo [expr {2 * $axis - $hi}]
             set mhi [expr {2 * $axis - $lo}]
-            set i 0
+            # A quiet net also claims the slots on either side of its own.
+            # Below a row this keeps slot 0 free, so that its track does not
+            # run along the other gate straps.
+            set reach [clearance $net]
+            set i [expr {$where eq "b" ? $reach : 0}]
             while 1 {
                 set ok [expr {abs($i - $partner) > 1}]
-                if {$ok && [info exists used($where,$i)]} {
-                    foreach span $used($where,$i) {
+                for {set j [expr {$i - $reach}]} {$ok && $j <= $i + $reach} {incr j} {
+                    if {![info exists used($where,$j)]} continue
+                    foreach span $used($where,$j) {
                         lassign $span a b
                         if {$lo < $b + 0.7 && $hi > $a - 0.7} { set ok 0; break }
                         if {!$cross && $mlo < $b + 0.7 && $mhi > $a - 0.7} { set ok 0; break }
@@ -504,8 +583,10 @@ proc eqgm::draw {cell mns_w} {
                 incr i
             }
             set index($where,$net,$half) $i
-            lappend used($where,$i) [list $lo $hi]
-            if {!$cross} { lappend used($where,$i) [list $mlo $mhi] }
+            for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
+                lappend used($where,$j) [list $lo $hi]
+                if {!$cross} { lappend used($where,$j) [list $mlo $mhi] }
+            }
         }
         foreach t $tracks {
             lassign $t where net half lo hi
@@ -579,9 +660,16 @@ proc eqgm::draw {cell mns_w} {
                 set bx $left
                 set by $ydev
             }
+            # Devices on a quiet drain or source net get no metal1 over their
+            # diffusion stripes, only one contact at the top end of each,
+            # because full stripes doubled the drain to source capacitance.
+            set cover 100
+            foreach net $stripes {
+                if {$n ne "dummy" && $net in $quiet} { set cover 0 }
+            }
             box values [u $bx] [u $by] [u $bx] [u $by]
             magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf $nf m 1 \
-                guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+                guard 0 topc 0 botc 1 full_metal 1 viasrc $cover viadrn $cover viagate 100
             set cw [chunk_width $nf $l]
             set sy1 [expr {$ydev + 0.05}]
             set sy2 [expr {$ydev + 0.28}]
@@ -594,15 +682,20 @@ proc eqgm::draw {cell mns_w} {
             } else {
                 set j [expr {$nf / 2}]
                 set xg [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
-                set yt [expr {$ygate0 + $pitch * $index(b,$gate,[track_half $gate $half])}]
-                vwire metal1 $xg $yt $sy1
+                set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$gate,[track_half $gate $half]))}]
+                vwire metal1 $xg $yt $sy1 [wire_width $gate]
                 via1 $xg $yt
             }
             set s 0
             foreach net $stripes {
                 set xs [g [expr {$left + 0.145 + $s * ($l + 0.29)}]]
                 set yt [expr {$ysd0 + $pitch * $index(t,$net,[track_half $net $half])}]
-                rect metal1 [expr {$xs - 0.115}] [expr {$dtop - 0.1}] [expr {$xs + 0.115}] $yt
+                set h [expr {$net in $quiet ? 0.07 : 0.115}]
+                rect metal1 [expr {$xs - $h}] [expr {$dtop - 0.1}] [expr {$xs + $h}] $yt
+                if {$cover == 0} {
+                    rect mcon   [expr {$xs - 0.085}] [expr {$dtop - 0.27}] [expr {$xs + 0.085}] [expr {$dtop - 0.1}]
+                    rect metal1 [expr {$xs - 0.115}] [expr {$dtop - 0.35}] [expr {$xs + 0.115}] [expr {$dtop - 0.02}]
+                }
                 via1 $xs $yt
                 incr s
             }
@@ -611,8 +704,12 @@ proc eqgm::draw {cell mns_w} {
         # Tracks
         foreach t $tracks {
             lassign $t where net half lo hi
-            set yt [expr {($where eq "t" ? $ysd0 : $ygate0) + $pitch * $index($where,$net,$half)}]
-            hwire metal2 $lo $hi $yt
+            if {$where eq "t"} {
+                set yt [expr {$ysd0 + $pitch * $index(t,$net,$half)}]
+            } else {
+                set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$net,$half))}]
+            }
+            hwire metal2 $lo $hi $yt [wire_width $net]
             if {[info exists wx($net)] && $net in $wired} {
                 foreach x $wx($net) {
                     if {$x >= $lo - 0.01 && $x <= $hi + 0.01} {
@@ -693,7 +790,7 @@ proc eqgm::draw {cell mns_w} {
     foreach key [array names wspan] {
         lassign [split $key ,] net x
         lassign $wspan($key) a b
-        vwire metal1 $x $a $b
+        vwire metal1 $x $a $b [wire_width $net]
     }
 
     # Supply pads and signal pads in port order
