@@ -217,7 +217,9 @@ A run named "not yet run" does not exist yet.
        follows the phase without folding and fails a loop that does not start real and positive or
        that crosses over outside -180 to 0 deg.
      - cmfb bench (rows cmfb_pm, cmfb_lf, cmfb_step) at every corner and both trim ends;
-       startup_ff_cold row; startup_app row (30 samples, application network, code 15)
+       startup_ff_cold row; startup_app and startup_app_cm rows (30 samples, application network,
+       code 15). The loop is broken at the core's correction pins c1 and c2, so the cmfb bench runs
+       on the extracted core too.
    * - C3
      - The eye bench used the plan's 3 mV macro offset and an unmeasured 5 mV slicer sigma.
      - serious
@@ -232,7 +234,8 @@ A run named "not yet run" does not exist yet.
      - serious
      - The damping cell G_2b gets 1.1 times the Iz of the loop cells. A lead resistor was tried and
        dropped, because it made the zeros unequal and moved the tester's -90 deg point.
-     - trim bench (q_factor row) on the schematic; the extracted core is not drawn yet
+     - trim bench (q_factor row), met on the schematics at every corner (0.70 to 0.77); on the
+       extracted core Q is far out (section 7, D2)
    * - C5
      - Benches ran at mid trim at ss and ff, where no trimmed part runs.
      - moderate
@@ -267,3 +270,49 @@ A run named "not yet run" does not exist yet.
      - The tester search runs in one ngspice process with settled short tones and fewer steps, and
        the held-code deck makes only what its rows read.
      - the time of the clean-clone CI run, in README
+
+7 The drawn core
+----------------
+
+The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed off in DRC and LVS by
+`signoff run signoff/core.toml`. The findings of that work are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic writes a device for every finger, about 5,000 for the core against 560 schematic
+       instances, and a bench ran several times slower (failure note 21). Coupling capacitors of
+       under 0.5 fF made the matrix dense and tripled the time of every transient.
+     - serious
+     - The core is simulated on an extraction of its own (make pex): Magic's, with parallel
+       fingers merged into one instance and capacitors under 0.5 fF left out.
+     - core configuration (lvs and pex of the core, against the same schematic), CI time in README
+   * - D2
+     - On the extracted core, f0 at mid trim fell from 31.5 MHz to 19.2 MHz and Q rose from 0.73
+       to 0.97 (core bench at tt), so the tester trim runs out of range. The wiring of the
+       servo and triode-drain nets of eq_gmt and eq_gm added up to twice the gate capacitance that
+       the servos were designed for, and the core's own wiring added 100 to 120 fF on each of n1
+       and n2, with up to 100 fF between the two halves of a pair.
+     - serious
+     - Shorter servo and drain nets in eq_gmt (three track bands, met3 for the sensitive runs, no
+       shield tracks) and in eq_gm (servo devices beside the axis, minimum-width quiet tracks).
+       Still open: see the pending list.
+     - core bench (f0_mhz and q), trim bench on the extracted core (rows f0_trim, f0_pvt, q_factor)
+   * - D3
+     - The CMFB loops close inside the drawn core, where no bench can break them.
+     - moderate
+     - The correction outputs of both CMFB loops are pins of the core (c1p, c1n, c2p, c2n), joined
+       to n1 and n2 at the macro level.
+     - cmfb bench on the extracted core
+   * - D4
+     - A slip in the core's wiring that LVS would not see needs a planted case.
+     - moderate
+     - Planted fault: G_2b's outputs drawn uncrossed (tests/faults/g2b_uncrossed.patch).
+     - faults check of the core configuration (lvs)
