@@ -152,9 +152,9 @@ set rows {
     xg2b  eq_gm
     xcm2  eq_cmfb
 }
-# Channel 0 gets 3 um more for the via4 row under the array. Above the array
-# and above xcm1 only the via4 row and the straps need room.
-set gaps [list [expr {[channel 0] + 3.0}] 5.5 [channel 2] [channel 3] 4.0 [channel 5] [channel 6]]
+# Channel 0 gets 10 um more and the channel above the array 22.5 um for the
+# met5 legs of the loops round the array. Above xcm1 only the straps need room.
+set gaps [list [expr {[channel 0] + 10.0}] 22.5 [channel 2] [channel 3] 4.0 [channel 5] [channel 6]]
 
 set y 0.0
 set k 0
@@ -250,29 +250,78 @@ proc edge {net y x side} {
 # Trunk positions about the axis
 # ---------------------------------------------------------------------------
 
-# n1 runs over the MIM pads of its own net. n2 crosses the array just outside
-# its pads, so that three bias lines fit between the n2 trunks on met5, and
-# steps out above the array to keep 3.6 um from the bias lines.
+# n1 and n2 reach the MIM pads of their own nets in columns near the axis. n2
+# steps out above the array to keep about 9 um from the bias lines on met4.
 set n1_offset [expr {([px xcaps n1n] - [px xcaps n1p]) / 2.0}]
 set n2_offset [grid [expr {([px xcaps n2n] - [px xcaps n2p]) / 2.0 + 1.05}]]
-set n2_outer  10.0
-set x_met5(vb1) -3.8
-set x_met5(vb0)  0.0
-set x_met5(vcp)  3.8
+set n2_outer  15.0
+set x_col(vb1) -3.8
+set x_col(vb0)  0.0
+set x_col(vcp)  3.8
 set x_met4(vb1) -3.8
 set x_met4(vb0) -5.4
 set x_met4(vcp)  3.8
 set x_met4(vcm)  5.4
-set trunk_w 1.2
+set trunk_w 0.6
 set bias_w  0.8
 
 set caps_lo $bottom(xcaps)
 set caps_hi $top(xcaps)
-set via_lo [expr {$caps_lo - 1.5}]
-set via_hi [expr {$caps_hi + 1.5}]
+set via_hi  [expr {$caps_hi + 13.0}]
 
 # ---------------------------------------------------------------------------
-# Trunks, met4 over the transistor cells and met5 over the MIM array
+# Loops around the MIM array
+# ---------------------------------------------------------------------------
+
+# Every line that passes the array leaves its column on a met5 leg below the
+# array, rises on met4 beside it and returns on a met5 leg above it. Met5 over
+# the array would couple to the top plates of the other nets. The loops nest,
+# outer loop first on each side, and two empty slots (-) keep a signal loop
+# three leg pitches from its neighbour. n2n has no loop, its pad faces up.
+set loop_pitch  3.4
+set loop_step   4.5
+set loop_inner  4.0
+set sides {
+    left  {n1p - - n2p}
+    right {n1n - - vcp vb1 vb0}
+}
+foreach net {n1p n1n} sign {-1 1} {
+    set x_col($net) [ax [expr {$sign * $n1_offset}]]
+}
+set x_col(n2p) [ax [expr {-$n2_offset}]]
+foreach name {vb1 vb0 vcp} {
+    set x_col($name) [ax $x_col($name)]
+}
+
+set leg_low [expr {$top(xgm4) + 3.6}]
+foreach {side nets} $sides {
+    set count [llength $nets]
+    set i 0
+    foreach net $nets {
+        set depth [expr {$count - 1 - $i}]
+        set y_bot [expr {$leg_low + $i * $loop_pitch}]
+        set y_top [expr {$caps_hi + 1.5 + $depth * $loop_pitch}]
+        incr i
+        if {$net eq "-"} continue
+        set offset [expr {$loop_inner + $depth * $loop_step}]
+        if {$side eq "left"} {
+            set x [expr {$left(xcaps) - $offset}]
+        } else {
+            set x [expr {$left(xcaps) + [lindex $size(eq_caps) 0] + $offset}]
+        }
+        set loop_bot($net) $y_bot
+        set loop_top($net) $y_top
+        foreach y [list $y_bot $y_top] {
+            hline metal5 $y $x $x_col($net) 1.6
+            v4 $x_col($net) $y
+            v4 $x $y
+        }
+        vline metal4 $x $y_bot $y_top $trunk_w
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Trunks, met4 over the transistor cells
 # ---------------------------------------------------------------------------
 
 # The CMFB inputs end n1 and n2 above the array
@@ -286,9 +335,11 @@ foreach {net sign group} {n1p -1 n1 n1n 1 n1 n2p -1 n2 n2n 1 n2} {
         set array_x($net) [ax [expr {$sign * $n2_offset}]]
         set trunk($net) [ax [expr {$sign * $n2_outer}]]
     }
-    v4 $array_x($net) $via_lo
-    v4 $array_x($net) $via_hi
-    vline metal5 $array_x($net) $via_lo $via_hi 1.6
+    set start $via_hi
+    if {[info exists loop_top($net)]} {
+        set start $loop_top($net)
+        vline metal4 $array_x($net) $start $via_hi $trunk_w
+    }
     hline metal4 $via_hi $array_x($net) $trunk($net) $trunk_w
     vline metal4 $trunk($net) $via_hi $end($group) $trunk_w
 }
@@ -296,7 +347,7 @@ foreach {net sign group} {n1p -1 n1 n1n 1 n1 n2p -1 n2 n2n 1 n2} {
 # MIM pads, p nets at the bottom edge and n nets at the top
 foreach net {n1p n2p} {
     lassign $pin(eq_caps,$net) cx cy hw hh
-    rect metal4 [expr {$array_x($net) - $trunk_w / 2.0}] [expr {$via_lo - 0.6}] \
+    rect metal4 [expr {$array_x($net) - $trunk_w / 2.0}] [expr {$loop_bot($net) - 0.6}] \
         [expr {$array_x($net) + $trunk_w / 2.0}] $caps_lo
     rect metal4 [expr {$left(xcaps) + $cx - $hw}] [expr {$caps_lo - 0.3}] [expr {$left(xcaps) + $cx + $hw}] [expr {$caps_lo + 1.0}]
 }
@@ -307,21 +358,16 @@ foreach net {n1n n2n} {
     rect metal4 [expr {$left(xcaps) + $cx - $hw}] [expr {$caps_hi - 1.0}] [expr {$left(xcaps) + $cx + $hw}] [expr {$caps_hi + 0.3}]
 }
 
-# Bias lines cross the array on met5. Above it vb0 steps aside, clear of the iz risers.
-foreach net {vb1 vb0 vcp} {
-    v4 [ax $x_met5($net)] $via_lo
-    v4 [ax $x_met5($net)] $via_hi
-    vline metal5 [ax $x_met5($net)] $via_lo $via_hi 1.6
-}
+# Bias lines above the array. vb0 steps aside, clear of the iz risers.
 set y_step [expr {$via_hi + 1.8}]
-vline metal4 [ax 0] $via_hi $y_step $bias_w
+vline metal4 [ax 0] $loop_top(vb0) $y_step $bias_w
 v3 [ax 0] $y_step
 track $y_step [ax 0] [ax $x_met4(vb0)]
 v3 [ax $x_met4(vb0)] $y_step
 
 set bias_top [level 6 2]
-vline metal4 [ax $x_met4(vb1)] $via_hi $bias_top $bias_w
-vline metal4 [ax $x_met4(vcp)] $via_hi $bias_top $bias_w
+vline metal4 [ax $x_met4(vb1)] $loop_top(vb1) $bias_top $bias_w
+vline metal4 [ax $x_met4(vcp)] $loop_top(vcp) $bias_top $bias_w
 vline metal4 [ax $x_met4(vb0)] $y_step [level 6 1] $bias_w
 
 # ---------------------------------------------------------------------------
@@ -332,11 +378,10 @@ vline metal4 [ax $x_met4(vb0)] $y_step [level 6 1] $bias_w
 set x [riser xgm4 outp [level 0 4]]
 track [level 0 4] $x $trunk(n1n)
 v3 $trunk(n1n) [level 0 4]
-vline metal4 $trunk(n1n) [level 0 4] $via_lo $trunk_w
+vline metal4 $trunk(n1n) [level 0 4] $loop_bot(n1n) $trunk_w
 set x [riser xgm4 outn [level 0 5]]
 track [level 0 5] $x $trunk(n1p)
 v3 $trunk(n1p) [level 0 5]
-vline metal4 $trunk(n1p) [level 0 5] $via_lo $trunk_w
 
 # Group currents to the side pads
 foreach {name net lev side} {iz2 izg2 1 left iz3 izg3 2 left iz4 izg4 3 left iz1 izg1 1 right iz0 izg0 2 right} {
@@ -345,14 +390,14 @@ foreach {name net lev side} {iz2 izg2 1 left iz3 izg3 2 left iz4 izg4 3 left iz1
 }
 
 # Bias, vb1 and vcp at pad height and vb0 through level 1
-stub xgm4 vb1 [ax $x_met5(vb1)]
-vline metal4 [ax $x_met5(vb1)] [py xgm4 vb1] $via_lo $bias_w
-stub xgm4 vcp [ax $x_met5(vcp)]
-vline metal4 [ax $x_met5(vcp)] [py xgm4 vcp] $via_lo $bias_w
+stub xgm4 vb1 $x_col(vb1)
+vline metal4 $x_col(vb1) [py xgm4 vb1] $loop_bot(vb1) $bias_w
+stub xgm4 vcp $x_col(vcp)
+vline metal4 $x_col(vcp) [py xgm4 vcp] $loop_bot(vcp) $bias_w
 set x [riser xgm4 vb0 [level 0 1]]
-track [level 0 1] $x [ax $x_met5(vb0)]
-v3 [ax $x_met5(vb0)] [level 0 1]
-vline metal4 [ax $x_met5(vb0)] [level 0 1] $via_lo $bias_w
+track [level 0 1] $x $x_col(vb0)
+v3 $x_col(vb0) [level 0 1]
+vline metal4 $x_col(vb0) [level 0 1] $loop_bot(vb0) $bias_w
 
 # Inputs rise beside the array to its side pads, and on to the edge pads
 foreach {name net caps_pin side} {inp inp vinp left inn inn vinn right} {
