@@ -60,8 +60,9 @@ build/layout/%.gds: layout/%.tcl
 # The core reads its leaves' GDS
 build/layout/eq_biquad.gds: $(patsubst %,build/layout/%.gds,eq_gmt eq_gm eq_gms eq_caps eq_cmfb)
 
-# Magic's extraction of the drawn core with parallel fingers merged, and with the
-# hierarchy's slashes as underscores, the way benches name inner nets
+# Magic's extraction of the drawn core with parallel fingers merged, the hierarchy's
+# slashes as underscores (the way benches name inner nets), and each merged count
+# given as the kit's mult too, which scales the models' mismatch as on the schematics
 PEX := build/pex/eq_biquad.spice
 
 pex: $(PEX)
@@ -72,7 +73,7 @@ build/pex/%.spice: build/layout/%.gds layout/extract.tcl
 	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
 	    < /dev/null > $*.log 2>&1
 	@test -s build/pex/$*.raw.spice || { echo "Magic extracted nothing from $*, see build/pex/$*.log"; exit 1; }
-	sed '/^\*/!s#/#_#g' build/pex/$*.raw.spice > $@
+	sed -e '/^\*/!s#/#_#g' -e 's/ M=\([0-9][0-9]*\)/ mult=\1 m=\1/' build/pex/$*.raw.spice > $@
 
 # Picture of the drawn core for the README, made with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

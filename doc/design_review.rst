@@ -304,7 +304,9 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - Shorter servo and drain nets in eq_gmt (three track bands, met3 for the sensitive runs, no
        shield tracks) and in eq_gm (servo devices beside the axis, minimum-width quiet tracks).
        Still open: see the pending list.
-     - core bench (f0_mhz and q), trim bench on the extracted core (rows f0_trim, f0_pvt, q_factor)
+     - core bench (f0_mhz and q: 21.5 MHz and 1.06 at tt after the repairs), trim bench on the
+       extracted core (rows f0_trim, f0_pvt, q_factor), attempts f0_extracted_1 and _2 in
+       doc/attempts; failure notes 22 and 23
    * - D3
      - The CMFB loops close inside the drawn core, where no bench can break them.
      - moderate

@@ -237,3 +237,23 @@ run on the same loaded machine, stopped there). That would put CI far past its l
 therefore simulated on an extraction of its own, Magic's with parallel fingers merged into one
 instance with M (ext2spice merge conservative), which keeps every wiring capacitance that Magic
 finds and about as many devices as the schematics.
+
+22 Merged extraction lost the kit's mult
+-----------------------------------------
+
+The first sign-off run on the extracted core gave an output offset of 91 mV (3 sigma of 30
+samples) against 23 mV on the schematics. Magic writes a merged device as M = N, which ngspice
+takes as the instance count, but the kit's models scale their mismatch with their own mult
+parameter, which the schematics set and the extraction did not. Every merged device therefore had
+the mismatch of a single finger. The extraction step now writes mult = N beside m = N, as the
+schematics do.
+
+23 The tester's tone on the extracted core
+------------------------------------------
+
+In the same run the trim search stopped at tt and ff with its tone at code 31 still moving by
+0.09 to 0.44 deg over the last two periods, against the 0.05 deg that the search accepts, so the
+trim bench and every bench that starts with the search (noise, thd, eye) gave no figure there. On
+the extracted core f0 lies about 30 % low and Q near 1.0, so the tone settles more slowly and the
+search runs to the end of the trim range. The cause is the core's f0 and Q (doc/attempts,
+f0_extracted_1 and _2), not the search; the rows stand in the pending list.
