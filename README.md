@@ -48,34 +48,77 @@ The main values of the circuit are listed in the table below.
 
 ## 2 Results
 
-The table below gives the first transistor cut at the typical corner (tt, 1.8 V, 27 C) on the
-schematic netlists, from `signoff sim signoff/boost.toml BENCH --corner tt`. The figures over all
-corners come from CI's `signoff run`, and the rows still missed are listed in `signoff/pending`.
+The figures below come from `signoff run` on the extracted core: the core `eq_biquad` is
+simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the bias block and
+the buffer are schematics. signoff's own table marks such figures "on the schematic", because part
+of each bench is still a schematic. The run is the CI run on a clean clone of commit 3bfc244 (22 December 2026, 8 cores), which took 47.8 minutes in all.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
+(1.98 V, 85 C, low). Every row that is not met stands in `signoff/pending` with its reason.
 
-The table below gives each row of the locked limits at tt and its worst value over the three
-corners (tt 1.8 V 27 C; ss 1.62 V -40 C with resistors and capacitors high; ff 1.98 V 85 C with them
-low). Every figure comes from `signoff run signoff/boost.toml` on the schematic netlists, and the
-bench that made it is named in the last column. Rows still missed stand in `signoff/pending`.
-
-| Row | Limit | tt | Worst of three corners | Bench |
+| Row | Limit | tt | Worst of three corners | Status |
 |---|---|---|---|---|
-| Boost at 20 MHz over DC, code 15, trimmed | >= 14 dB | 17.0 dB | 16.6 dB (ff) | trim |
-| Boost at 20 MHz over DC, code 0, trimmed | <= 4 dB | 3.07 dB | 3.30 dB (ss) | trim |
-| Smallest boost step between codes | >= 0.01 dB | 0.153 dB | 0.144 dB (ff) | trim |
-| K_z at code 15 | <= 0.3 | 0.259 | 0.259 (tt) | dac |
-| f0 after trim, at the trim point | +-3 % | +0.55 % | -0.69 % (ss), not measured at ff (pending) | trim |
-| f0 with the trim code held, supply and temperature | +-8 % | -3.6 to +3.1 % | latched at ff, -40 C (pending) | trim |
-| f0 before trim, mid code (reported) | none | +0.55 % | -17.2 % (ss) | trim |
-| Q at the trim point (stretch 0.65 to 0.77) | none | 0.84 | 0.81 to 0.84 (tt and ss) | trim |
-| Input-referred noise at 10 MHz, code 0 | <= 70 nV/rtHz | 52.5 | 60.1 (ss) | noise |
-| THD, 200 mVpp, 5 MHz, code 0 | <= -40 dBc | -70.0 dBc | -65.0 dBc (ss) | thd |
-| Output offset, 3 sigma of 30 samples | +-30 mV | -284 to +259 mV (one sample at -489 mV) | | offset |
-| Supply current | <= 5 mA | 3.84 mA | | startup |
-| CMFB phase margin | >= 55 deg | 67.6 deg | 60.9 deg (ff) | cmfb |
-| Servo phase margin of eq_gm and of one eq_gmt slice | >= 55 deg | 67.1 deg | 64.4 deg (ff) | gmloop |
-| Settling after the supply ramp and live code steps | <= 10 us | 4.57 us | 4.92 us (ss) | startup |
-| Eye opening, PRBS7 through 100 m of CAT5 | >= 60 % | 76.9 % (code 13) | 74.2 % (ss, code 12) | eye |
-| Slicer decisions against the pattern, 3 sigma offsets applied | 0 | 7 errors | 27 errors (ss) | eye |
+| Boost at 20 MHz over DC, code 15, trimmed | at least 14 dB | - | - | no figure at tt and ff (see the list below) |
+| Boost at 20 MHz over DC, code 0, trimmed | at most 4 dB | - | - | no figure at tt and ff (see the list below) |
+| Smallest rise of boost at 20 MHz from one code to the next | at least 0.01 dB | - | - | no figure at tt and ff (see the list below) |
+| K_z at code 15, square root of gm4 over gm_max | at most 0.3  | 0.3246 | 0.33225  (ff) | missed on the schematic |
+| K_z at code 0, near 1 | at least 0.9, at most 1.1  | 1.288 | 1.3194  (ff) | missed on the schematic (stretch) |
+| f0 error after trim, at the trim point | at least -3, at most 3 % | - | - | no figure at tt and ff (see the list below) |
+| f0 error with the trim code held, across supply and temperature | at least -8, at most 8 % | - | - | no figure at tt and ff (see the list below) |
+| f0 error before trim, at mid code, reported | no limit % |  | - | not measured (stretch) |
+| f0 error after trim, at the trim point, fine | at least -1.5, at most 1.5 % | - | - | no figure at tt and ff (see the list below) (stretch) |
+| Q of the poles at the trim point, 0.707 nominal | at least 0.65, at most 0.77  | - | - | no figure at tt and ff (see the list below) (stretch) |
+| Input-referred noise at 10 MHz, code 0, differential | at most 70 nV/rtHz | - | - | no figure at tt and ff (see the list below) |
+| THD at 200 mVpp differential and 5 MHz, code 0 | at most -40 dBc | - | - | no figure at tt and ff (see the list below) |
+| Output offset, untrimmed, 3 sigma | at least -30, at most 30 mV |  | 21.946 mV (tt, 3sigma of 30 samples) | met on the schematic |
+| Supply current at typical, 1.8 V, 27 C | at most 5 mA | 4.12 | 4.12 mA (tt) | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 55 deg | 66.63 | 65.185 deg (ss) | met on the schematic |
+| Phase margin of the transconductor's own servo loop | at least 55 deg | 71.64 | 59.408 deg (ff) | met on the schematic |
+| Settling of every node after the supply ramp | at most 10 us | 4.477 | 4.6313 us (ss) | met on the schematic |
+| Vertical eye opening, PRBS7 through 100 m of CAT5, at the code chosen for 100 m | at least 60 % | - | - | no figure at tt and ff (see the list below) |
+| Vertical eye opening, PRBS7 through 100 m of CAT5, at the code chosen for 100 m | at least 60 % | - | - | no figure at tt and ff (see the list below) |
+| Model against transistors, boost at 20 MHz, code 15 | at most 1 dB | - | - | not measured, the model is not built yet |
+| Vertical eye opening at 150 m, best code, PRBS7, from the model | at least 60 % | - | - | not measured, the model is not built yet (stretch) |
+| Slicer decisions that differ from the pattern, 3 sigma offsets applied, code chosen for 100 m | at most 0 bits | - | - | no figure at tt and ff (see the list below) |
+| Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us |  | 4.3783 us (ff temp=-40 vdd=1.62) | met on the schematic |
+| Power-up in the application network at code 15, n1 and n2 within 10 mV of their final common mode and supply within 5 %, every sample | at most 100 us | 2.044 | 2.1597 us (tt sample 2) | met on the schematic |
+| Common mode of n1 and n2 from vcm at the end of the power-up in the application network, every sample | at most 50 mV | 13.99 | 21.45 mV (tt sample 12) | met on the schematic |
+| Phase of each common-mode return ratio at 1 Hz, trim 0 and 31, codes 0 and 15 | at least -45, at most 45 deg | -0.002815 | -0.0029089 deg (ss) | met on the schematic |
+| Closed-loop common-mode step of n1 and n2, settling to 10 % of its peak or 1 mV | at most 1000 ns | 285.5 | 447.48 ns (ff) | met on the schematic |
+| Output offset, untrimmed, 3 sigma, within the eye bench's allowance | at least -12, at most 12 mV |  | 21.946 mV (tt, 3sigma of 30 samples) | missed on the schematic |
+| Input offset of the bench slicer behind eq_buf, 3 sigma, within the eye bench's allowance | at least -18, at most 18 mV |  | 17.943 mV (tt, 3sigma of 30 samples) | met on the schematic |
+| Least drain voltage over saturation voltage of the buffer sinks, code 0, no cable, 400 mVpp NRZ | at least 0 mV |  | -118.55 mV (tt temp=-40 vdd=1.62) | missed on the schematic |
+| Slicer decisions that differ from the pattern, code 0, no cable, 400 mVpp NRZ | at most 0 bits |  | 6 bits (tt temp=-40 vdd=1.62) | missed on the schematic |
+| Peak swing of n2 per side over half of Vb1 - Vb0, code 0, no cable, 400 mVpp NRZ, reported | no limit  |  | 3.5364  (tt temp=-40 vdd=1.62) | measured on the schematic (stretch) |
+
+The drawn core is clean in DRC (KLayout's deck and Magic's) and LVS, and its own configuration,
+`signoff/core.toml`, passes with its row on the core alone (boost at code 15 over code 0, 12.1 to
+17.2 dB over the corners) and its planted layout fault. The core measures 420.2 by 876.9 um
+(0.368 mm2). The picture below is made by `make figures` from the built GDS
+(doc/figures/layout_png.py).
+
+![Layout of eq_biquad](doc/figures/eq_biquad_layout.png)
+
+From the bottom up, the core holds G_1b (eq_gmt, 16 slices in one array with a dummy slice at each
+end), the MIM array (C1 and C2 in common-centroid halves inside a ring of dummies), G_2a, G_1a, the
+CMFB of n1, G_2b and the CMFB of n2, all on one vertical axis with every p half on the left.
+
+The rows that stand unmet are the following.
+- f0 and Q on the extracted core. f0 at mid trim is 21.5 MHz against 31.5 MHz on the schematics
+  and Q is 1.06 against 0.73 (core bench at tt). The wiring of the servo and triode-drain nets
+  inside the transconductors adds excess phase near f0, and the wiring on n1 and n2 adds to C1 and
+  C2. The trim search therefore runs to its last code, and at tt and ff its tone does not settle
+  within the search's window, so the trim, noise, thd and eye benches stop there with an error.
+  Their rows have figures at ss only: boost at code 0 is 4.56 dB there (limit 4) and f0 after trim
+  -22.7 %. Two layout attempts halved the worst wiring capacitances and moved f0 by 2 MHz; the
+  next step is a circuit change (doc/attempts, f0_extracted_1 and _2).
+- K_z at code 15 reads 0.30 to 0.33 on the extracted core (limit 0.3). The dac bench reads it from
+  the gain at 1 kHz and 300 MHz, and the core's capacitance on n2, which lowers the gain at
+  300 MHz, is the likely cause; no run has separated it yet. The planted DAC fault cannot be
+  caught while the row is missed.
+- The output offset within the eye bench's allowance: 3 sigma of 21.9 mV against 12 mV.
+- The NRZ edge run at code 0: the buffer sinks leave saturation for a few ns (-116 to -119 mV of
+  headroom) and the slicer makes 4 to 6 errors at 1.62 V and -40 C.
+- The model of the macro and its agreement row, which are not built yet.
 
 ## 3 Set-up and use
 
