@@ -50,8 +50,9 @@ The main values of the circuit are listed in the table below.
 
 The figures below come from `signoff run` on the extracted core: the core `eq_biquad` is
 simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the bias block and
-the buffer are schematics. signoff's own table marks such figures "on the schematic", because part
-of each bench is still a schematic. The run is the CI run on a clean clone of commit 3bfc244 (22 December 2026, 8 cores), which took 47.8 minutes in all.
+the buffer are schematics. signoff's own table marks these figures "on the schematic"; its run
+summary lists only the DAC, the bias block and the buffer as schematics, and the offset of failure
+note 22 arose only in the extraction. The run is the CI run on a clean clone of commit 3bfc244 (22 December 2026, 8 cores), which took 47.8 minutes in all.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
 (1.98 V, 85 C, low). Every row that is not met stands in `signoff/pending` with its reason.
 
