@@ -69,11 +69,11 @@ pex: $(PEX)
 
 build/pex/%.spice: build/layout/%.gds layout/extract.tcl
 	@mkdir -p build/pex
-	@rm -f build/pex/$*.raw.spice
+	@rm -f build/pex/$*.raw.spice $@
 	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
 	    < /dev/null > $*.log 2>&1
 	@test -s build/pex/$*.raw.spice || { echo "Magic extracted nothing from $*, see build/pex/$*.log"; exit 1; }
-	sed -e '/^\*/!s#/#_#g' -e 's/ M=\([0-9][0-9]*\)/ mult=\1 m=\1/' build/pex/$*.raw.spice > $@
+	@test -s $@ || { echo "Magic wrote no merged netlist of $*, see build/pex/$*.log"; exit 1; }
 
 # Picture of the drawn core for the README, made with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

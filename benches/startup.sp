@@ -107,11 +107,17 @@ while k < 7
   if late > settle
     let settle = late
   end
+  * still outside the window in the segment's last 10 ns: not settled, since
+  * the segment's length (10 us at power-up) would otherwise cap the figure
+  if late > t1 - t0 - 10n
+    let bad = 1
+  end
   echo "segment $&k code $&c: idd $&idd_end A, static $&idd_static A, gain $&gain_end, static $&gain_static, settles in $&late s"
   let k = k + 1
 end
 
-* a segment that ends away from its static state counts as never settled
+* a segment that ends away from its static state, or still settling at its end,
+* counts as never settled
 if bad > 0
   let settle = 34u
 end

@@ -299,14 +299,15 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
        to 0.97 (core bench at tt), so the tester trim runs out of range. The wiring of the
        servo and triode-drain nets of eq_gmt and eq_gm added up to twice the gate capacitance that
        the servos were designed for, and the core's own wiring added 100 to 120 fF on each of n1
-       and n2, with up to 100 fF between the two halves of a pair.
+       and n2, with up to 100 fF between the two halves of a pair. Most of the loss, though, came
+       from the extraction step, which counted the junctions of every merged device N times.
      - serious
-     - Shorter servo and drain nets in eq_gmt (three track bands, met3 for the sensitive runs, no
-       shield tracks) and in eq_gm (servo devices beside the axis, minimum-width quiet tracks).
-       Still open: see the pending list.
-     - core bench (f0_mhz and q: 21.5 MHz and 1.06 at tt after the repairs), trim bench on the
-       extracted core (rows f0_trim, f0_pvt, q_factor), attempts f0_extracted_1 and _2 in
-       doc/attempts; failure notes 22 and 23
+     - Shorter servo and drain nets in eq_gmt and eq_gm (attempts f0_extracted_1 and _2), the
+       extraction's areas and perimeters divided by M (failure note 24), and every cell's Iz 1.2
+       times higher from the trim DAC's output units (attempt f0_extracted_3).
+     - core bench, now trimmed to 30 MHz at every corner; trim bench on the extracted core (rows
+       f0_trim, f0_pvt, q_factor) in the sign-off run that the README names; attempts
+       f0_extracted_1 to _3 in doc/attempts; failure notes 22 to 24
    * - D3
      - The CMFB loops close inside the drawn core, where no bench can break them.
      - moderate
@@ -318,3 +319,17 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - moderate
      - Planted fault: G_2b's outputs drawn uncrossed (tests/faults/g2b_uncrossed.patch).
      - faults check of the core configuration (lvs)
+   * - D5
+     - With the junctions of the extraction right, C1 and C2 0.81 times smaller made the core
+       oscillate at 34 MHz in common mode, and at full size n2 showed a common-mode impedance peak
+       at 24 MHz. The cancelling mirror of each cell (diode MND, sinks MNS) lagged near f0 with
+       122 fF of wiring on cmg, so every cell's common-mode transconductance had a large
+       quadrature part there (failure note 25).
+     - serious
+     - MND and MNS at L = 0.5 instead of 0.8 um, same W: 37 % less gate capacitance on cmg and a
+       faster diode. Still open: at ss and trim 31 the short sinks take more than their ratio and
+       n1 has right-half-plane common-mode poles with its CMFB open, and the power-up at ff does
+       not settle within 10 us (failure note 26, pending list).
+     - 10 us transients of the core bench on copies of the extraction (steady with 8 um units at
+       tt and with 1.2 times the currents at ff); startup, startup_app and cmfb benches of the
+       sign-off run on the redrawn core (cmfb_pm missed at ss, trim 31; startup missed at ff)

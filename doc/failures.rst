@@ -257,3 +257,51 @@ trim bench and every bench that starts with the search (noise, thd, eye) gave no
 the extracted core f0 lies about 30 % low and Q near 1.0, so the tone settles more slowly and the
 search runs to the end of the trim range. The cause is the core's f0 and Q (doc/attempts,
 f0_extracted_1 and _2), not the search; the rows stand in the pending list.
+
+24 Junction areas of merged devices counted N times
+---------------------------------------------------
+
+Magic writes a merged device as one instance with M = N and with the drain and source areas and
+perimeters of all its N fingers, and ngspice multiplies every element of an instance by m. Each
+junction of a merged device therefore counted N times: n2p carried 521 um2 of drain area, about
+23 times what is drawn, and n1p 313 um2. That capacitance, not the wiring, was most of the f0 and
+Q loss that attempts f0_extracted_1 and _2 chased. The extraction step (layout/extract.tcl) now
+divides the areas and perimeters of a merged device by N. The core bench at tt then gave
+f0 = 25.2 MHz and Q = 0.739 at mid trim and code 0, against 21.5 MHz and 1.06 before
+(`signoff sim signoff/core.toml core --corner tt`, same layout).
+
+25 Common-mode ringing of the extracted core near f0
+----------------------------------------------------
+
+With the junction areas right (note 24), a copy of the extracted core with its MIM units drawn
+9 by 9 um instead of 10 by 10 oscillated at 34 MHz in a 10 us transient of the core bench at
+tt, with 80 mV of common mode on n2, and the same copy at 10 um rang with a common-mode
+impedance peak of 3.5 kOhm at 24 MHz on n2. Each cell cancels its own output common mode with
+sinks mirrored from the cmg node, whose wiring in the drawn cells added 122 fF to about 250 fF
+of gate capacitance. The lag of that mirror gives every cell a common-mode transconductance
+with a large quadrature part near f0, and in the self-connected G_2b and the n1-n2 loop that acts
+as a negative capacitance. With the cmg wiring capacitors taken out of the same copy the
+oscillation was gone. The diode and sinks of the mirror (MND, MNS) went from L = 0.8 to 0.5 um
+at the same W, which cuts their gate capacitance by 37 % and raises the diode's gm; the copy
+with that change was steady at 9 and at 8 um units, and with the cells' currents 1.2 times
+higher at ff.
+
+26 Short cancelling mirrors at the ends of the range
+----------------------------------------------------
+
+The sign-off run with the mirrors of note 25 at L = 0.5 um and the currents of attempt
+f0_extracted_3 met the trim, noise, thd, eye and K_z rows at every corner, but the cmfb bench
+at ss and trim 31 found the n1 return ratio rising from -47 deg at 0.1 MHz to +235 deg at its
+crossover: with the CMFB open, n1 had right-half-plane common-mode poles near 0.3 MHz. The
+CMFB there has to source 78 to 85 uA into n1, against 46 uA with L = 0.8 in the same copy of the
+extraction, so the short sinks take more than their W ratio at ss, -40 C and the highest
+currents. With L = 0.8 (or the earlier currents) the loop crossed at -118 deg. The startup
+bench at ff (1.98 V, 85 C) also read 9.997 us against the 10 us limit, because the power-up
+segment is 10 us long and the common mode of n1 or n2 was still off at its end; the bench now
+counts a segment that is still settling at its end as never settled. L = 0.65 um kept the ss
+loop sound (-120 deg) but in the core bench at ff the common mode of n2 sat near 1.4 V for 7 to
+8 us after the start before it recovered. The drawn core keeps L = 0.5 um, and both rows stand
+in the pending list; the next step is a sink ratio that holds over the trim range at L = 0.5 um.
+The core bench, which now scales its cell currents until f0 is 30 MHz, gives no figure at ss for
+the same reason: at 1.23 times the mid-trim currents its operating point has no -90 deg point
+of n2 between 1 kHz and 100 MHz.

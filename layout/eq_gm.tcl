@@ -111,7 +111,7 @@ proc eqgm::devices {mns_w} {
     return [list \
         MZD   pfet_01v8_lvt 1.25 2    zd     iz   vdd  \
         MZDC  pfet_01v8_lvt 1.25 2    iz     vcp  zd   \
-        MND   nfet_01v8     0.42 0.8  nd     cmg  vss  \
+        MND   nfet_01v8     0.42 0.5  nd     cmg  vss  \
         MNDC  nfet_01v8_lvt 1.25 0.5  cmg    vb1  nd   \
         MT1p  nfet_01v8_lvt 0.69 1    d1p    vb1  vss  \
         MT0p  nfet_01v8_lvt 0.69 1    d0p    vb0  vss  \
@@ -133,7 +133,7 @@ proc eqgm::devices {mns_w} {
         MOCp  pfet_01v8_lvt 1.05 0.5  outp   vcp  op   \
         MKp   pfet_01v8     0.53 0.4  kp     servop vdd \
         MKCp  pfet_01v8_lvt 1.05 0.5  cmg    vcp  kp   \
-        MNSp  nfet_01v8     $mns_w 0.8 nsp   cmg  vss  \
+        MNSp  nfet_01v8     $mns_w 0.5 nsp   cmg  vss  \
         MNSCp nfet_01v8_lvt 2.75 0.5  outp   vb1  nsp  \
         MSE0p nfet_01v8     0.53 0.5  vcnp   vdd  st0p \
         MST0p nfet_01v8_lvt 0.42 16   st0p   vb0  vss  \

@@ -65,7 +65,7 @@ set rows {
         {dev SE1 nfet_01v8 0.525 0.5  1 st1@S@G sense@G a0@S@G grp}
         {dev SE2 nfet_01v8 0.525 0.5  1 st2@S@G vcn@S@G servo@S@G grp}
     } {
-        {dev ND  nfet_01v8     0.42 0.8 1 vss cmg@G nd@G}
+        {dev ND  nfet_01v8     0.42 0.5 1 vss cmg@G nd@G}
         {dev NDC nfet_01v8_lvt 1.25 0.5 1 nd@G vb1 cmg@G}
     }}
     {NB n {
@@ -83,7 +83,7 @@ set rows {
     {NS n {
         {tap}
         {dev NSC nfet_01v8_lvt 2.75 0.5 1 out@S vb1 ns@S@G}
-        {dev NS  nfet_01v8     1    0.8 1 ns@S@G cmg@G vss}
+        {dev NS  nfet_01v8     1    0.5 1 ns@S@G cmg@G vss}
     } {}}
     {XBAND band X {}}
     {PE p {

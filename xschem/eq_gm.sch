@@ -28,12 +28,12 @@ C {lab_pin.sym} -20 100 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 20 70 0 1 {name=l6 lab=zd}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=iz}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.8 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l9 lab=cmg}
 C {lab_pin.sym} 20 220 0 1 {name=l10 lab=nd}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {cm sink, W ratio for alpha near 0.1, L 0.8 holds the mirror pole at 300 MHz} 90 240 0 0 0.2 0.2 {}
+T {cm sink, W ratio for alpha near 0.1, L 0.5 keeps the mirror fast with the drawn cell's wiring on cmg} 90 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=1.25 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l13 lab=vb1}
 C {lab_pin.sym} 20 320 0 1 {name=l14 lab=cmg}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 2080 250 0 0 {name=l93 lab=vcp}
 C {lab_pin.sym} 2120 220 0 1 {name=l94 lab=kp}
 C {lab_pin.sym} 2120 280 0 1 {name=l95 lab=cmg}
 C {lab_pin.sym} 2120 250 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.8 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.5 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 400 0 0 {name=l97 lab=cmg}
 C {lab_pin.sym} 2120 370 0 1 {name=l98 lab=nsp}
 C {lab_pin.sym} 2120 430 0 1 {name=l99 lab=vss}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 3880 250 0 0 {name=l205 lab=vcp}
 C {lab_pin.sym} 3920 220 0 1 {name=l206 lab=kn}
 C {lab_pin.sym} 3920 280 0 1 {name=l207 lab=cmg}
 C {lab_pin.sym} 3920 250 0 1 {name=l208 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.8 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.5 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 400 0 0 {name=l209 lab=cmg}
 C {lab_pin.sym} 3920 370 0 1 {name=l210 lab=nsn}
 C {lab_pin.sym} 3920 430 0 1 {name=l211 lab=vss}

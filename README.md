@@ -35,66 +35,67 @@ The main values of the circuit are listed in the table below.
 
 | Quantity | Value |
 |---|---|
-| gmax = B Iz / (Vb1 - Vb0) | about 625 uS at mid trim, B = 2, Vb1 - Vb0 = 0.28 V |
+| gmax = B Iz / (Vb1 - Vb0) | about 750 uS at mid trim, B = 2, Vb1 - Vb0 = 0.28 V |
 | Triode Vds of the dividers | about 0.13 V at tt (eq_gm cell bench) |
 | C1 per side, n1 to vss | 22 MIM units of 10 x 10 um, 4.5 pF (206 fF a unit in the kit model at tt) |
 | C2 per side, n2 to the input pin | 10 units, 2.1 pF |
-| Trim | Iz = Iu (36 + t), t = 0 to 31 |
+| Trim | Iz = Iu (36 + t), t = 0 to 31, Iu 1.5 reference units |
 | Boost DAC | 16 - code of 16 slices active in eq_gmt |
 | CMFB sensing | 600 kohm per side, res_high_po |
 | CMFB correction | 12 lvt sources and 30 uA fixed sinks per side, so each output can source and sink |
-| Common-mode cancellation | sinks at 1.1 of the leg currents, 0.9 in G_1a (eq_gms), so the n1-n2 common-mode loop has negative gain |
+| Common-mode cancellation | sinks at 1.1 of the leg currents, 0.9 in G_1a (eq_gms), so the n1-n2 common-mode loop has negative gain; mirror devices at L = 0.5 um |
 | Damping cell G_2b | 1.1 times the Iz of the loop cells, for Q near 0.707 with the servos' excess phase |
 
 ## 2 Results
 
-The figures below come from `signoff run` on the extracted core: the core `eq_biquad` is
-simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the bias block and
-the buffer are schematics. signoff's own table marks these figures "on the schematic"; its run
-summary lists only the DAC, the bias block and the buffer as schematics, and the offset of failure
-note 22 arose only in the extraction. The run is the CI run on a clean clone of commit 3bfc244 (22 December 2026, 8 cores), which took 47.8 minutes in all.
-The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
-(1.98 V, 85 C, low). Every row that is not met stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/boost.toml` on the extracted core, run in the
+working tree on 22 December 2026 (8 cores, 49 minutes for this configuration): the core
+`eq_biquad` is simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the
+bias block and the buffer are schematics. signoff's own table marks these figures "on the
+schematic"; its run summary lists only the DAC, the bias block and the buffer, and the leaf cells
+that the extraction replaces, as schematics. The startup row was read by the startup bench before
+a segment still settling at its end counted as unsettled; with that change the row is missed at
+ff (failure note 26). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+capacitors high) and ff (1.98 V, 85 C, low). Every row that is not met stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | Worst of three corners | Status |
 |---|---|---|---|---|
-| Boost at 20 MHz over DC, code 15, trimmed | at least 14 dB | - | - | no figure at tt and ff (see the list below) |
-| Boost at 20 MHz over DC, code 0, trimmed | at most 4 dB | - | - | no figure at tt and ff (see the list below) |
-| Smallest rise of boost at 20 MHz from one code to the next | at least 0.01 dB | - | - | no figure at tt and ff (see the list below) |
-| K_z at code 15, square root of gm4 over gm_max | at most 0.3  | 0.3246 | 0.33225  (ff) | missed on the schematic |
-| K_z at code 0, near 1 | at least 0.9, at most 1.1  | 1.288 | 1.3194  (ff) | missed on the schematic (stretch) |
-| f0 error after trim, at the trim point | at least -3, at most 3 % | - | - | no figure at tt and ff (see the list below) |
-| f0 error with the trim code held, across supply and temperature | at least -8, at most 8 % | - | - | no figure at tt and ff (see the list below) |
-| f0 error before trim, at mid code, reported | no limit % |  | - | not measured (stretch) |
-| f0 error after trim, at the trim point, fine | at least -1.5, at most 1.5 % | - | - | no figure at tt and ff (see the list below) (stretch) |
-| Q of the poles at the trim point, 0.707 nominal | at least 0.65, at most 0.77  | - | - | no figure at tt and ff (see the list below) (stretch) |
-| Input-referred noise at 10 MHz, code 0, differential | at most 70 nV/rtHz | - | - | no figure at tt and ff (see the list below) |
-| THD at 200 mVpp differential and 5 MHz, code 0 | at most -40 dBc | - | - | no figure at tt and ff (see the list below) |
-| Output offset, untrimmed, 3 sigma | at least -30, at most 30 mV |  | 21.946 mV (tt, 3sigma of 30 samples) | met on the schematic |
-| Supply current at typical, 1.8 V, 27 C | at most 5 mA | 4.12 | 4.12 mA (tt) | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 55 deg | 66.63 | 65.185 deg (ss) | met on the schematic |
-| Phase margin of the transconductor's own servo loop | at least 55 deg | 71.64 | 59.408 deg (ff) | met on the schematic |
-| Settling of every node after the supply ramp | at most 10 us | 4.477 | 4.6313 us (ss) | met on the schematic |
-| Vertical eye opening, PRBS7 through 100 m of CAT5, at the code chosen for 100 m | at least 60 % | - | - | no figure at tt and ff (see the list below) |
-| Vertical eye opening, PRBS7 through 100 m of CAT5, at the code chosen for 100 m | at least 60 % | - | - | no figure at tt and ff (see the list below) |
-| Model against transistors, boost at 20 MHz, code 15 | at most 1 dB | - | - | not measured, the model is not built yet |
-| Vertical eye opening at 150 m, best code, PRBS7, from the model | at least 60 % | - | - | not measured, the model is not built yet (stretch) |
-| Slicer decisions that differ from the pattern, 3 sigma offsets applied, code chosen for 100 m | at most 0 bits | - | - | no figure at tt and ff (see the list below) |
-| Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us |  | 4.3783 us (ff temp=-40 vdd=1.62) | met on the schematic |
-| Power-up in the application network at code 15, n1 and n2 within 10 mV of their final common mode and supply within 5 %, every sample | at most 100 us | 2.044 | 2.1597 us (tt sample 2) | met on the schematic |
-| Common mode of n1 and n2 from vcm at the end of the power-up in the application network, every sample | at most 50 mV | 13.99 | 21.45 mV (tt sample 12) | met on the schematic |
-| Phase of each common-mode return ratio at 1 Hz, trim 0 and 31, codes 0 and 15 | at least -45, at most 45 deg | -0.002815 | -0.0029089 deg (ss) | met on the schematic |
-| Closed-loop common-mode step of n1 and n2, settling to 10 % of its peak or 1 mV | at most 1000 ns | 285.5 | 447.48 ns (ff) | met on the schematic |
-| Output offset, untrimmed, 3 sigma, within the eye bench's allowance | at least -12, at most 12 mV |  | 21.946 mV (tt, 3sigma of 30 samples) | missed on the schematic |
-| Input offset of the bench slicer behind eq_buf, 3 sigma, within the eye bench's allowance | at least -18, at most 18 mV |  | 17.943 mV (tt, 3sigma of 30 samples) | met on the schematic |
-| Least drain voltage over saturation voltage of the buffer sinks, code 0, no cable, 400 mVpp NRZ | at least 0 mV |  | -118.55 mV (tt temp=-40 vdd=1.62) | missed on the schematic |
-| Slicer decisions that differ from the pattern, code 0, no cable, 400 mVpp NRZ | at most 0 bits |  | 6 bits (tt temp=-40 vdd=1.62) | missed on the schematic |
-| Peak swing of n2 per side over half of Vb1 - Vb0, code 0, no cable, 400 mVpp NRZ, reported | no limit  |  | 3.5364  (tt temp=-40 vdd=1.62) | measured on the schematic (stretch) |
+| Boost at 20 MHz over DC, code 15, trimmed | at least 14 dB | 14.67 | 14.37 (ff) | met |
+| Boost at 20 MHz over DC, code 0, trimmed | at most 4 dB | 2.21 | 2.36 (ss) | met |
+| Smallest rise of boost at 20 MHz from one code to the next | at least 0.01 dB | 0.090 | 0.063 (ff) | met |
+| K_z at code 15, square root of gm4 over gm_max | at most 0.3 | 0.284 | 0.287 (ff) | met |
+| K_z at code 0, near 1 | 0.9 to 1.1 | 1.128 | 1.141 (ff) | missed (stretch) |
+| f0 error after trim, at the trim point | -3 to 3 % | -0.42 | -0.79 (ff) | met |
+| f0 error with the trim code held, across supply and temperature | -8 to 8 % | -5.37 | -6.31 (ff, 85 C, 1.62 V) | met |
+| f0 error before trim, at mid code, reported | no limit | 3.4 | -11.7 (ss) to 24.7 (ff) | reported (stretch) |
+| Q of the poles at the trim point, 0.707 nominal | 0.65 to 0.77 | 0.770 | 0.811 (ff) | missed (stretch) |
+| Input-referred noise at 10 MHz, code 0, differential | at most 70 nV/rtHz | 45.2 | 50.4 (ff) | met |
+| THD at 200 mVpp differential and 5 MHz, code 0 | at most -40 dBc | -62.6 | -51.8 (ss) | met |
+| Output offset, untrimmed, 3 sigma of 30 samples | -30 to 30 mV | | 26.5 (tt) | met |
+| Supply current at typical, 1.8 V, 27 C | at most 5 mA | 4.81 | 4.81 (tt) | met |
+| Phase margin of each common-mode feedback loop | at least 55 deg | 68.1 | 0 (ss, trim 31) | missed |
+| Phase margin of the transconductor's own servo loop | at least 55 deg | 59.9 | 55.2 (ff) | met |
+| Settling of every node after the supply ramp | at most 10 us | 4.58 | not settled in 10 us (ff) | missed |
+| Vertical eye opening, 100 m of CAT5, code chosen for 100 m | at least 60 % | 63.4 | 62.9 (ss) | met |
+| Slicer decisions that differ from the pattern, 3 sigma offsets applied | 0 bits | 0 | 0 | met |
+| Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us | | 4.30 | met |
+| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.23 (tt) | met |
+| Common mode of n1 and n2 from vcm after that power-up, 30 samples | at most 50 mV | | 21.2 (tt) | met |
+| Phase of each common-mode return ratio at 1 Hz | -45 to 45 deg | | -0.003 | met |
+| Closed-loop common-mode step of n1 and n2 | at most 1000 ns | | 593 (ff) | met |
+| Output offset within the eye bench's allowance, 3 sigma | -12 to 12 mV | | 26.5 (tt) | missed |
+| Input offset of the bench slicer, 3 sigma of 30 samples | -18 to 18 mV | | 17.9 (tt) | met |
+| Buffer sinks' drain voltage over saturation, NRZ edge at code 0 | at least 0 mV | | -135.7 (ff, -40 C, 1.62 V) | missed |
+| Slicer decisions, NRZ edge at code 0 | 0 bits | 0 | 0 | met |
+| Model against transistors, boost at 20 MHz, code 15 | at most 1 dB | - | - | not built |
 
 The drawn core is clean in DRC (KLayout's deck and Magic's) and LVS, and its own configuration,
-`signoff/core.toml`, passes with its row on the core alone (boost at code 15 over code 0, 12.1 to
-17.2 dB over the corners) and its planted layout fault. The core measures 420.2 by 876.9 um
-(0.368 mm2). The picture below is made by `make figures` from the built GDS
+`signoff/core.toml`, catches its planted layout fault. Its row on the core alone (boost at code 15
+over code 0, with the bench's cell currents trimmed to f0 = 30 MHz) reads 12.41 dB at tt and
+11.96 dB at ff (limit 10 dB) and gives no figure at ss, where the second trim step finds the
+operating point of failure note 26; it stands in the pending list. The core measures 420.2 by
+879.3 um (0.369 mm2). The picture below is made by `make figures` from the built GDS
 (doc/figures/layout_png.py).
 
 ![Layout of eq_biquad](doc/figures/eq_biquad_layout.png)
@@ -104,21 +105,16 @@ end), the MIM array (C1 and C2 in common-centroid halves inside a ring of dummie
 CMFB of n1, G_2b and the CMFB of n2, all on one vertical axis with every p half on the left.
 
 The rows that stand unmet are the following.
-- f0 and Q on the extracted core. f0 at mid trim is 21.5 MHz against 31.5 MHz on the schematics
-  and Q is 1.06 against 0.73 (core bench at tt). The wiring of the servo and triode-drain nets
-  inside the transconductors adds excess phase near f0, and the wiring on n1 and n2 adds to C1 and
-  C2. The trim search therefore runs to its last code, and at tt and ff its tone does not settle
-  within the search's window, so the trim, noise, thd and eye benches stop there with an error.
-  Their rows have figures at ss only: boost at code 0 is 4.56 dB there (limit 4) and f0 after trim
-  -22.7 %. Two layout attempts halved the worst wiring capacitances and moved f0 by 2 MHz; the
-  next step is a circuit change (doc/attempts, f0_extracted_1 and _2).
-- K_z at code 15 reads 0.30 to 0.33 on the extracted core (limit 0.3). The dac bench reads it from
-  the gain at 1 kHz and 300 MHz, and the core's capacitance on n2, which lowers the gain at
-  300 MHz, is the likely cause; no run has separated it yet. The planted DAC fault cannot be
-  caught while the row is missed.
-- The output offset within the eye bench's allowance: 3 sigma of 21.9 mV against 12 mV.
-- The NRZ edge run at code 0: the buffer sinks leave saturation for a few ns (-116 to -119 mV of
-  headroom) and the slicer makes 4 to 6 errors at 1.62 V and -40 C.
+- The common-mode loop of n1 at ss and trim 31: with its CMFB open, n1 has right-half-plane
+  common-mode poles there, because the cancelling mirrors, shortened to L = 0.5 um to keep the
+  drawn core from ringing in common mode near f0 (failure note 25), sink more than their ratio at
+  ss with the highest currents. The closed loop settles, and the tester picks code 23 at ss.
+- Power-up at ff (1.98 V, 85 C): the common mode of n1 or n2 is still outside its window at the
+  end of the 10 us power-up segment (failure note 26).
+- The output offset within the eye bench's allowance: 3 sigma of 26.5 mV against 12 mV.
+- The NRZ edge run at code 0: the buffer sinks leave saturation for a few ns (-62 to -136 mV of
+  headroom at 1.62 V and -40 C); the slicer makes no error there.
+- The core bench at ss, as above.
 - The model of the macro and its agreement row, which are not built yet.
 
 ## 3 Set-up and use
