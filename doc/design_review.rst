@@ -235,7 +235,8 @@ A run named "not yet run" does not exist yet.
      - The damping cell G_2b gets 1.1 times the Iz of the loop cells. A lead resistor was tried and
        dropped, because it made the zeros unequal and moved the tester's -90 deg point.
      - trim bench (q_factor row), met on the schematics at every corner (0.70 to 0.77); on the
-       extracted core Q is far out (section 7, D2)
+       extracted core 0.739 (ss) to 0.811 (ff) in the sign-off run that the README names, so the
+       stretch row is missed at ff (section 7, D2)
    * - C5
      - Benches ran at mid trim at ss and ff, where no trimmed part runs.
      - moderate

@@ -48,16 +48,15 @@ The main values of the circuit are listed in the table below.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/boost.toml` on the extracted core, run in the
-working tree on 22 December 2026 (8 cores, 49 minutes for this configuration): the core
-`eq_biquad` is simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the
-bias block and the buffer are schematics. signoff's own table marks these figures "on the
-schematic"; its run summary lists only the DAC, the bias block and the buffer, and the leaf cells
-that the extraction replaces, as schematics. The startup row was read by the startup bench before
-a segment still settling at its end counted as unsettled; with that change the row is missed at
-ff (failure note 26). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+The figures below come from the CI run on a clean clone of commit 464f20a with an empty HOME
+(23 December 2026, 8 cores), which took 49.7 minutes in all (`make test`: the build, layout,
+extraction, pytest and `signoff run` on both configurations). In it the core `eq_biquad` is
+simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the bias block and
+the buffer are schematics. signoff's own table marks these figures "on the schematic"; its run
+summary lists only the DAC, the bias block and the buffer, and the leaf cells that the extraction
+replaces, as schematics. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 85 C, low). Every row that is not met stands in
-`signoff/pending` with its reason.
+`signoff/pending` with its reason, and both configurations end in SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst of three corners | Status |
 |---|---|---|---|---|
@@ -74,19 +73,19 @@ capacitors high) and ff (1.98 V, 85 C, low). Every row that is not met stands in
 | THD at 200 mVpp differential and 5 MHz, code 0 | at most -40 dBc | -62.6 | -51.8 (ss) | met |
 | Output offset, untrimmed, 3 sigma of 30 samples | -30 to 30 mV | | 26.5 (tt) | met |
 | Supply current at typical, 1.8 V, 27 C | at most 5 mA | 4.81 | 4.81 (tt) | met |
-| Phase margin of each common-mode feedback loop | at least 55 deg | 68.1 | 0 (ss, trim 31) | missed |
+| Phase margin of each common-mode feedback loop | at least 55 deg | 63.7 | 0 (ss, trim 31) | missed |
 | Phase margin of the transconductor's own servo loop | at least 55 deg | 59.9 | 55.2 (ff) | met |
-| Settling of every node after the supply ramp | at most 10 us | 4.58 | not settled in 10 us (ff) | missed |
+| Settling of every node after the supply ramp | at most 10 us | 4.58 | not settled in 10 us, given the run length of 34 us (ff) | missed |
 | Vertical eye opening, 100 m of CAT5, code chosen for 100 m | at least 60 % | 63.4 | 62.9 (ss) | met |
 | Slicer decisions that differ from the pattern, 3 sigma offsets applied | 0 bits | 0 | 0 | met |
 | Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us | | 4.30 | met |
-| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.23 (tt) | met |
+| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.22 (tt) | met |
 | Common mode of n1 and n2 from vcm after that power-up, 30 samples | at most 50 mV | | 21.2 (tt) | met |
 | Phase of each common-mode return ratio at 1 Hz | -45 to 45 deg | | -0.003 | met |
 | Closed-loop common-mode step of n1 and n2 | at most 1000 ns | | 593 (ff) | met |
 | Output offset within the eye bench's allowance, 3 sigma | -12 to 12 mV | | 26.5 (tt) | missed |
 | Input offset of the bench slicer, 3 sigma of 30 samples | -18 to 18 mV | | 17.9 (tt) | met |
-| Buffer sinks' drain voltage over saturation, NRZ edge at code 0 | at least 0 mV | | -135.7 (ff, -40 C, 1.62 V) | missed |
+| Buffer sinks' drain voltage over saturation, NRZ edge at code 0 | at least 0 mV | | -135.6 (ff, -40 C, 1.62 V) | missed |
 | Slicer decisions, NRZ edge at code 0 | 0 bits | 0 | 0 | met |
 | Model against transistors, boost at 20 MHz, code 15 | at most 1 dB | - | - | not built |
 
