@@ -275,7 +275,7 @@ f0 = 25.2 MHz and Q = 0.739 at mid trim and code 0, against 21.5 MHz and 1.06 be
 
 With the junction areas right (note 24), a copy of the extracted core with its MIM units drawn
 9 by 9 um instead of 10 by 10 oscillated at 34 MHz in a 10 us transient of the core bench at
-tt, with 80 mV of common mode on n2, and the same copy at 10 um rang with a common-mode
+tt, with 80 mV of common mode on n2, and the same copy at 10 um showed a common-mode
 impedance peak of 3.5 kOhm at 24 MHz on n2. Each cell cancels its own output common mode with
 sinks mirrored from the cmg node, whose wiring in the drawn cells added 122 fF to about 250 fF
 of gate capacitance. The lag of that mirror gives every cell a common-mode transconductance
@@ -297,10 +297,11 @@ CMFB there has to source 78 to 85 uA into n1, against 46 uA with L = 0.8 in the 
 extraction, so the short sinks take more than their W ratio at ss, -40 C and the highest
 currents. With L = 0.8 (or the earlier currents) the loop crossed at -118 deg. The startup
 bench at ff (1.98 V, 85 C) also read 9.997 us against the 10 us limit, because the power-up
-segment is 10 us long and the common mode of n1 or n2 was still off at its end; the bench now
+segment is 10 us long and the common mode of n1 or n2, or the supply current, was still off at
+its end; the bench now
 counts a segment that is still settling at its end as never settled. L = 0.65 um kept the ss
-loop sound (-120 deg) but in the core bench at ff the common mode of n2 sat near 1.4 V for 7 to
-8 us after the start before it recovered. The drawn core keeps L = 0.5 um, and both rows stand
+loop sound (-120 deg) but in 10 us transients of the core bench at ff, started from zero, the common mode of n2 sat
+near 1.4 V for 7 to 8 us before it recovered. The drawn core keeps L = 0.5 um, and both rows stand
 in the pending list; the next step is a sink ratio that holds over the trim range at L = 0.5 um.
 The core bench, which now scales its cell currents until f0 is 30 MHz, gives no figure at ss for
 the same reason: at 1.23 times the mid-trim currents its operating point has no -90 deg point

@@ -100,8 +100,8 @@ C {lab_pin.sym} 1820 -270 0 1 {name=l50 lab=vcp}
 C {lab_pin.sym} 1780 -300 0 0 {name=l51 lab=vcp}
 C {lab_pin.sym} 1820 -300 0 1 {name=l52 lab=vdd}
 T {weak diode, vcp = vdd - |Vtp| - 0.5 V
-at 5 uA, leaves about 0.3 V on the
-70 uA source device of each leg} 1740 -230 0 0 0.2 0.2 {}
+at 5 uA, left about 0.3 V on the source device
+of each leg at 70 uA, before the cell currents went up 1.2 times} 1740 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M14 L=5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l53 lab=vcasn}
 C {lab_pin.sym} 1820 30 0 1 {name=l54 lab=vss}

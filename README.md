@@ -108,8 +108,8 @@ The rows that stand unmet are the following.
   common-mode poles there, because the cancelling mirrors, shortened to L = 0.5 um to keep the
   drawn core from ringing in common mode near f0 (failure note 25), sink more than their ratio at
   ss with the highest currents. The closed loop settles, and the tester picks code 23 at ss.
-- Power-up at ff (1.98 V, 85 C): the common mode of n1 or n2 is still outside its window at the
-  end of the 10 us power-up segment (failure note 26).
+- Power-up at ff (1.98 V, 85 C): the common mode of n1 or n2, or the supply current, is still
+  outside its window at the end of the 10 us power-up segment (failure note 26).
 - The output offset within the eye bench's allowance: 3 sigma of 26.5 mV against 12 mV.
 - The NRZ edge run at code 0: the buffer sinks leave saturation for a few ns (-62 to -136 mV of
   headroom at 1.62 V and -40 C); the slicer makes no error there.
