@@ -28,13 +28,13 @@ C {lab_pin.sym} -20 100 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 20 70 0 1 {name=l6 lab=zd}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=iz}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.4 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l9 lab=cmg}
 C {lab_pin.sym} 20 220 0 1 {name=l10 lab=nd}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {cm sink, W ratio for alpha near 0.1, L 0.5 keeps the mirror fast with the drawn cell's wiring on cmg} 90 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=1.25 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cm mirror unit 0.42/0.4, the same W, L and cascode for diode and sinks, so the ratio is a count. Diode 16 units take the two copies (half the legs' common mode), mirror pole near 600 MHz. Sinks 36 units per side against the 32 that cancel: alpha = +1/8} 90 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l13 lab=vb1}
 C {lab_pin.sym} 20 320 0 1 {name=l14 lab=cmg}
 C {lab_pin.sym} 20 380 0 1 {name=l15 lab=nd}
@@ -126,13 +126,13 @@ C {lab_pin.sym} 1680 250 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 1720 220 0 1 {name=l78 lab=sp}
 C {lab_pin.sym} 1720 280 0 1 {name=l79 lab=dip}
 C {lab_pin.sym} 1720 250 0 1 {name=l80 lab=vdd}
-T {cascode, long enough to hold the leg ratio} 1790 240 0 0 0.2 0.2 {}
+T {cascode unit 0.525/0.5, one per leg and copy unit, so op and kp sit at one voltage} 1790 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=MOp L=0.4 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 400 0 0 {name=l81 lab=servop}
 C {lab_pin.sym} 1720 370 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 1720 430 0 1 {name=l83 lab=op}
 C {lab_pin.sym} 1720 400 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 550 0 0 {name=MOCp L=0.5 W=1.05 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 550 0 0 {name=MOCp L=0.5 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 0 {name=l85 lab=vcp}
 C {lab_pin.sym} 1720 520 0 1 {name=l86 lab=op}
 C {lab_pin.sym} 1720 580 0 1 {name=l87 lab=outp}
@@ -142,22 +142,22 @@ C {lab_pin.sym} 2080 100 0 0 {name=l89 lab=servop}
 C {lab_pin.sym} 2120 70 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 2120 130 0 1 {name=l91 lab=kp}
 C {lab_pin.sym} 2120 100 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MKCp L=0.5 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MKCp L=0.5 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 250 0 0 {name=l93 lab=vcp}
 C {lab_pin.sym} 2120 220 0 1 {name=l94 lab=kp}
 C {lab_pin.sym} 2120 280 0 1 {name=l95 lab=cmg}
 C {lab_pin.sym} 2120 250 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.5 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.4 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 400 0 0 {name=l97 lab=cmg}
 C {lab_pin.sym} 2120 370 0 1 {name=l98 lab=nsp}
 C {lab_pin.sym} 2120 430 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 550 0 0 {name=MNSCp L=0.5 W=2.75 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 550 0 0 {name=MNSCp L=0.5 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 550 0 0 {name=l101 lab=vb1}
 C {lab_pin.sym} 2120 520 0 1 {name=l102 lab=outp}
 C {lab_pin.sym} 2120 580 0 1 {name=l103 lab=nsp}
 C {lab_pin.sym} 2120 550 0 1 {name=l104 lab=vss}
-T {sink cascode, low Vt leaves the sink 0.17 V above Vdsat} 2190 540 0 0 0.2 0.2 {}
+T {sink cascode unit 0.42/0.5 lvt, one per sink unit, so nd and ns sit at one voltage} 2190 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MSE0p L=0.5 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 520 670 0 1 {name=l106 lab=vcnp}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 3480 400 0 0 {name=l193 lab=servon}
 C {lab_pin.sym} 3520 370 0 1 {name=l194 lab=vdd}
 C {lab_pin.sym} 3520 430 0 1 {name=l195 lab=on}
 C {lab_pin.sym} 3520 400 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 550 0 0 {name=MOCn L=0.5 W=1.05 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 550 0 0 {name=MOCn L=0.5 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3480 550 0 0 {name=l197 lab=vcp}
 C {lab_pin.sym} 3520 520 0 1 {name=l198 lab=on}
 C {lab_pin.sym} 3520 580 0 1 {name=l199 lab=outn}
@@ -286,17 +286,17 @@ C {lab_pin.sym} 3880 100 0 0 {name=l201 lab=servon}
 C {lab_pin.sym} 3920 70 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 3920 130 0 1 {name=l203 lab=kn}
 C {lab_pin.sym} 3920 100 0 1 {name=l204 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 250 0 0 {name=MKCn L=0.5 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 250 0 0 {name=MKCn L=0.5 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3880 250 0 0 {name=l205 lab=vcp}
 C {lab_pin.sym} 3920 220 0 1 {name=l206 lab=kn}
 C {lab_pin.sym} 3920 280 0 1 {name=l207 lab=cmg}
 C {lab_pin.sym} 3920 250 0 1 {name=l208 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.5 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.4 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 400 0 0 {name=l209 lab=cmg}
 C {lab_pin.sym} 3920 370 0 1 {name=l210 lab=nsn}
 C {lab_pin.sym} 3920 430 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 3920 400 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 550 0 0 {name=MNSCn L=0.5 W=2.75 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 550 0 0 {name=MNSCn L=0.5 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3880 550 0 0 {name=l213 lab=vb1}
 C {lab_pin.sym} 3920 520 0 1 {name=l214 lab=outn}
 C {lab_pin.sym} 3920 580 0 1 {name=l215 lab=nsn}
