@@ -1,4 +1,4 @@
-* buffer_phase.sp   Phase of eq_buf at 30 MHz with the slicer load, both trim ends
+* buffer_phase.sp   Phase, input load and current of eq_buf, both trim ends
 
 * eq_bias gives the follower bias and the common mode, as in the macro
 .include slicer.spice
@@ -20,7 +20,10 @@ einp spx vcmref sp 0 1
 einn snx vcmref sn 0 1
 rinp spx n2p 2k
 rinn snx n2n 2k
-xbuf vdd 0 n2p n2n outp outn ibuf eq_buf
+* supply and bias current of the buffer through zero-volt sources
+vbuffer vdd vddbuf 0
+vbias   ibuf ibufin 0
+xbuf vddbuf 0 n2p n2n outp outn ibufin eq_buf
 cwoutp outp 0 50f
 cwoutn outn 0 50f
 
@@ -36,16 +39,32 @@ xcm1 icm1 icm1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 xcm0 icm0 icm0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
 .control
-save v(n2p) v(n2n) v(outp) v(outn)
+save v(n2p) v(n2n) v(outp) v(outn) v(spx) v(snx) i(vbuffer) i(vbias)
 foreach level 0 1
   alterparam trimlevel = $level
   reset
+  op
+  let buffer_idd_ua = 1e6 * i(vbuffer)
+  let buffer_bias_ua = 1e6 * i(vbias)
+  let out_cm_mv = 1000 * (v(outp) + v(outn)) / 2
+  print buffer_idd_ua buffer_bias_ua out_cm_mv
+  destroy all
+
   ac lin 1 30meg 30meg
   let through = (v(outp) - v(outn)) / (v(n2n) - v(n2p))
   let buffer_phase_deg = 180 / pi * ph(through)
   let buffer_gain = mag(through)
   let trim_code = 31 * $level
   print trim_code buffer_phase_deg buffer_gain
+
+  * input admittance of each side, the buffer's load on n2
+  let input_p = (v(spx) - v(n2p)) / (2000 * v(n2p))
+  let input_n = (v(snx) - v(n2n)) / (2000 * v(n2n))
+  let input_p_ff = 1e15 * imag(input_p) / (2 * pi * 30e6)
+  let input_n_ff = 1e15 * imag(input_n) / (2 * pi * 30e6)
+  let input_p_us = 1e6 * real(input_p)
+  let input_n_us = 1e6 * real(input_n)
+  print input_p_ff input_n_ff input_p_us input_n_us
   destroy all
 end
 .endc
