@@ -26,8 +26,9 @@ SETTLED_DEG     = 0.05
 STEP_DEG = 2.0
 
 # Phase of eq_buf from n2 to the pins at 30 MHz, from its block run at tt with the slicer load
-# (buffer bench, benches/buffer_phase.sp, -1.182 deg). It is one constant for every part and corner.
-BUFFER_PHASE_DEG = -1.18
+# (buffer bench, `signoff sim signoff/boost.toml buffer --corner tt`: -1.323 deg at trim 0 and 31,
+# native followers). It is one constant for every part and corner.
+BUFFER_PHASE_DEG = -1.32
 
 
 def tone_phase_deg(time, stimulus, response, frequency=TONE_HZ, periods=MEASURE_PERIODS, end=None):
