@@ -22,6 +22,12 @@ PASSES       = 2
 SAMPLE_PHASE = 0.7
 READ_DELAY   = 0.75 * BIT_TIME
 
+# Buffer sinks, read by instance name. Each must sit at its own output pin, within the tolerance,
+# or the name points at some other device and the bench stops.
+SINK_P              = "@m.xmacro.xbuf.xm2.msky130_fd_pr__nfet_01v8"
+SINK_N              = "@m.xmacro.xbuf.xm3.msky130_fd_pr__nfet_01v8"
+SINK_READ_LIMIT_MV  = 5.0
+
 DECK = """
 .include $ROOT/benches/macro_tb.spice
 vsrcp sp 0 dc {start_p:.6g} pwl({pwl_p})
@@ -35,8 +41,16 @@ rclk  clkd clk 50
 
 .control
 save v(outp) v(outn) v(decp) v(decn) v(xmacro.n2p) v(xmacro.n2n) v(xmacro.vb1) v(xmacro.vb0)
-+ @m.xmacro.xbuf.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xmacro.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
++ {sinkp}[vdsat] {sinkn}[vdsat] {sinkp}[vds] {sinkn}[vds]
 tran 0.1n {stop:.6g} 0 0.2n
+
+* the sinks read by name must be the devices at outp and outn
+let sinkp_read = abs({sinkp}[vds] - v(outp))
+let sinkn_read = abs({sinkn}[vds] - v(outn))
+meas tran sinkp_read_worst max sinkp_read
+meas tran sinkn_read_worst max sinkn_read
+let sink_read_error_mv = 1000 * ((sinkp_read_worst gt sinkn_read_worst) * sinkp_read_worst + (sinkp_read_worst le sinkn_read_worst) * sinkn_read_worst)
+print sink_read_error_mv
 
 * n2 swing per side from its quiescent level, against half of Vb1 - Vb0
 let n2_range = (v(xmacro.vb1)[0] - v(xmacro.vb0)[0]) / 2
@@ -51,8 +65,8 @@ let n2_peak_ratio = (n2p_peak gt n2n_peak) * n2p_peak / n2_range + (n2p_peak le 
 print n2_range_mv n2p_peak_mv n2n_peak_mv n2_peak_ratio
 
 * sink drain voltage over its saturation voltage, worst side
-let sinkp = v(outp) - @m.xmacro.xbuf.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let sinkn = v(outn) - @m.xmacro.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let sinkp = v(outp) - {sinkp}[vdsat]
+let sinkn = v(outn) - {sinkn}[vdsat]
 meas tran sinkp_least min sinkp
 meas tran sinkn_least min sinkn
 meas tran outp_least min v(outp)
@@ -76,9 +90,14 @@ def main():
     stop = FIRST_BIT + (len(stream) + 1) * BIT_TIME
     body = DECK.format(pwl_p=pwl_p, pwl_n=pwl_n, start_p=start_p, start_n=start_n,
                        clock_fall=FIRST_BIT + SAMPLE_PHASE * BIT_TIME, clock_low=BIT_TIME / 2 - 0.1e-9,
-                       bit=BIT_TIME, stop=stop, folder=folder)
+                       bit=BIT_TIME, stop=stop, folder=folder, sinkp=SINK_P, sinkn=SINK_N)
     log = simrun.run(folder, "edge", header.read_text(), netlist, body)
     figures = simrun.values(log)
+    if "sink_read_error_mv" not in figures:
+        raise ValueError("the edge run printed no sink_read_error_mv")
+    if not figures["sink_read_error_mv"] <= SINK_READ_LIMIT_MV:
+        raise ValueError(f"the sinks read as {SINK_P} and {SINK_N} are {figures['sink_read_error_mv']:.4g} mV off "
+                         f"the output pins, so they are not the buffer sinks")
     for name in ("n2_range_mv", "n2p_peak_mv", "n2n_peak_mv", "n2_peak_ratio", "sink_headroom_mv", "out_least_mv",
                  "out_quiescent_mv"):
         if name not in figures:
