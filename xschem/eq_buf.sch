@@ -28,10 +28,10 @@ C {lab_pin.sym} 460 -250 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 420 -220 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 460 -190 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 460 -220 0 1 {name=l8 lab=vss}
-T {native 20/0.5 at 76 uA: Vgs within 0.07 V of zero, so
-the outputs stay 0.24 V above the sinks' Vdsat while an
-NRZ edge moves n2 by 0.59 V (ff, -40 C, 1.62 V). L 0.5 um,
-the shortest native, has the least body effect} 160 -170 0 0 0.2 0.2 {}
+T {native 20/0.5 at 76 uA: Vgs of -0.2 to +0.05 V over the
+corners, so the outputs stay 0.24 V above the sinks' Vdsat
+while an NRZ edge moves n2 by 0.59 V (ff, -40 C, 1.62 V).
+L 0.5 um, the shortest native, has the least body effect} 160 -170 0 0 0.2 0.2 {}
 
 T {sinks, 3.6 times the diode, 76 uA each} 160 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M1 L=1 W=16 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
