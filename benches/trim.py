@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import simrun
-from eqtools import trim, waveform
+from eqtools import polefit, trim, waveform
 
 SEARCH_TEMP  = 27.0
 SEARCH_VDD   = 1.8
@@ -82,10 +82,10 @@ def tester_search(folder, header, netlist):
 # Held code
 # ---------------------------------------------------------------------------
 
-def phase_lines(folder, trimcode):
-    return ["ac dec 200 3meg 300meg",
-            "let phase = 180 / pi * cph((v(xmacro.n2n) - v(xmacro.n2p)) / (v(inp) - v(inn)))",
-            f"wrdata {folder}/phase{trimcode}.txt phase",
+def response_lines(folder, trimcode):
+    return ["ac dec 100 3meg 100meg",
+            "let response = (v(xmacro.n2n) - v(xmacro.n2p)) / (v(inp) - v(inn))",
+            f"wrdata {folder}/response{trimcode}.txt response",
             "destroy all"]
 
 
@@ -98,26 +98,32 @@ def boost_lines(code, supply):
             "destroy all"]
 
 
-def read_phase(path):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: not a phase record")
-    return data[:, 0], data[:, 1]
+def pole_fit(path):
+    """f0 and Q of the poles fitted to a response record, and the frequency where its phase is -90 deg.
 
-
-def pole_frequency(path):
-    """f0 and Q from a phase record. A record that never reaches -90 deg gives f0 = 0, which fails the rows.
-
-    That happens when the macro has powered up in a wrong state, so the figure is printed and the
-    reason is logged rather than the bench stopping without a value.
+    A garbled record raises ValueError, so the bench stops without figures. A well-formed record that
+    the fit refuses as a biquad, or one whose phase never reaches -90 deg, is the macro's own answer
+    (a wrong power-up state, for example): f0 and Q are then given as 0, or the -90 deg frequency as
+    None, and the reason is logged, so the rows fail while the bench's other figures still come out.
     """
+    frequencies, response = waveform.read_response(path)
     try:
-        return trim.f0_from_phase(*read_phase(path))
+        found = polefit.fit(frequencies, response)
+        f0, q = found.f0, found.q
+        zeros = ", ".join(f"{zero.real / 1e6:.3f}{zero.imag / 1e6:+.3f}j" for zero in found.zeros)
+        print(f"{path.name}: poles at {f0 / 1e6:.4f} MHz with Q {q:.4f}, zeros at {zeros} MHz, "
+              f"delay {found.delay * 1e9:.3f} ns, rms error {100 * found.residual:.3f} %")
+    except polefit.NotBiquadError as error:
+        print(f"{path.name}: no pole fit, {error}")
+        f0, q = 0.0, 0.0
+    try:
+        crossing = trim.f0_from_phase(frequencies, np.degrees(np.angle(response)))[0]
     except ValueError as error:
         if "never crosses" not in str(error):
             raise
-        print(f"{path.name}: the phase of n2 never reaches -90 deg between 3 and 300 MHz")
-        return 0.0, 0.0
+        print(f"{path.name}: the phase of n2 never reaches -90 deg between 3 and 100 MHz")
+        crossing = None
+    return f0, q, crossing
 
 
 def needs(header_text):
@@ -148,9 +154,9 @@ def main():
     # held code at this run's own supply and temperature
     control = ["save v(inp) v(inn) v(outp) v(outn) v(xmacro.n2p) v(xmacro.n2n)"]
     if wanted["f0"]:
-        control += phase_lines(folder, code)
+        control += response_lines(folder, code)
     if wanted["untrimmed"] and code != MID_TRIM:
-        control += [*trim_commands(MID_TRIM, supply), *phase_lines(folder, MID_TRIM), *trim_commands(code, supply)]
+        control += [*trim_commands(MID_TRIM, supply), *response_lines(folder, MID_TRIM), *trim_commands(code, supply)]
     if wanted["boost"]:
         for boost in range(16):
             control += boost_lines(boost, supply)
@@ -160,12 +166,17 @@ def main():
 
     print(f"trim_code = {code}")
     if wanted["f0"]:
-        f0, q = pole_frequency(folder / f"phase{code}.txt")
+        f0, q, crossing = pole_fit(folder / f"response{code}.txt")
         print(f"f0_mhz = {f0 / 1e6:.4f}")
         print(f"f0_err_pct = {100 * (f0 / F0_TARGET_HZ - 1):.4f}")
         print(f"q = {q:.4f}")
+        if f0 > 0 and crossing is not None:
+            print(f"f90_mhz = {crossing / 1e6:.4f}")
+            print(f"f0_gap_pct = {100 * (crossing / f0 - 1):.4f}")
+        else:
+            print("no f0_gap_pct: the pole fit or the -90 deg point of n2 is missing")
     if wanted["untrimmed"]:
-        f0_mid, _ = pole_frequency(folder / f"phase{MID_TRIM}.txt")
+        f0_mid = pole_fit(folder / f"response{MID_TRIM}.txt")[0]
         print(f"f0_untrim_pct = {100 * (f0_mid / F0_TARGET_HZ - 1):.4f}")
     if wanted["boost"]:
         boosts = [figures[f"boost_code{boost}"] for boost in range(16)]

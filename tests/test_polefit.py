@@ -8,6 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from benches import trim as trim_bench
 from eqtools import polefit, waveform
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -171,3 +172,45 @@ def test_garbled_record_files_are_refused(name):
         polefit.fit(*waveform.read_response(CASES / name))
     assert not isinstance(error.value, polefit.NotBiquadError)
 
+
+# ---------------------------------------------------------------------------
+# Figures of the trim bench
+# ---------------------------------------------------------------------------
+
+def write_record(path, response, frequencies=FREQUENCIES):
+    np.savetxt(path, np.column_stack([frequencies, response.real, response.imag]), fmt="%.8e")
+    return path
+
+
+def minus_90_frequency(delay, f0=30e6, q=0.707):
+    def phase(frequency):
+        ratio = frequency / f0
+        return -math.degrees(math.atan2(ratio / q, 1 - ratio ** 2)) - 360 * frequency * delay
+
+    low, high = 3e6, 100e6
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if phase(middle) > -90 else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-9])
+def test_bench_gives_the_pole_and_the_minus_90_point(tmp_path, delay):
+    f0, q, crossing = trim_bench.pole_fit(write_record(tmp_path / "response14.txt", biquad(delay=delay)))
+    assert f0 == pytest.approx(30e6, rel=F0_TOLERANCE)
+    assert q == pytest.approx(0.707, rel=Q_TOLERANCE)
+    assert crossing == pytest.approx(minus_90_frequency(delay), rel=1e-3)
+
+    # a lag reaches -90 deg below the pole
+    assert (crossing < 0.95 * f0) == (delay > 0)
+
+
+def test_bench_fails_the_rows_of_a_response_that_is_no_biquad(tmp_path, capsys):
+    f0, q, _ = trim_bench.pole_fit(write_record(tmp_path / "response14.txt", biquad(q=0.4)))
+    assert (f0, q) == (0.0, 0.0)
+    assert "no pole fit" in capsys.readouterr().out
+
+
+def test_bench_stops_on_a_garbled_record():
+    with pytest.raises(ValueError):
+        trim_bench.pole_fit(CASES / "response_to_50mhz_wrdata.txt")
