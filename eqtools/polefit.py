@@ -83,16 +83,18 @@ def band_points(frequencies, response, band=BAND_HZ):
 # Fit at one delay
 # ---------------------------------------------------------------------------
 
-def _fit_at_delay(x, response, delay):
+def _fit_at_delay(x, response, delay, zeros=2):
     """Coefficients (a1, a0, b2, b1, b0) in normalized s and the rms relative error, for one delay.
 
-    x is s over the reference frequency in rad/s and delay is tau times it.
+    x is s over the reference frequency in rad/s and delay is tau times it. With zeros = 0 the
+    numerator is the constant b0 alone, and b2 and b1 are returned as 0.
     """
     target = response * np.exp(x * delay)
     weight = 1.0 / np.abs(target)
     theta = None
+    numerator = [-x ** 2, -x, -np.ones_like(x)] if zeros == 2 else [-np.ones_like(x)]
     for _ in range(SK_ITERATIONS):
-        columns = np.column_stack([target * x, target, -x ** 2, -x, -np.ones_like(x)]) * weight[:, None]
+        columns = np.column_stack([target * x, target, *numerator]) * weight[:, None]
         right = -target * x ** 2 * weight
         matrix = np.vstack([columns.real, columns.imag])
         solution = np.linalg.lstsq(matrix, np.concatenate([right.real, right.imag]), rcond=None)[0]
@@ -105,6 +107,8 @@ def _fit_at_delay(x, response, delay):
             break
         weight = 1.0 / np.abs(target * denominator)
 
+    if zeros == 0:
+        theta = np.array([theta[0], theta[1], 0.0, 0.0, theta[2]])
     a1, a0, b2, b1, b0 = theta
     model = (b2 * x ** 2 + b1 * x + b0) / (x ** 2 + a1 * x + a0)
     residual = math.sqrt(np.mean(np.abs(model / target - 1) ** 2))
@@ -131,14 +135,16 @@ def _golden_minimum(cost, low, high):
 # Fit
 # ---------------------------------------------------------------------------
 
-def fit(frequencies, response, band=BAND_HZ):
-    """Two poles, two zeros and a delay fitted to a complex response over band.
+def fit(frequencies, response, band=BAND_HZ, zeros=2):
+    """Two poles, two zeros (or none, with zeros = 0) and a delay fitted to a complex response over band.
 
     Returns f0 = sqrt(a0) / 2 pi in Hz, Q = sqrt(a0) / a1, the zeros in Hz (s / 2 pi), the delay in s, the
     rms relative error, and the coefficients in s. A garbled record raises ValueError, and a response
     whose poles are not a complex pair in the left half plane, whose delay search ends on a bound or
     whose error exceeds MAX_RESIDUAL raises NotBiquadError.
     """
+    if zeros not in (0, 2):
+        raise ValueError(f"the fit takes 0 or 2 zeros, not {zeros}")
     frequencies, response = band_points(frequencies, response, band)
 
     # normalized to the band's centre for a well-conditioned matrix
@@ -147,15 +153,15 @@ def fit(frequencies, response, band=BAND_HZ):
 
     # delay scan, then golden section around the best grid point
     grid = np.arange(DELAY_RANGE_S[0], DELAY_RANGE_S[1] + DELAY_GRID_S / 2, DELAY_GRID_S)
-    costs = [_fit_at_delay(x, response, delay * reference)[1] for delay in grid]
+    costs = [_fit_at_delay(x, response, delay * reference, zeros)[1] for delay in grid]
     best = int(np.argmin(costs))
     if not math.isfinite(costs[best]):
         raise NotBiquadError("no delay in the search range gives a finite fit")
     if best in (0, len(grid) - 1):
         raise NotBiquadError(f"the delay search ended on its bound of {grid[best] * 1e9:.2f} ns")
-    delay = _golden_minimum(lambda tau: _fit_at_delay(x, response, tau * reference)[1],
+    delay = _golden_minimum(lambda tau: _fit_at_delay(x, response, tau * reference, zeros)[1],
                             grid[best - 1], grid[best + 1])
-    theta, residual = _fit_at_delay(x, response, delay * reference)
+    theta, residual = _fit_at_delay(x, response, delay * reference, zeros)
 
     # back to s in rad/s
     a1, a0, b2, b1, b0 = theta
@@ -168,6 +174,6 @@ def fit(frequencies, response, band=BAND_HZ):
         raise NotBiquadError(f"the fit misses the response by {100 * residual:.2f} % rms, "
                              f"more than {100 * MAX_RESIDUAL:g} %")
 
-    zeros = tuple(complex(zero) / (2 * math.pi) for zero in np.roots([b2, b1, b0]))
-    return PoleFit(f0=math.sqrt(a0) / (2 * math.pi), q=math.sqrt(a0) / a1, zeros=zeros, delay=delay,
+    found = tuple(complex(zero) / (2 * math.pi) for zero in np.roots([b2, b1, b0])) if zeros else ()
+    return PoleFit(f0=math.sqrt(a0) / (2 * math.pi), q=math.sqrt(a0) / a1, zeros=found, delay=delay,
                    residual=residual, numerator=(b2, b1, b0), denominator=(1.0, a1, a0))

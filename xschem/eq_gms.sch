@@ -115,19 +115,19 @@ C {lab_pin.sym} 80 250 0 0 {name=l69 lab=vcp}
 C {lab_pin.sym} 120 220 0 1 {name=l70 lab=zp}
 C {lab_pin.sym} 120 280 0 1 {name=l71 lab=d1p}
 C {lab_pin.sym} 120 250 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=MSp L=0.4 W=0.525 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=MSp L=0.5 W=0.66 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 100 0 0 {name=l73 lab=servop}
 C {lab_pin.sym} 1720 70 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 1720 130 0 1 {name=l75 lab=sp}
 C {lab_pin.sym} 1720 100 0 1 {name=l76 lab=vdd}
-T {servo, leg and cm copy unit, standard Vt keeps the servo node low at ff, L sets the servo crossover} 1790 90 0 0 0.2 0.2 {}
+T {servo, leg and cm copy unit 0.66/0.5, standard Vt keeps the servo node low at ff. The gate area sets the servo crossover for 59 deg of margin or more at trim 31 and matches the legs} 1790 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 250 0 0 {name=MSCp L=0.5 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 250 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 1720 220 0 1 {name=l78 lab=sp}
 C {lab_pin.sym} 1720 280 0 1 {name=l79 lab=dip}
 C {lab_pin.sym} 1720 250 0 1 {name=l80 lab=vdd}
 T {cascode unit 0.525/0.5, one per leg and copy unit, so op and kp sit at one voltage} 1790 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=MOp L=0.4 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=MOp L=0.5 W=0.66 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 400 0 0 {name=l81 lab=servop}
 C {lab_pin.sym} 1720 370 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 1720 430 0 1 {name=l83 lab=op}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1680 550 0 0 {name=l85 lab=vcp}
 C {lab_pin.sym} 1720 520 0 1 {name=l86 lab=op}
 C {lab_pin.sym} 1720 580 0 1 {name=l87 lab=outp}
 C {lab_pin.sym} 1720 550 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MKp L=0.4 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MKp L=0.5 W=0.66 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 100 0 0 {name=l89 lab=servop}
 C {lab_pin.sym} 2120 70 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 2120 130 0 1 {name=l91 lab=kp}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1880 250 0 0 {name=l181 lab=vcp}
 C {lab_pin.sym} 1920 220 0 1 {name=l182 lab=zn}
 C {lab_pin.sym} 1920 280 0 1 {name=l183 lab=d1n}
 C {lab_pin.sym} 1920 250 0 1 {name=l184 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MSn L=0.4 W=0.525 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MSn L=0.5 W=0.66 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 100 0 0 {name=l185 lab=servon}
 C {lab_pin.sym} 3520 70 0 1 {name=l186 lab=vdd}
 C {lab_pin.sym} 3520 130 0 1 {name=l187 lab=sn}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 3480 250 0 0 {name=l189 lab=vcp}
 C {lab_pin.sym} 3520 220 0 1 {name=l190 lab=sn}
 C {lab_pin.sym} 3520 280 0 1 {name=l191 lab=din}
 C {lab_pin.sym} 3520 250 0 1 {name=l192 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 400 0 0 {name=MOn L=0.4 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 400 0 0 {name=MOn L=0.5 W=0.66 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 400 0 0 {name=l193 lab=servon}
 C {lab_pin.sym} 3520 370 0 1 {name=l194 lab=vdd}
 C {lab_pin.sym} 3520 430 0 1 {name=l195 lab=on}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 3480 550 0 0 {name=l197 lab=vcp}
 C {lab_pin.sym} 3520 520 0 1 {name=l198 lab=on}
 C {lab_pin.sym} 3520 580 0 1 {name=l199 lab=outn}
 C {lab_pin.sym} 3520 550 0 1 {name=l200 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 100 0 0 {name=MKn L=0.4 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 100 0 0 {name=MKn L=0.5 W=0.66 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 100 0 0 {name=l201 lab=servon}
 C {lab_pin.sym} 3920 70 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 3920 130 0 1 {name=l203 lab=kn}
@@ -331,11 +331,3 @@ C {lab_pin.sym} 3080 800 0 0 {name=l237 lab=vb0}
 C {lab_pin.sym} 3120 770 0 1 {name=l238 lab=st2n}
 C {lab_pin.sym} 3120 830 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 3120 800 0 1 {name=l240 lab=vss}
-T {excess-phase lead: each input into the other half's triode drain. Its zero cancels the servo pole, because
-both follow Iz, so gm stays within about 1 deg of zero phase at 30 MHz. Bottom plate on the drain.} 4200 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 350 0 0 {name=CLp model=cap_mim_m3_1 W=12.9 L=12.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4300 320 0 1 {name=l241 lab=inn}
-C {lab_pin.sym} 4300 380 0 1 {name=l242 lab=dip}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 350 0 0 {name=CLn model=cap_mim_m3_1 W=12.9 L=12.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4500 320 0 1 {name=l243 lab=inp}
-C {lab_pin.sym} 4500 380 0 1 {name=l244 lab=din}
