@@ -11,10 +11,10 @@ namespace eval eqgm {
     variable input_offset 8.2
 }
 
-# Nets whose wiring capacitance loads the servo loop and the triode drains.
-# Their tracks and channel wires are drawn at minimum width with free slots
-# on either side.
-set eqgm::quiet {servop servon d1p d1n dip din d0p d0n}
+# Nets whose wiring capacitance loads the servo loop, the triode drains and
+# the gate of the cancelling mirror. Their tracks and channel wires are drawn
+# at minimum width with free slots on either side.
+set eqgm::quiet {servop servon d1p d1n dip din d0p d0n cmg}
 
 # ===========================================================================
 # Drawing primitives
@@ -35,6 +35,14 @@ proc eqgm::via1 {x y} {
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+
+# The mirror gate is a shared net with a wire on either side of the centre
+# channel, next to the rows, and one link between the two below the sink row,
+# so that only that link crosses the channel. Its units have their gate
+# straps joined in metal1, and only the innermost unit of each run has a stub
+# to the gate track.
+set eqgm::halved   {cmg}
+set eqgm::strapped {cmg}
 
 proc eqgm::wire_width {net} {
     variable width
@@ -107,12 +115,12 @@ proc eqgm::label_pad {name x y} {
 
 # name type w l drain gate source
 # The schematic's 0.688 and 0.525 are given as the 5 nm grid values 0.69 and 0.53.
-proc eqgm::devices {mns_w} {
+proc eqgm::devices {} {
     return [list \
         MZD   pfet_01v8_lvt 1.25 2    zd     iz   vdd  \
         MZDC  pfet_01v8_lvt 1.25 2    iz     vcp  zd   \
-        MND   nfet_01v8     0.42 0.5  nd     cmg  vss  \
-        MNDC  nfet_01v8_lvt 1.25 0.5  cmg    vb1  nd   \
+        MND   nfet_01v8     0.42 0.4  nd     cmg  vss  \
+        MNDC  nfet_01v8_lvt 0.42 0.5  cmg    vb1  nd   \
         MT1p  nfet_01v8_lvt 0.69 1    d1p    vb1  vss  \
         MT0p  nfet_01v8_lvt 0.69 1    d0p    vb0  vss  \
         MTIp  nfet_01v8_lvt 0.69 1    dip    inp  vss  \
@@ -127,14 +135,14 @@ proc eqgm::devices {mns_w} {
         MMCIp pfet_01v8_lvt 1.25 0.5  servop vcp  mip  \
         MZp   pfet_01v8_lvt 1.25 2    zp     iz   vdd  \
         MZCp  pfet_01v8_lvt 1.25 2    d1p    vcp  zp   \
-        MSp   pfet_01v8     0.53 0.4  sp     servop vdd \
+        MSp   pfet_01v8     0.66 0.5  sp     servop vdd \
         MSCp  pfet_01v8_lvt 1.05 0.5  dip    vcp  sp   \
-        MOp   pfet_01v8     0.53 0.4  op     servop vdd \
-        MOCp  pfet_01v8_lvt 1.05 0.5  outp   vcp  op   \
-        MKp   pfet_01v8     0.53 0.4  kp     servop vdd \
-        MKCp  pfet_01v8_lvt 1.05 0.5  cmg    vcp  kp   \
-        MNSp  nfet_01v8     $mns_w 0.5 nsp   cmg  vss  \
-        MNSCp nfet_01v8_lvt 2.75 0.5  outp   vb1  nsp  \
+        MOp   pfet_01v8     0.66 0.5  op     servop vdd \
+        MOCp  pfet_01v8_lvt 0.53 0.5  outp   vcp  op   \
+        MKp   pfet_01v8     0.66 0.5  kp     servop vdd \
+        MKCp  pfet_01v8_lvt 0.53 0.5  cmg    vcp  kp   \
+        MNSp  nfet_01v8     0.42 0.4  nsp    cmg  vss  \
+        MNSCp nfet_01v8_lvt 0.42 0.5  outp   vb1  nsp  \
         MSE0p nfet_01v8     0.53 0.5  vcnp   vdd  st0p \
         MST0p nfet_01v8_lvt 0.42 16   st0p   vb0  vss  \
         MSE1p nfet_01v8     0.53 0.5  a0p    vdd  st1p \
@@ -184,45 +192,84 @@ proc eqgm::mirror_dev {name} {
 # Floorplan
 # ===========================================================================
 
+# Two-finger units of the cancelling mirror in each half, from the outer end
+# inwards, by sink count per side: p sinks (p), n sinks (n), diodes (d). The
+# right half swaps p and n, so the p and n sinks share their centroid on the
+# axis and their spread about it. The diodes lie within a third of a unit
+# pitch of the sinks' mean distance from the inner end.
+set eqgm::mirror_order {
+    36  npdnpnpndpnppdnpnpdnpn
+    28  npdnpndppndpnpndpn
+}
+
+proc eqgm::units {order names} {
+    set list {}
+    foreach c [split $order ""] {
+        lappend list [list [dict get $names $c] 2]
+    }
+    return $list
+}
+
 # Rows from the vss rail up. Each row lists the half left of the axis, from
 # the outer end inwards, and the right half is its mirror image with p and n
 # swapped. Paired devices alternate at the inner end, so the pattern runs on
 # across the axis.
-proc eqgm::floorplan {} {
-    return {
-        {n {{MST2p 7}}}
-        {n {{MST2p 7} {MNDC 8}}}
-        {n {{MST1p 8} {MST2p 2}}}
-        {n {{MST0p 1} {MST1p 8}}}
-        {n {{MST0p 5}}}
-        {n {{MST0p 5}}}
-        {n {{MST0p 5}}}
-        {n {{MT0p 16} {MNSCp 16} {MT1p 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}}
-        {n {{MC0p 16} {MSE0p 1} {MSE1p 1} {MND 8} {MC1p 16} {MSE2p 1} {MCIp 16}
-            {MNSp 4} {MNSn 4} {MNSp 4} {MNSn 4}}}
-        {p {{MOCp 32} {MKCp 16} {MMC1p 16} {MMC0p 16} {MSCp 16} {MMCIp 16}}}
-        {p {{MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
-            {MOp 8} {MOn 8}}}
-        {p {{MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
-            {MSp 4} {MSn 4}}}
-        {p {{MMIp 10} {MZCp 15}}}
-        {p {{MZCp 38}}}
-        {p {{MZp 26} {MZCp 11}}}
-        {p {{MZp 38}}}
-        {p {{MM0p 13} {MMIp 6}}}
-        {p {{MM1p 16} {MM0p 3}}}
+proc eqgm::floorplan {sinks} {
+    variable mirror_order
+    if {![dict exists $mirror_order $sinks]} {
+        error "no mirror order for $sinks sinks per side"
     }
+    set order [dict get $mirror_order $sinks]
+    set p [regexp -all p $order]
+    set n [regexp -all n $order]
+    set d [regexp -all d $order]
+    if {$p != $n || 2 * ($p + $n) != $sinks || 2 * $d != 8} {
+        error "mirror order $order does not give $sinks sinks per side and 16 diodes"
+    }
+    set mirror [units $order {p MNSp n MNSn d MND}]
+
+    # The diode cascodes close the sink row at its inner end, next to the
+    # cmg wires. The sink cascodes keep to their own half, outside the MC
+    # group in the row below, which keeps the quiet tracks of that group short.
+    set diode_cascode [lrepeat $d {MNDC 2}]
+    set sink_cascode  [lrepeat [expr {$sinks / 2}] {MNSCp 2}]
+
+    return [list \
+        {n {{MST2p 7}}} \
+        {n {{MST2p 7}}} \
+        {n {{MST1p 8} {MST2p 2}}} \
+        {n {{MST0p 1} {MST1p 8}}} \
+        {n {{MST0p 5}}} \
+        {n {{MST0p 5}}} \
+        {n {{MST0p 5}}} \
+        {n {{MT0p 16} {MT1p 16} {MTIp 4} {MTIn 4} {MTIp 4} {MTIn 4}}} \
+        [list n [concat $sink_cascode {{MC0p 16} {MSE0p 1} {MSE1p 1} {MC1p 16} {MSE2p 1}
+            {MCIp 16}}]] \
+        [list n [concat $mirror $diode_cascode]] \
+        {p {{MOCp 64} {MSCp 16} {MMCIp 16} {MKCp 16}}} \
+        {p {{MMC0p 16} {MKp 8} {MKn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8} {MOp 8} {MOn 8}
+            {MOp 8} {MOn 8}}} \
+        {p {{MMC1p 16} {MZD 8} {MZDC 8} {MSp 4} {MSn 4} {MSp 4} {MSn 4} {MSp 4} {MSn 4}
+            {MSp 4} {MSn 4}}} \
+        {p {{MMIp 10} {MZCp 15}}} \
+        {p {{MZCp 38}}} \
+        {p {{MZp 26} {MZCp 11}}} \
+        {p {{MZp 38}}} \
+        {p {{MM0p 13} {MMIp 6}}} \
+        {p {{MM1p 16} {MM0p 3}}} ]
 }
 
 # Wire order in the channels. Pads sit on their wires, so pin nets in one pad
-# row are kept at least four places apart.
+# row are kept at least four places apart. The free slots (-) in the centre
+# let the pads of vb1, vb0, iz and vcp share two rows.
 set eqgm::order_edge   {vss vdd inp d0p st0p st1p st2p outp d1p dip vcnp a0p
                         servop nsp m1p m0p mip zp sp op kp}
-set eqgm::order_centre {vb1 cmg vb0 nd vss iz vdd vcp zd}
+set eqgm::order_centre {vb1 - vb0 - vss iz vdd vcp}
 
 # Shared nets run across the axis, the others keep to their own half
 proc eqgm::track_half {net half} {
-    return [expr {[side $net] eq "c" ? "X" : $half}]
+    variable halved
+    return [expr {[side $net] eq "c" && $net ni $halved ? "X" : $half}]
 }
 
 proc eqgm::chunk_width {nf l} { return [g [expr {$nf * $l + ($nf + 1) * 0.29}]] }
@@ -233,7 +280,7 @@ proc eqgm::vt {type} { return [expr {[string match *lvt $type] ? 1 : 0}] }
 # Cell
 # ===========================================================================
 
-proc eqgm::draw {cell mns_w} {
+proc eqgm::draw {cell sinks} {
     variable dev
     variable pitch
     variable width
@@ -242,6 +289,8 @@ proc eqgm::draw {cell mns_w} {
     variable order_edge
     variable order_centre
     variable quiet
+    variable halved
+    variable strapped
     variable input_offset
     variable ports
     variable pins
@@ -249,7 +298,7 @@ proc eqgm::draw {cell mns_w} {
     set ports {vdd vss inp inn outp outn vb1 vb0 iz vcp}
     set pins {}
     array unset dev
-    foreach {name type w l d gate s} [devices $mns_w] {
+    foreach {name type w l d gate s} [devices] {
         set dev($name) [list $type $w $l $d $gate $s]
     }
 
@@ -258,7 +307,7 @@ proc eqgm::draw {cell mns_w} {
     # 16 um would cost a finger of real device in every row.
     set rows {}
     set halflen 0
-    foreach row [floorplan] {
+    foreach row [floorplan $sinks] {
         lassign $row kind list
         set first [dev [lindex $list 0 0]]
         set last  [dev [lindex $list end 0]]
@@ -413,9 +462,14 @@ proc eqgm::draw {cell mns_w} {
     foreach net $inner {
         if {[info exists split($net)]} { lappend inner [mirror_net $net] }
     }
+    foreach net [lreverse $halved] {
+        if {$net in $wired} { set inner [linsert $inner 0 $net] }
+    }
     set shared {}
     foreach net [concat $order_centre $wired] {
-        if {$net in $wired && [side $net] eq "c" && $net ni $shared
+        if {$net eq "-"} {
+            lappend shared ""
+        } elseif {$net in $wired && [side $net] eq "c" && $net ni $shared && $net ni $inner
                 && ($net in {vss vdd} || $net ni $edge)} {
             lappend shared $net
         }
@@ -454,7 +508,7 @@ proc eqgm::draw {cell mns_w} {
         incr i
         if {$net eq ""} continue
         lappend wx($net) $x
-        if {[side $net] ne "c"} {
+        if {[side $net] ne "c" || $net in $halved} {
             lappend wx([mirror_net $net]) [g [expr {2 * $axis - $x}]]
         }
     }
@@ -465,16 +519,29 @@ proc eqgm::draw {cell mns_w} {
         lassign $row kind placed
         set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
         set items {}
-        foreach c $placed {
+        set next [lrange $placed 1 end]
+        foreach c $placed after $next {
             lassign $c name type w l nf x
             set cw [chunk_width $nf $l]
+
+            # Gate strap joined to the next chunk inwards
+            set join {}
+            lassign $after inward - - - - x_in
+            if {$name ne "dummy" && $inward ni {"" dummy}
+                    && [lindex [dev $name] 4] in $strapped
+                    && [lindex [dev $name] 4] eq [lindex [dev $inward] 4]} {
+                set join [list [expr {$row_x0 + $x + $cw - 0.31}] [expr {$row_x0 + $x_in + 0.31}]]
+            }
+
             foreach mirrored {0 1} {
                 if {$mirrored} {
                     set left [g [expr {2 * $axis - ($row_x0 + $x + $cw)}]]
                     set n [expr {$name eq "dummy" ? "dummy" : [mirror_dev $name]}]
+                    set bridge [lmap v [lreverse $join] {g [expr {2 * $axis - $v}]}]
                 } else {
                     set left [g [expr {$row_x0 + $x}]]
                     set n $name
+                    set bridge [lmap v $join {g $v}]
                 }
                 if {$n eq "dummy"} {
                     set d $rail
@@ -489,20 +556,20 @@ proc eqgm::draw {cell mns_w} {
                 }
                 if {$mirrored} { set stripes [lreverse $stripes] }
                 lappend items [list $n $type $w $l $nf $left $stripes $gate \
-                    [expr {$mirrored ? "R" : "L"}]]
+                    [expr {$mirrored ? "R" : "L"}] $bridge]
             }
         }
 
         array unset pts
         foreach it $items {
-            lassign $it n type w l nf left stripes gate half
+            lassign $it n type w l nf left stripes gate half bridge
             set k 0
             foreach net $stripes {
                 lappend pts(t,$net,[track_half $net $half]) \
                     [g [expr {$left + 0.145 + $k * ($l + 0.29)}]]
                 incr k
             }
-            if {$n ne "dummy"} {
+            if {$n ne "dummy" && $bridge eq ""} {
                 set j [expr {$nf / 2}]
                 lappend pts(b,$gate,[track_half $gate $half]) \
                     [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
@@ -516,6 +583,15 @@ proc eqgm::draw {cell mns_w} {
                     set pts(t,$n,K) {}
                     set linked($n) 1
                 }
+            }
+        }
+        # Link of a halved net below the first row that has it on a gate,
+        # where its stubs of both halves join the link
+        foreach net $halved {
+            if {![info exists linked($net)] && [info exists pts(b,$net,L)]} {
+                set pts(b,$net,K) [concat $pts(b,$net,L) $pts(b,$net,R)]
+                unset pts(b,$net,L) pts(b,$net,R)
+                set linked($net) 1
             }
         }
 
@@ -539,11 +615,11 @@ proc eqgm::draw {cell mns_w} {
         array unset used
         # First fit from the device outwards, quiet nets first, then in the
         # order p, shared, n, so that a shared track lies between the two
-        # nets of a pair. Tracks on the right half take the index of their
-        # mirror image.
+        # nets of a pair. The mirror gate goes ahead of the quiet pairs. Tracks
+        # on the right half take the index of their mirror image.
         set ordered {}
         foreach first {1 0} {
-            foreach rank {p c n} {
+            foreach rank [expr {$first ? {c p n} : {p c n}}] {
                 foreach t $tracks {
                     lassign $t where net half
                     if {$half ne "R" && [side $net] eq $rank
@@ -648,7 +724,7 @@ proc eqgm::draw {cell mns_w} {
         # Devices, gate straps and stripes
         set k 0
         foreach it $items {
-            lassign $it n type w l nf left stripes gate half
+            lassign $it n type w l nf left stripes gate half bridge
             set inst [format "%s_%d_%d" [expr {$n eq "dummy" ? "D" : $n}] [llength $rowy] $k]
             incr k
             # The pfet generator's cell box is its own n-well, 0.18 wider than
@@ -679,10 +755,14 @@ proc eqgm::draw {cell mns_w} {
             if {$n eq "dummy"} {
                 rect metal1 [expr {$left + 0.03}] $sy1 [expr {$left + 0.26}] [expr {$ydev + 0.6}]
                 rect metal1 [expr {$left + 0.03}] $sy1 [expr {$left + 0.4}] $sy2
+            } elseif {$bridge ne ""} {
+                rect metal1 [lindex $bridge 0] $sy1 [lindex $bridge 1] $sy2
             } else {
                 set j [expr {$nf / 2}]
                 set xg [g [expr {$left + 0.29 + $j * ($l + 0.29) + $l / 2.0}]]
-                set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$gate,[track_half $gate $half]))}]
+                set th [track_half $gate $half]
+                if {![info exists index(b,$gate,$th)]} { set th K }
+                set yt [expr {$ygate0 + $pitch * ($nbot - 1 - $index(b,$gate,$th))}]
                 vwire metal1 $xg $yt $sy1 [wire_width $gate]
                 via1 $xg $yt
             }
@@ -817,15 +897,15 @@ proc eqgm::draw {cell mns_w} {
     puts [format "SIZE %.3f %.3f" $cell_w $cell_h]
 }
 
-proc eqgm::make {cell mns_w} {
+proc eqgm::make {cell sinks} {
     cellname rename (UNNAMED) $cell
     snap internal
-    draw $cell $mns_w
+    draw $cell $sinks
     save $cell
     gds write $cell.gds
 }
 
 if {![info exists ::eqgm_library]} {
-    eqgm::make eq_gm 1
+    eqgm::make eq_gm 36
     quit -noprompt
 }
