@@ -220,11 +220,20 @@ proc eqgm::floorplan {sinks} {
         error "no mirror order for $sinks sinks per side"
     }
     set order [dict get $mirror_order $sinks]
-    set p [regexp -all p $order]
-    set n [regexp -all n $order]
-    set d [regexp -all d $order]
-    if {$p != $n || 2 * ($p + $n) != $sinks || 2 * $d != 8} {
+    set count {p 0 n 0 d 0}
+    set moment {p 0 n 0 d 0}
+    set k 0
+    foreach c [split $order ""] {
+        dict incr count $c
+        dict incr moment $c $k
+        incr k
+    }
+    set d [dict get $count d]
+    if {2 * ([dict get $count p] + [dict get $count n]) != $sinks || 2 * $d != 8} {
         error "mirror order $order does not give $sinks sinks per side and 16 diodes"
+    }
+    if {[dict get $moment p] != [dict get $moment n]} {
+        error "mirror order $order puts the p and n sinks on different centroids"
     }
     set mirror [units $order {p MNSp n MNSn d MND}]
 
