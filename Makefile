@@ -16,7 +16,7 @@ PYTHON_DEPS := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
-LEAVES   := eq_gm eq_gms eq_gmt eq_dac eq_cmfb eq_caps eq_bias eq_buf
+LEAVES   := eq_gm eq_gms eq_gmb eq_gmt eq_dac eq_cmfb eq_caps eq_bias eq_buf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout pex figures ladders eye test pytest signoff clean

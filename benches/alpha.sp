@@ -46,7 +46,7 @@ einn inn cmx dd 0 -0.5
 * ---------------------------------------------------------------------------
 xga vdd 0 inp inn oap oan vb1 vb0 iz0 vcp eq_gm
 xgs vdd 0 inp inn osp osn vb1 vb0 iz1 vcp eq_gms
-xgb vdd 0 inp inn obp obn vb1 vb0 iz2 vcp eq_gm
+xgb vdd 0 inp inn obp obn vb1 vb0 iz2 vcp eq_gmb
 xgt vdd 0 inp inn otp otn vb1 vb0 izg4 izg3 izg2 izg1 izg0 vcp eq_gmt
 voap oap vcmo 0
 voan oan vcmo 0
@@ -63,7 +63,7 @@ save i(voap) i(voan) i(vosp) i(vosn) i(vobp) i(vobn) i(votp) i(votn)
 + v(xgb.cmg) v(xgb.servop) v(xgb.servon) v(xgt.cmg0) v(xgt.servop0) v(xgt.servon0)
 + v(xgt.cmg4) v(xgt.servop4) v(xgt.servon4)
 
-* designed residues: +1/8 in eq_gm (G_2a, G_2b), -1/8 in eq_gms, 0 in eq_gmt
+* designed residues: +1/8 in eq_gm (G_2a) and eq_gmb (G_2b), -1/8 in eq_gms, 0 in eq_gmt
 let design = vector(4)
 let design[0] = 0.125
 let design[1] = -0.125

@@ -1,23 +1,6 @@
 * cmfb.sp   Common-mode loops of n1 and n2: return ratio and step
 
-* The core is wired as in boost_eq, except that the correction outputs of its
-* CMFB loops are brought out through the injection sources.
-.include tb_env.spice
-
-xbias vdd 0 iref trim4 trim3 trim2 trim1 trim0 vb1 vb0 vcmref vcm vcp
-+ iz3 iz2 iz1 iz0 icm1 icm0 ibuf ibuf eq_bias
-xcore vdd 0 inp inn n1p n1n n2p n2n c1p c1n c2p c2n vb1 vb0 vcmref vcp
-+ iz0 iz1 iz2 izg4 izg3 izg2 izg1 izg0 icm0 icm1 eq_biquad
-xdac  vdd 0 iz3 izg4 izg3 izg2 izg1 izg0 boost3 boost2 boost1 boost0 eq_dac
-xbuf  vdd 0 n2p n2n outp outn ibuf eq_buf
-cwg4   izg4   0 20f
-cwg3   izg3   0 20f
-cwg2   izg2   0 20f
-cwg1   izg1   0 20f
-cwg0   izg0   0 20f
-cwoutp outp   0 50f
-cwoutn outn   0 50f
-cwibuf ibuf   0 20f
+.include macro_open.spice
 
 * break at each correction output, common mode on both sides
 vi1p c1p n1p dc 0 ac 0
@@ -37,7 +20,7 @@ rsrcn sn srcn 50
 vclk clk 0 {vdd}
 
 .control
-save c1p c2p n1p n1n n2p n2n i(vi1p) i(vi2p) xcore.xcm1.vcasc xcore.xcm1.gate xcore.xcm2.gate
+save c1p c2p n1p n1n n2p n2n vcmref i(vi1p) i(vi2p) xcore.xcm1.vcasc xcore.xcm1.gate xcore.xcm2.gate
 
 foreach trim 0 31
   foreach boost 0 15

@@ -28,7 +28,7 @@ xgm4  vdd 0 inp inn n1n n1p vb1 vb0 izg4 izg3 izg2 izg1 izg0 vcp {gmt_ports} {gm
 xdac  vdd 0 iz3 izg4 izg3 izg2 izg1 izg0 boost3 boost2 boost1 boost0 eq_dac
 xg2a  vdd 0 n2p n2n n1n n1p vb1 vb0 iz0 vcp {gm_ports} {gm}
 xg1a  vdd 0 n1p n1n n2p n2n vb1 vb0 iz1 vcp eq_gms
-xg2b  vdd 0 n2p n2n n2n n2p vb1 vb0 iz2 vcp eq_gm
+xg2b  vdd 0 n2p n2n n2n n2p vb1 vb0 iz2 vcp eq_gmb
 xcaps 0 n1p n1n n2p n2n inp inn eq_caps
 xcm1  vdd 0 n1p n1n n1p n1n vcmref icm0 eq_cmfb
 xcm2  vdd 0 n2p n2n n2p n2n vcmref icm1 eq_cmfb

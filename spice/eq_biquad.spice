@@ -21,7 +21,7 @@ xgm4  vdd vss inp inn n1n n1p vb1 vb0 izg4 izg3 izg2 izg1 izg0 vcp eq_gmt
 * n1-n2 common-mode loop through G_1a and G_2a has negative gain.
 xg2a  vdd vss n2p n2n n1n n1p vb1 vb0 iz2a vcp eq_gm
 xg1a  vdd vss n1p n1n n2p n2n vb1 vb0 iz1a vcp eq_gms
-xg2b  vdd vss n2p n2n n2n n2p vb1 vb0 iz2b vcp eq_gm
+xg2b  vdd vss n2p n2n n2n n2p vb1 vb0 iz2b vcp eq_gmb
 
 xcaps vss n1p n1n n2p n2n inp inn eq_caps
 

@@ -19,12 +19,12 @@ C {iopin.sym} -300 -260 0 0 {name=p7 lab=vinn}
 T {Unit cell for both arrays is 10 x 10 um, 206 fF at tt} 0 -560 0 0 0.3 0.3 {}
 
 T {C1 array, 8 x 8 with a dummy ring} 0 -480 0 0 0.3 0.3 {}
-T {22 units, 4.53 pF per side.
-Bottom plate on vss.} 0 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=22 spiceprefix=X}
+T {22 units, 4.53 pF per side: 20 with the bottom plate on vss,
+2 on the common-mode damper m1.} 0 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=20 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=n1p}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=22 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=20 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 1 {name=l3 lab=n1n}
 C {lab_pin.sym} 200 -270 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=20 spiceprefix=X}
@@ -45,3 +45,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 20 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=
 C {lab_pin.sym} 400 -10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 400 50 0 1 {name=l12 lab=vss}
 T {16 dummies} 440 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CD1 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 1 {name=l900 lab=n1p}
+C {lab_pin.sym} 600 -270 0 1 {name=l901 lab=m1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CD2 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
+C {lab_pin.sym} 800 -330 0 1 {name=l902 lab=n1n}
+C {lab_pin.sym} 800 -270 0 1 {name=l903 lab=m1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -300 0 0 {name=RD L=5.06 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -330 0 1 {name=l904 lab=m1}
+C {lab_pin.sym} 1000 -270 0 1 {name=l905 lab=vss}
+C {lab_pin.sym} 980 -300 0 0 {name=l906 lab=vss}
+T {Common-mode damper of n1. Two C1 units a side return through m1 and 6 kOhm
+to vss. For the difference m1 is a virtual ground, so C1 is unchanged; for the
+common mode n1 sees 83 uS per side above 15 MHz, which keeps its conductance
+positive with both CMFB loops open.} 560 -420 0 0 0.2 0.2 {}
