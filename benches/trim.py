@@ -29,6 +29,8 @@ rsrcn sn srcn 50
 vclk clk 0 {{vdd}}
 .param code = 0
 .param trimcode = {trimcode}
+iinjp 0 xmacro.n1p dc 0 ac 0
+iinjn 0 xmacro.n1n dc 0 ac 0 180
 """
 
 
@@ -83,9 +85,23 @@ def tester_search(folder, header, netlist):
 # ---------------------------------------------------------------------------
 
 def response_lines(folder, trimcode):
-    return ["ac dec 100 3meg 100meg",
-            "let response = (v(xmacro.n2n) - v(xmacro.n2p)) / (v(inp) - v(inn))",
+    """Two records at code 0: n2 against a difference current into n1, whose poles are the biquad's
+    (its numerator is G_1a alone), and n2 against the pins, whose -90 deg point is the tester's."""
+    return ["alter vsrcp acmag = 0",
+            "alter vsrcn acmag = 0",
+            "alter iinjp acmag = 1",
+            "alter iinjn acmag = 1",
+            "ac dec 100 3meg 100meg",
+            "let response = v(xmacro.n2n) - v(xmacro.n2p)",
             f"wrdata {folder}/response{trimcode}.txt response",
+            "destroy all",
+            "alter iinjp acmag = 0",
+            "alter iinjn acmag = 0",
+            "alter vsrcp acmag = 0.5",
+            "alter vsrcn acmag = 0.5",
+            "ac dec 100 3meg 100meg",
+            "let response = (v(xmacro.n2n) - v(xmacro.n2p)) / (v(inp) - v(inn))",
+            f"wrdata {folder}/pins{trimcode}.txt response",
             "destroy all"]
 
 
@@ -98,30 +114,32 @@ def boost_lines(code, supply):
             "destroy all"]
 
 
-def pole_fit(path):
-    """f0 and Q of the poles fitted to a response record, and the frequency where its phase is -90 deg.
+def pole_fit(folder, trimcode):
+    """f0 and Q of the poles fitted to the current-into-n1 record, and the -90 deg frequency of the pins record.
 
     A garbled record raises ValueError, so the bench stops without figures. A well-formed record that
-    the fit refuses as a biquad, or one whose phase never reaches -90 deg, is the macro's own answer
-    (a wrong power-up state, for example): f0 and Q are then given as 0, or the -90 deg frequency as
+    the fit refuses as a pair of poles, or a pins record whose phase never reaches -90 deg, is the macro's own
+    answer (a wrong power-up state, for example): f0 and Q are then given as 0, or the -90 deg frequency as
     None, and the reason is logged, so the rows fail while the bench's other figures still come out.
     """
+    path = folder / f"response{trimcode}.txt"
     frequencies, response = waveform.read_response(path)
     try:
-        found = polefit.fit(frequencies, response)
+        found = polefit.fit(frequencies, response, zeros=0)
         f0, q = found.f0, found.q
-        zeros = ", ".join(f"{zero.real / 1e6:.3f}{zero.imag / 1e6:+.3f}j" for zero in found.zeros)
-        print(f"{path.name}: poles at {f0 / 1e6:.4f} MHz with Q {q:.4f}, zeros at {zeros} MHz, "
-              f"delay {found.delay * 1e9:.3f} ns, rms error {100 * found.residual:.3f} %")
+        print(f"{path.name}: poles at {f0 / 1e6:.4f} MHz with Q {q:.4f}, delay {found.delay * 1e9:.3f} ns, "
+              f"rms error {100 * found.residual:.3f} %")
     except polefit.NotBiquadError as error:
         print(f"{path.name}: no pole fit, {error}")
         f0, q = 0.0, 0.0
+    pins = folder / f"pins{trimcode}.txt"
+    frequencies, response = waveform.read_response(pins)
     try:
         crossing = trim.f0_from_phase(frequencies, np.degrees(np.angle(response)))[0]
     except ValueError as error:
         if "never crosses" not in str(error):
             raise
-        print(f"{path.name}: the phase of n2 never reaches -90 deg between 3 and 100 MHz")
+        print(f"{pins.name}: the phase of n2 never reaches -90 deg between 3 and 100 MHz")
         crossing = None
     return f0, q, crossing
 
@@ -166,7 +184,7 @@ def main():
 
     print(f"trim_code = {code}")
     if wanted["f0"]:
-        f0, q, crossing = pole_fit(folder / f"response{code}.txt")
+        f0, q, crossing = pole_fit(folder, code)
         print(f"f0_mhz = {f0 / 1e6:.4f}")
         print(f"f0_err_pct = {100 * (f0 / F0_TARGET_HZ - 1):.4f}")
         print(f"q = {q:.4f}")
@@ -176,7 +194,7 @@ def main():
         else:
             print("no f0_gap_pct: the pole fit or the -90 deg point of n2 is missing")
     if wanted["untrimmed"]:
-        f0_mid = pole_fit(folder / f"response{MID_TRIM}.txt")[0]
+        f0_mid = pole_fit(folder, MID_TRIM)[0]
         print(f"f0_untrim_pct = {100 * (f0_mid / F0_TARGET_HZ - 1):.4f}")
     if wanted["boost"]:
         boosts = [figures[f"boost_code{boost}"] for boost in range(16)]

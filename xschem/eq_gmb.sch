@@ -28,13 +28,13 @@ C {lab_pin.sym} -20 100 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 20 70 0 1 {name=l6 lab=zd}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=iz}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.25 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l9 lab=cmg}
 C {lab_pin.sym} 20 220 0 1 {name=l10 lab=nd}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {cm mirror unit 0.42/0.15, the same W, L and cascode for diode and sinks, so the ratio is a count. Short units put the mirror pole near 1 GHz, so n2 keeps a positive common-mode conductance up to 300 MHz; G_2b's sink mismatch does not reach the output, because n1 integrates it away. Sinks 36 units per side against the 32 that cancel: alpha = +1/8} 90 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cm mirror unit 0.42/0.25, the same W, L and cascode for diode and sinks, so the ratio is a count. The short unit keeps n2's common-mode conductance positive up to 300 MHz at ff; G_2b's sink mismatch does not reach the output, because n1 integrates it away. Sinks 36 units per side against the 32 that cancel: alpha = +1/8} 90 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l13 lab=vb1}
 C {lab_pin.sym} 20 320 0 1 {name=l14 lab=cmg}
 C {lab_pin.sym} 20 380 0 1 {name=l15 lab=nd}
@@ -147,17 +147,17 @@ C {lab_pin.sym} 2080 250 0 0 {name=l93 lab=vcp}
 C {lab_pin.sym} 2120 220 0 1 {name=l94 lab=kp}
 C {lab_pin.sym} 2120 280 0 1 {name=l95 lab=cmg}
 C {lab_pin.sym} 2120 250 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.15 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.25 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 400 0 0 {name=l97 lab=cmg}
 C {lab_pin.sym} 2120 370 0 1 {name=l98 lab=nsp}
 C {lab_pin.sym} 2120 430 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 550 0 0 {name=MNSCp L=0.15 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 550 0 0 {name=MNSCp L=0.5 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 550 0 0 {name=l101 lab=vb1}
 C {lab_pin.sym} 2120 520 0 1 {name=l102 lab=outp}
 C {lab_pin.sym} 2120 580 0 1 {name=l103 lab=nsp}
 C {lab_pin.sym} 2120 550 0 1 {name=l104 lab=vss}
-T {sink cascode unit 0.42/0.15 lvt, one per sink unit, so nd and ns sit at one voltage} 2190 540 0 0 0.2 0.2 {}
+T {sink cascode unit 0.42/0.5 lvt as in eq_gm, one per sink unit, so nd and ns sit at one voltage} 2190 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MSE0p L=0.5 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 520 670 0 1 {name=l106 lab=vcnp}
@@ -291,12 +291,12 @@ C {lab_pin.sym} 3880 250 0 0 {name=l205 lab=vcp}
 C {lab_pin.sym} 3920 220 0 1 {name=l206 lab=kn}
 C {lab_pin.sym} 3920 280 0 1 {name=l207 lab=cmg}
 C {lab_pin.sym} 3920 250 0 1 {name=l208 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.15 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.25 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 400 0 0 {name=l209 lab=cmg}
 C {lab_pin.sym} 3920 370 0 1 {name=l210 lab=nsn}
 C {lab_pin.sym} 3920 430 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 3920 400 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 550 0 0 {name=MNSCn L=0.15 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 550 0 0 {name=MNSCn L=0.5 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3880 550 0 0 {name=l213 lab=vb1}
 C {lab_pin.sym} 3920 520 0 1 {name=l214 lab=outn}
 C {lab_pin.sym} 3920 580 0 1 {name=l215 lab=nsn}
