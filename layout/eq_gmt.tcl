@@ -47,8 +47,9 @@ set PADW 1.60   ;# met3 pad
 
 # Rows are listed from the bottom up and the items of a half from the outside
 # in.  The halves are packed against the slice axis, and the offset pairs MS,
-# MO, MTI and MNS are the innermost devices of their rows, so each p device
-# sits next to its n mirror image.
+# MO and MTI are the innermost devices of their rows, so each p device sits
+# next to its n mirror image.  NK holds the rows of the mirror bank, which
+# spans the middle of the array and is drawn apart from the slices.
 set rows {
     {NBAND band N {}}
     {NC rot {
@@ -64,10 +65,7 @@ set rows {
         {dev SE0 nfet_01v8 0.525 0.5  1 st0@S@G sense@G vcn@S@G grp}
         {dev SE1 nfet_01v8 0.525 0.5  1 st1@S@G sense@G a0@S@G grp}
         {dev SE2 nfet_01v8 0.525 0.5  1 st2@S@G vcn@S@G servo@S@G grp}
-    } {
-        {dev ND  nfet_01v8     0.42 0.5 1 vss cmg@G nd@G}
-        {dev NDC nfet_01v8_lvt 1.25 0.5 1 nd@G vb1 cmg@G}
-    }}
+    } {}}
     {NB n {
         {tap}
         {dev C1  nfet_01v8 4.125 0.55 1 d1@S@G vcn@S@G vcn@S@G}
@@ -80,26 +78,20 @@ set rows {
         {dev T0  nfet_01v8_lvt 0.69 1   1 vss vb0 d0@S@G}
         {dev TI  nfet_01v8_lvt 0.69 1   1 vss in@S di@S@G}
     } {}}
-    {NS n {
-        {tap}
-        {dev NSC nfet_01v8_lvt 2.75 0.5 1 out@S vb1 ns@S@G}
-        {dev NS  nfet_01v8     1    0.5 1 ns@S@G cmg@G vss}
-    } {}}
+    {NK bank n {}}
     {XBAND band X {}}
     {PE p {
         {tap}
-        {dev OC  pfet_01v8_lvt 1.05  0.5 2 o@S@G vcp out@S}
-        {dev O   pfet_01v8     0.525 0.4 4 vdd servo@S@G o@S@G}
+        {dev OC  pfet_01v8_lvt 0.525 0.5 4 o@S@G vcp out@S}
+        {dev O   pfet_01v8     0.66  0.5 4 vdd servo@S@G o@S@G}
     } {}}
     {PS p {
         {tap}
         {dev SC  pfet_01v8_lvt 1.05  0.5 1 di@S@G vcp s@S@G}
-        {dev S   pfet_01v8     0.525 0.4 2 vdd servo@S@G s@S@G}
+        {dev S   pfet_01v8     0.66  0.5 2 vdd servo@S@G s@S@G}
     } {}}
     {PF p {
         {tap}
-        {dev K   pfet_01v8     0.525 0.4  1 vdd servo@S@G k@S@G}
-        {dev KC  pfet_01v8_lvt 1.05  0.5  1 k@S@G vcp cmg@G}
         {dev QP  pfet_01v8     0.525 0.35 1 vdd sense@G servo@S@G grp}
         {dev QA  pfet_01v8     0.525 0.35 1 vdd sense@G a0@S@G grp}
     } {
@@ -269,7 +261,7 @@ array set chan {}
 set minwidth 0.0
 foreach row $rows {
     lassign $row rname type items citems
-    if {$type eq "band"} continue
+    if {$type in {band bank}} continue
     set rail [railof $type]
     set chan($rname,g) [list $rail]
     set chan($rname,s) [list $rail]
@@ -295,7 +287,7 @@ array set inP {}
 array set inN {}
 foreach row $rows {
     lassign $row rname type
-    if {$type eq "band"} continue
+    if {$type in {band bank}} continue
     foreach ch {g s} {
         foreach key $chan($rname,$ch) {
             if {[lsearch -exact $allkeys $key] < 0} { lappend allkeys $key }
@@ -314,10 +306,10 @@ foreach g [lsort [array names gcount]] { lappend groups $g }
 # above them and one of the n rows only in the band at the bottom, so the
 # middle band holds only the nets that cross from n to p, and the lines that
 # cross it (servo, d1, di among them) stay short.  The pad nets and the d0
-# and ns nets stay in the middle band, next to their rows or pad lines.  The
-# bottom band is below NC, because NE's taps must stay within 15 um of the
-# long ST devices.
-set middle {in@S out@S vb0 vb1 d0@S@G ns@S@G}
+# nets stay in the middle band, next to their rows or pad lines.  The bottom
+# band is below NC, because NE's taps must stay within 15 um of the long ST
+# devices.
+set middle {in@S out@S vb0 vb1 d0@S@G}
 set bandlist {}
 array set bandof {N {} X {} P {}}
 foreach key $allkeys {
@@ -372,6 +364,15 @@ set bandof(X) $lo
 
 set nband [llength $bandlist]
 
+# Tracks of the bank channels, bottom to top.  The shared channel of the n
+# rows takes the cascode drains low and the mirror sources high, and the
+# drain of one device and the source of the other meet on the middle tracks.
+# outp and outn lie three tracks apart with the short cmg pieces between
+# them, and empty tracks (-) keep them from the sink nodes.
+set bankmid  {nsp - outp cmg - outn - nsn nd vss}
+set bankcopy {kcmg kp kn kvdd}
+set bankgate {servop servon}
+
 # Vertical plan, bottom to top
 set y [expr {$RH + 0.6}]
 array set rowy {}
@@ -394,6 +395,37 @@ foreach row $rows {
             }
         }
         set y [expr {$b1 + 0.7}]
+        continue
+    }
+    if {$type eq "bank"} {
+        # cascodes with their gates down, the shared channel, the mirror
+        # devices with their gates up, and over them in an n-well island the
+        # copy cascodes with their gates down and the copies with their gates
+        # up.  The mirror gates keep 0.6 um from the vss track, and an empty
+        # track lies between the cmg and vcp tracks.
+        set bank(vb1) [expr {$y + 0.40}]
+        set bank(fyc) [expr {$bank(vb1) + 0.45}]
+        set t [expr {$bank(fyc) + 0.99 + 0.45}]
+        foreach key $bankmid {
+            set bank($key) $t
+            set t [expr {$t + $TP}]
+        }
+        set bank(fym) [expr {$bank(vss) + 0.60}]
+        set bank(gate) [expr {$bank(fym) + 0.99 + 0.45}]
+        set bank(vcp) [expr {$bank(gate) + 2 * $TP}]
+        set bank(fykc) [expr {$bank(vcp) + 0.45}]
+        set t [expr {$bank(fykc) + 1.16 + 0.45}]
+        foreach key $bankcopy {
+            set bank($key) $t
+            set t [expr {$t + $TP}]
+        }
+        set bank(fyk) [expr {$bank(kvdd) + 0.45}]
+        set t [expr {$bank(fyk) + 1.29 + 0.45}]
+        foreach key $bankgate {
+            set bank($key) $t
+            set t [expr {$t + $TP}]
+        }
+        set y [expr {$t - $TP + 0.40 + 0.30}]
         continue
     }
     set ng [llength $chan($rname,g)]
@@ -442,6 +474,12 @@ foreach b $bandlist {
 set span(vdd) [list [lindex $span(vdd) 0] $height]
 set span(vss) [list 0.0 [lindex $span(vss) 1]]
 set span(pad) [list [expr {$bandy0 - 0.3}] $height]
+
+# Lines that reach into the bank rows to tie its tracks
+foreach {key y} [list vss $bank(vss) out@S $bank(outp) vcp $bank(vcp) vdd $bank(kvdd)] {
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
+}
 
 proc overlaps {key other} {
     global span
@@ -493,6 +531,11 @@ foreach key $allkeys {
     if {$key in {vdd vss}} continue
     if {[sidekey $key]} { lappend hkeys $key } else { lappend ckeys $key }
 }
+
+# A centre slot kept free over the bank rows, for the cmg lines
+set span(bank) [list $bank(vb1) $bank(servon)]
+lappend ckeys bank
+
 lassign [assignslots $hkeys] nh hs
 lassign [assignslots $ckeys] nc cs
 array set hslot $hs
@@ -521,18 +564,157 @@ proc linex {key side} {
 puts "SLICE $WS x $height um, $nh half slots at $LP um, $nc centre slots, $nband band tracks"
 
 # ---------------------------------------------------------------------------
+# Mirror bank plan
+# ---------------------------------------------------------------------------
+
+# Each group's cancelling mirror sits in one cluster of columns, so its cmg
+# net stays short however far apart its slices are.  A column is a mirror
+# unit (diode MND or sink MNS) over its cascode, and every column is the same
+# pair of drawn devices.  In a cluster the diodes are in the middle, with the
+# p and n sinks alternating on both sides in mirror order, so diode, p and n
+# units share one centroid.
+set PC 1.38
+set bankorder {3 1 2 0 4}
+set columns {{tap} {dummy}}
+array set cluster {}
+foreach g $bankorder {
+    if {![info exists gcount($g)]} continue
+    set n $gcount($g)
+    set first [llength $columns]
+    set left {}
+    for {set k 0} {$k < $n} {incr k} { lappend left p n }
+    foreach sd $left { lappend columns [list sink $g $sd] }
+    for {set k 0} {$k < $n} {incr k} { lappend columns [list diode $g c] }
+    foreach sd [lreverse $left] { lappend columns [list sink $g $sd] }
+    set cluster($g) [list $first [expr {[llength $columns] - 1}]]
+}
+lappend columns {dummy} {tap}
+set ncol [llength $columns]
+
+# The one-slice groups have no servo band, so their copies sit under their
+# own slice and tie its servo lines.  The bank is placed to bring those
+# clusters under their slices.
+set anchors {}
+set sum 0.0
+foreach g $bankorder {
+    if {![info exists gcount($g)] || $gcount($g) > 1} continue
+    lassign $cluster($g) c0 c1
+    set sum [expr {$sum + $host($g) * $WS + $axis - ($c0 + $c1) / 2.0 * $PC}]
+    lappend anchors $g
+}
+if {[llength $anchors] == 0} { error "no one-slice group to place the bank by" }
+set bankx0 [expr {round($sum / [llength $anchors] * 200.0) / 200.0}]
+
+proc colx {c} {
+    global bankx0 PC
+    return [expr {$bankx0 + $c * $PC}]
+}
+
+# Copy columns, each a cascode MKC under its copy MK, so kp and kn stay
+# inside the block.  A group's block is over its cluster (or centred under
+# its slice), p and n in ABBA order, with a dummy column at each end.
+set copies {}
+set blocks {}
+foreach g $bankorder {
+    if {![info exists cluster($g)]} continue
+    lassign $cluster($g) c0 c1
+    set n $gcount($g)
+    set kinds {dummy}
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        lappend kinds [expr {($k % 4 == 0 || $k % 4 == 3) ? "p" : "n"}]
+    }
+    lappend kinds dummy
+    if {$n == 1} {
+        set xc [expr {$host($g) * $WS + $axis}]
+    } else {
+        set xc [expr {([colx $c0] + [colx $c1]) / 2.0}]
+    }
+    set j 0
+    foreach kind $kinds {
+        set x [expr {round(($xc + ($j - ([llength $kinds] - 1) / 2.0) * $PC) * 200.0) / 200.0}]
+        lappend copies [list $x $kind $g]
+        incr j
+    }
+    lappend blocks [list [lindex $copies end-[expr {[llength $kinds] - 1}] 0] [lindex $copies end 0]]
+}
+set blocks [lsort -real -index 0 $blocks]
+foreach a [lrange $blocks 0 end-1] b [lrange $blocks 1 end] {
+    if {[lindex $b 0] - [lindex $a 1] < 3 * $PC} { error "copy blocks overlap near x [lindex $b 0]" }
+}
+
+# Slice lines that tie the bank's shared tracks, each as {slice net key side
+# y x}.  Every line over the bank is taken, or the nearest one where none is.
+# The out lines go in pairs from one slice, so outp and outn get the same taps.
+set bankl [expr {[colx 0] - 0.2}]
+set bankr [expr {[colx [expr {$ncol - 1}]] + 0.2}]
+proc bankdist {x} {
+    global bankl bankr
+    return [expr {$x < $bankl ? $bankl - $x : ($x > $bankr ? $x - $bankr : 0.0)}]
+}
+array set joins {}
+for {set i 0} {$i < $nslot} {incr i} {
+    set X0 [expr {$i * $WS}]
+    set real [expr {[lindex $slotgroup $i] ne "d"}]
+    if {$real} {
+        set xop [expr {$X0 + [linex out@S p]}]
+        set xon [expr {$X0 + [linex out@S n]}]
+        lappend joins(out) [list [expr {max([bankdist $xop], [bankdist $xon])}] \
+            [list $i outp out@S p $bank(outp) $xop] [list $i outn out@S n $bank(outn) $xon]]
+        foreach {net y} [list vb1 $bank(vb1) vcp $bank(vcp)] {
+            set x [expr {$X0 + [linex $net c]}]
+            lappend joins($net) [list [bankdist $x] [list $i $net $net c $y $x]]
+        }
+    }
+    foreach side {p n} {
+        set x [expr {$X0 + [linex vss $side]}]
+        lappend joins(vss) [list [bankdist $x] [list $i vss vss $side $bank(vss) $x]]
+        set x [expr {$X0 + [linex vdd $side]}]
+        lappend joins(vdd) [list [bankdist $x] [list $i vdd vdd $side $bank(kvdd) $x]]
+    }
+}
+# The out tracks take only the two pairs nearest the middle of the bank,
+# which keeps the extra wiring on n1 low.
+set bankmidx [expr {($bankl + $bankr) / 2.0}]
+set near {}
+foreach c $joins(out) {
+    if {[lindex $c 0] == 0} { lappend near [list [expr {abs([lindex $c 1 5] - $bankmidx)}] {*}$c] }
+}
+if {[llength $near] > 2} {
+    set joins(out) {}
+    foreach c [lrange [lsort -real -index 0 $near] 0 1] { lappend joins(out) [lrange $c 1 end] }
+}
+set bankjoin {}
+foreach net [array names joins] {
+    set choice [lsort -real -index 0 $joins($net)]
+    if {[lindex $choice 0 0] > 0} { set choice [lrange $choice 0 0] }
+    foreach c $choice {
+        if {[lindex $c 0] > 0 && [lindex $c 0] != [lindex $choice 0 0]} continue
+        set bankjoin [concat $bankjoin [lrange $c 1 end]]
+    }
+}
+foreach g $anchors {
+    set i $host($g)
+    foreach sd {p n} {
+        set x [expr {$i * $WS + [linex servo@S@G $sd]}]
+        lappend bankjoin [list $i servo$sd$g servo@S@G $sd $bank(servo$sd) $x]
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Devices, li1 stubs and the terminal records of every slice
 # ---------------------------------------------------------------------------
 
 array set devdef {}
-proc place {model w l nf fx fy rot} {
+proc place {model w l nf fx fy rot {gate bottom}} {
     global devdef
-    set id "$model,$w,$l,$nf"
+    set id "$model,$w,$l,$nf,$gate"
+    set topc [expr {$gate eq "top"}]
     if {$rot != 0} {
         box values [grid $fx] [grid $fy] [grid $fx] [grid $fy]
     } elseif {[ispmos $model]} {
+        # the generator puts the corner of its well at the box
         set px [grid [expr {$fx - 0.18}]]
-        set py [grid [expr {$fy - 0.015}]]
+        set py [grid [expr {$fy - ($topc ? 0.185 : 0.015)}]]
         box values $px $py $px $py
     } else {
         box values [grid $fx] [grid $fy] [grid $fx] [grid $fy]
@@ -542,7 +724,7 @@ proc place {model w l nf fx fy rot} {
         # short devices are under the met1 minimum area.  Wiring starts on li1.
         set name "gen[array size devdef]"
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 \
-            guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+            guard 0 topc $topc botc [expr {!$topc}] viasrc 0 viadrn 0 viagate 0
         set devdef($id) [lindex [instance list celldef $name] 0]
         if {$rot != 0} {
             select cell $name
@@ -587,7 +769,7 @@ for {set i 0} {$i < $nslot} {incr i} {
     set g [lindex $slotgroup $i]
     foreach row $rows {
         lassign $row rname type items citems
-        if {$type eq "band"} continue
+        if {$type in {band bank}} continue
         set fy $rowy($rname)
         set rail [railof $type]
         # halves packed against the axis (or the centre devices)
@@ -668,6 +850,15 @@ foreach t $terms {
     lappend seg($i|$rname|$ch|$key|$net|$lside) [list $tx $ty]
     lappend line($i|$net|$key|$lside) $tracky($rname,$ch,$key)
 }
+foreach j $bankjoin {
+    lassign $j i net key lside y
+    if {![info exists line($i|$net|$key|$lside)]} { error "slice $i has no $net line for the bank" }
+    lappend line($i|$net|$key|$lside) $y
+}
+
+# Every met2 column drawn, as {x y0 y1 half-width quiet}, for the bank's own
+# lines to keep clear of
+set m2v {}
 
 array set bandx {}
 array set linexs {}
@@ -695,6 +886,8 @@ foreach n [array names line] {
     set lw [expr {$net in {vdd vss} ? $TW : 0.14}]
     rect metal2 [expr {$x - $lw / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$x + $lw / 2.0}] [expr {[lindex $ys end] + 0.2}]
+    lappend m2v [list $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.15 \
+        [expr {$key in $apart}]]
     # probe label on the lines of inner nets, none on a port's own net
     if {$net ni $ports} { label $net c metal2 }
     # via landings closer than a notch are joined
@@ -754,11 +947,241 @@ foreach pp $padplan {
     set yb $bandy([join $b ,])
     lappend bandx([join $b ,]) $x
     rect metal2 [expr {$x - $TW / 2.0}] [expr {$yb - 0.2}] [expr {$x + $TW / 2.0}] [expr {$pady + 0.25}]
+    lappend m2v [list $x [expr {$yb - 0.2}] [expr {$pady + 0.25}] 0.15 1]
     if {[lindex $b 0] in $upper} { via23 $x $yb } else { centred via1 $x $yb 0.26 0.26 }
     centred metal2 $x $pady 0.30 0.50
     centred via2 $x $pady 0.28 0.28
     centred metal3 $x $pady $PADW $PADW
     lappend pins [list $net $x $pady]
+}
+
+# ---------------------------------------------------------------------------
+# Mirror bank
+# ---------------------------------------------------------------------------
+
+# Bank tracks as "y|net": the x of every stub (bmcon) and every x that the
+# track must reach (btrack)
+array set bmcon {}
+array set btrack {}
+
+# li1 stub from a terminal at y0 to the bank track of net at yt
+proc bstub {x y0 key net} {
+    global LIW bank bmcon btrack
+    set yt $bank($key)
+    if {$yt > $y0} {
+        rect li1 [expr {$x - $LIW / 2.0}] $y0 [expr {$x + $LIW / 2.0}] [expr {$yt + 0.085}]
+    } else {
+        rect li1 [expr {$x - $LIW / 2.0}] [expr {$yt - 0.085}] [expr {$x + $LIW / 2.0}] $y0
+    }
+    lappend bmcon($yt|$net) $x
+    lappend btrack($yt|$net) $x
+}
+
+# Free met2 column near xpref within xlo to xhi over ya to yb.  The bank's
+# lines are quiet and keep one more pitch to the other quiet lines.
+proc freex {xpref xlo xhi ya yb} {
+    global m2v TP
+    for {set k 0} {$k < 4000} {incr k} {
+        set d [expr {(($k + 1) / 2) * 0.05}]
+        set x [expr {$k % 2 ? $xpref + $d : $xpref - $d}]
+        if {$x < $xlo || $x > $xhi} continue
+        set ok 1
+        foreach v $m2v {
+            lassign $v xo y0 y1 hw quiet
+            if {$y1 < $ya - 0.35 || $y0 > $yb + 0.35} continue
+            set need [expr {0.30 + $hw + ($quiet ? $TP : 0.0)}]
+            if {abs($x - $xo) < $need} { set ok 0; break }
+        }
+        if {$ok} { return [expr {round($x * 200.0) / 200.0}] }
+    }
+    error "no free met2 column near $xpref"
+}
+
+# met2 line of a bank net with via1 landings at ys and via2 landings on met3
+# bands at ys3
+proc bline {x ys net {ys3 {}}} {
+    global m2v ports
+    set all [lsort -real [concat $ys $ys3]]
+    rect metal2 [expr {$x - 0.07}] [expr {[lindex $all 0] - 0.2}] [expr {$x + 0.07}] [expr {[lindex $all end] + 0.2}]
+    if {$net ni $ports} { label $net c metal2 }
+    foreach ya [lrange $all 0 end-1] yb [lrange $all 1 end] {
+        if {$yb - $ya < 0.8} { rect metal2 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb }
+    }
+    foreach y $ys {
+        centred metal2 $x $y 0.26 0.40
+        centred via1 $x $y 0.26 0.26
+    }
+    foreach y $ys3 { via23 $x $y }
+    lappend m2v [list $x [expr {[lindex $all 0] - 0.2}] [expr {[lindex $all end] + 0.2}] 0.15 1]
+}
+
+proc btap {x y0} {
+    rect psubdiff [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] [expr {$y0 + 0.5}]
+    centred psubdiffcont $x [expr {$y0 + 0.25}] 0.17 0.17
+}
+
+set MUNIT  {nfet_01v8 0.42 0.4}
+set CUNIT  {nfet_01v8_lvt 0.42 0.5}
+set KCUNIT {pfet_01v8_lvt 0.525 0.5}
+set KUNIT  {pfet_01v8 0.66 0.5}
+
+# Columns.  The mirror device is shifted by 0.05 um, so its drain strip lies
+# straight over the cascode's source strip and one li1 stub joins them.
+for {set c 0} {$c < $ncol} {incr c} {
+    set col [lindex $columns $c]
+    set x [colx $c]
+    set xm [expr {$x - 0.05}]
+    lassign $col kind g sd
+    if {$kind eq "tap"} {
+        btap $x [expr {$bank(fyc) + 0.44}]
+        btap $x [expr {$bank(fym) + 0.09}]
+        rect li1 [expr {$x - 0.085}] [expr {$bank(fyc) + 0.08}] [expr {$x + 0.085}] [expr {$bank(fym) + 0.91}]
+        lappend bmcon($bank(vss)|vss) $x
+        lappend btrack($bank(vss)|vss) $x
+        continue
+    }
+    place {*}$CUNIT 1 [expr {$x - 0.54}] $bank(fyc) 0 bottom
+    place {*}$MUNIT 1 [expr {$xm - 0.49}] $bank(fym) 0 top
+    set ys [expr {$bank(fyc) + 0.54}]
+    set ym [expr {$bank(fym) + 0.45}]
+    if {$kind eq "dummy"} {
+        # gates tied along li1 to the tap strip at the row end
+        set xt [colx [expr {$c == 1 ? 0 : $ncol - 1}]]
+        rect li1 $xt [expr {$bank(fyc) + 0.08}] $x [expr {$bank(fyc) + 0.25}]
+        rect li1 $xt [expr {$bank(fym) + 0.74}] $xm [expr {$bank(fym) + 0.91}]
+        foreach xs [list [expr {$x - 0.395}] [expr {$x + 0.395}]] { bstub $xs $ys vss vss }
+        foreach xs [list [expr {$x - 0.395}] [expr {$x + 0.295}]] { bstub $xs $ym vss vss }
+        continue
+    }
+    if {$kind eq "diode"} {
+        set mid nd
+        set drain cmg
+        set dnet cmg$g
+    } else {
+        set mid ns$sd
+        set drain out$sd
+        set dnet [expr {$sd eq "p" ? "outp" : "outn"}]
+    }
+    bstub $x [expr {$bank(fyc) + 0.25}] vb1 vb1
+    bstub [expr {$x + 0.395}] $ys $drain $dnet
+    # cascode source and mirror drain on one strip
+    set xs [expr {$x - 0.395}]
+    rect li1 [expr {$xs - $LIW / 2.0}] $ys [expr {$xs + $LIW / 2.0}] $ym
+    lappend bmcon($bank($mid)|$mid$g) $xs
+    lappend btrack($bank($mid)|$mid$g) $xs
+    bstub [expr {$x + 0.295}] $ym vss vss
+    bstub $xm [expr {$bank(fym) + 0.80}] gate cmg$g
+}
+
+# Copy columns.  A dummy ties its gates to a strip and both strips to vdd.
+foreach cp $copies {
+    lassign $cp x kind g
+    place {*}$KCUNIT 1 [expr {$x - 0.54}] $bank(fykc) 0 bottom
+    place {*}$KUNIT 1 [expr {$x - 0.54}] $bank(fyk) 0 top
+    set yc [expr {$bank(fykc) + 0.60}]
+    set yk [expr {$bank(fyk) + 0.40}]
+    if {$kind eq "dummy"} {
+        foreach xs [list [expr {$x - 0.395}] [expr {$x + 0.395}]] {
+            rect li1 [expr {$xs - $LIW / 2.0}] $yc [expr {$xs + $LIW / 2.0}] $yk
+            lappend bmcon($bank(kvdd)|vdd) $xs
+            lappend btrack($bank(kvdd)|vdd) $xs
+        }
+        rect li1 [expr {$x - 0.48}] [expr {$bank(fykc) + 0.08}] [expr {$x + 0.25}] [expr {$bank(fykc) + 0.25}]
+        rect li1 [expr {$x - 0.48}] [expr {$bank(fykc) + 0.08}] [expr {$x - 0.31}] $yc
+        rect li1 [expr {$x - 0.48}] [expr {$bank(fyk) + 1.02}] [expr {$x + 0.25}] [expr {$bank(fyk) + 1.19}]
+        rect li1 [expr {$x - 0.48}] $yk [expr {$x - 0.31}] [expr {$bank(fyk) + 1.19}]
+        continue
+    }
+    bstub $x [expr {$bank(fykc) + 0.25}] vcp vcp
+    bstub [expr {$x + 0.395}] $yc kcmg cmg$g
+    # cascode source and copy drain on one strip
+    set xs [expr {$x - 0.395}]
+    rect li1 [expr {$xs - $LIW / 2.0}] $yc [expr {$xs + $LIW / 2.0}] $yk
+    lappend bmcon($bank(k$kind)|k$kind$g) $xs
+    lappend btrack($bank(k$kind)|k$kind$g) $xs
+    bstub [expr {$x + 0.395}] $yk kvdd vdd
+    bstub $x [expr {$bank(fyk) + 1.10}] servo$kind servo$kind$g
+}
+
+# n-well island of the copy blocks, with a tap beyond each end of a block
+set ybot [expr {$bank(fykc) - 0.115}]
+set ytop [expr {$bank(fyk) + 1.39}]
+foreach blk $blocks {
+    lassign $blk xa xb
+    foreach xt [list [expr {$xa - $PC}] [expr {$xb + $PC}]] {
+        set y0 [expr {$bank(fyk) + 0.20}]
+        rect nsubdiff [expr {$xt - 0.25}] $y0 [expr {$xt + 0.25}] [expr {$y0 + 0.5}]
+        centred nsubdiffcont $xt [expr {$y0 + 0.25}] 0.17 0.17
+        rect li1 [expr {$xt - 0.085}] [expr {$bank(kvdd) - 0.085}] [expr {$xt + 0.085}] [expr {$y0 + 0.42}]
+        lappend bmcon($bank(kvdd)|vdd) $xt
+        lappend btrack($bank(kvdd)|vdd) $xt
+    }
+}
+rect nwell [expr {[lindex $blocks 0 0] - $PC - 0.45}] $ybot [expr {[lindex $blocks end 1] + $PC + 0.45}] $ytop
+
+# Each cluster's cmg line ties the cascode drains of its diodes, the mirror
+# gates and the copy cascode drains.  The servo lines of a group with a band
+# rise to it from the copy gates.
+foreach g $bankorder {
+    if {![info exists cluster($g)]} continue
+    lassign $cluster($g) c0 c1
+    set n $gcount($g)
+    set d0 [expr {$c0 + 2 * $n}]
+    set d1 [expr {$d0 + $n - 1}]
+    set xa [expr {[colx $c0] - 4.0}]
+    set xb [expr {[colx $c1] + 4.0}]
+    set xd [expr {([colx $d0] + [colx $d1]) / 2.0}]
+    set i [expr {int(floor(($xd - [linex bank c]) / $WS + 0.5))}]
+    set xs [expr {$i * $WS + [linex bank c]}]
+    set x [freex [expr {abs($xs - $xd) < 4.0 ? $xs : $xd}] $xa $xb $bank(cmg) $bank(kcmg)]
+    bline $x [list $bank(cmg) $bank(gate) $bank(kcmg)] cmg$g
+    foreach key {cmg gate kcmg} { lappend btrack($bank($key)|cmg$g) $x }
+
+    if {$n == 1} continue
+    foreach sd {p n} {
+        set xs {}
+        foreach cp $copies {
+            lassign $cp xk kind gk
+            if {$gk eq $g && $kind eq $sd} { lappend xs $xk }
+        }
+        set xs [lsort -real $xs]
+        set yb $bandy(servo@S@G,$sd,$g)
+        set xc [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set x [freex $xc [expr {[lindex $xs 0] - 4.0}] [expr {[lindex $xs end] + 4.0}] $bank(servo$sd) $yb]
+        bline $x [list $bank(servo$sd)] servo$sd$g [list $yb]
+        lappend btrack($bank(servo$sd)|servo$sd$g) $x
+        lappend bandx(servo@S@G,$sd,$g) $x
+    }
+}
+
+# Shared tracks reach the slice lines that tie them
+foreach j $bankjoin {
+    lassign $j i net key lside y x
+    lappend btrack($y|$net) $x
+}
+
+# mcons, one where two stubs of a track overlap, and the met1 tracks
+foreach n [array names btrack] {
+    lassign [split $n |] yt net
+    set last -1e9
+    if {[info exists bmcon($n)]} {
+        foreach x [lsort -real $bmcon($n)] {
+            if {$x - $last < 0.17} continue
+            if {$x - $last < 0.36} { error "mcons of $net at y $yt too close near x $x" }
+            centred mcon $x $yt 0.17 0.17
+            set last $x
+        }
+    }
+    set xs [lsort -real $btrack($n)]
+    set x1 [expr {[lindex $xs 0] - 0.19}]
+    set x2 [expr {[lindex $xs end] + 0.19}]
+    if {$x2 - $x1 < 0.7} {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$xc - 0.35}]
+        set x2 [expr {$xc + 0.35}]
+    }
+    rect metal1 $x1 [expr {$yt - $TW / 2.0}] $x2 [expr {$yt + $TW / 2.0}]
+    if {$net ni $ports && [llength $xs] > 1} { label $net c metal1 }
 }
 
 foreach b $bandlist {
