@@ -73,8 +73,8 @@ while high - low > 1
   alterparam trimcode = $&mid
   reset
   ac lin 1 30meg 30meg
-  let phase = 180 / pi * cph((v(n2n) - v(n2p)) / (v(inp) - v(inn)))
-  let phase_mid = phase[0]
+  let ph30 = 180 / pi * cph((v(n2n) - v(n2p)) / (v(inp) - v(inn)))
+  let phase_mid = ph30
   echo "trim code $&mid: phase $&phase_mid deg at 30 MHz"
   if phase_mid <= -90
     let low = mid

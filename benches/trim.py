@@ -17,6 +17,10 @@ SEARCH_TEMP  = 27.0
 SEARCH_VDD   = 1.8
 MID_TRIM     = 16
 F0_TARGET_HZ = 30e6
+
+# Band of the poles' fit. Above 60 MHz the servos' second poles and the mirror
+# poles make the response more than two poles and a delay.
+POLE_BAND_HZ = (3e6, 60e6)
 TRIM_PINS    = ["vt4", "vt3", "vt2", "vt1", "vt0"]
 BOOST_PINS   = ["vb3", "vb2", "vb1", "vb0"]
 
@@ -125,7 +129,7 @@ def pole_fit(folder, trimcode):
     path = folder / f"response{trimcode}.txt"
     frequencies, response = waveform.read_response(path)
     try:
-        found = polefit.fit(frequencies, response, zeros=0)
+        found = polefit.fit(frequencies, response, band=POLE_BAND_HZ, zeros=0)
         f0, q = found.f0, found.q
         print(f"{path.name}: poles at {f0 / 1e6:.4f} MHz with Q {q:.4f}, delay {found.delay * 1e9:.3f} ns, "
               f"rms error {100 * found.residual:.3f} %")

@@ -194,9 +194,22 @@ def minus_90_frequency(delay, f0=30e6, q=0.707):
     return low
 
 
+def two_poles(frequencies=FREQUENCIES, f0=30e6, q=0.707, delay=0.0, gain=2.0e3):
+    s = 2j * math.pi * np.asarray(frequencies)
+    w0 = 2 * math.pi * f0
+    return gain * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2) * np.exp(-s * delay)
+
+
+def bench_records(folder, code, poles, pins):
+    write_record(folder / f"response{code}.txt", poles)
+    write_record(folder / f"pins{code}.txt", pins)
+    return folder
+
+
 @pytest.mark.parametrize("delay", [0.0, 1e-9])
 def test_bench_gives_the_pole_and_the_minus_90_point(tmp_path, delay):
-    f0, q, crossing = trim_bench.pole_fit(write_record(tmp_path / "response14.txt", biquad(delay=delay)))
+    records = bench_records(tmp_path, 14, two_poles(delay=delay), biquad(delay=delay))
+    f0, q, crossing = trim_bench.pole_fit(records, 14)
     assert f0 == pytest.approx(30e6, rel=F0_TOLERANCE)
     assert q == pytest.approx(0.707, rel=Q_TOLERANCE)
     assert crossing == pytest.approx(minus_90_frequency(delay), rel=1e-3)
@@ -205,12 +218,40 @@ def test_bench_gives_the_pole_and_the_minus_90_point(tmp_path, delay):
     assert (crossing < 0.95 * f0) == (delay > 0)
 
 
-def test_bench_fails_the_rows_of_a_response_that_is_no_biquad(tmp_path, capsys):
-    f0, q, _ = trim_bench.pole_fit(write_record(tmp_path / "response14.txt", biquad(q=0.4)))
+def test_bench_fails_the_rows_of_a_response_that_is_no_pair_of_poles(tmp_path, capsys):
+    records = bench_records(tmp_path, 14, biquad(kz=0.25), biquad())
+    f0, q, _ = trim_bench.pole_fit(records, 14)
     assert (f0, q) == (0.0, 0.0)
     assert "no pole fit" in capsys.readouterr().out
 
 
-def test_bench_stops_on_a_garbled_record():
+def test_bench_stops_on_a_garbled_record(tmp_path):
+    (tmp_path / "response14.txt").write_text((CASES / "response_to_50mhz_wrdata.txt").read_text())
+    write_record(tmp_path / "pins14.txt", biquad())
     with pytest.raises(ValueError):
-        trim_bench.pole_fit(CASES / "response_to_50mhz_wrdata.txt")
+        trim_bench.pole_fit(tmp_path, 14)
+
+
+# ---------------------------------------------------------------------------
+# Poles alone (a current into n1, read at n2)
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay", [0.0, 1.1e-9])
+@pytest.mark.parametrize("f0, q", [(30e6, 0.707), (36e6, 0.78)])
+def test_poles_alone_come_back(f0, q, delay):
+    result = polefit.fit(FREQUENCIES, two_poles(f0=f0, q=q, delay=delay), band=(3e6, 60e6), zeros=0)
+    assert result.f0 == pytest.approx(f0, rel=1e-4)
+    assert result.q == pytest.approx(q, rel=1e-4)
+    assert result.delay == pytest.approx(delay, abs=0.01e-9)
+    assert result.zeros == ()
+
+
+def test_poles_alone_refuse_a_response_with_zeros():
+    # the whole biquad at code 15 has two zeros near 7.5 MHz that no pair of poles alone can follow
+    with pytest.raises(polefit.NotBiquadError):
+        polefit.fit(FREQUENCIES, biquad(kz=0.25), band=(3e6, 60e6), zeros=0)
+
+
+def test_zero_count_other_than_0_or_2_is_refused():
+    with pytest.raises(ValueError):
+        polefit.fit(FREQUENCIES, two_poles(), zeros=1)
