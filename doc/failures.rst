@@ -296,13 +296,90 @@ crossover: with the CMFB open, n1 had right-half-plane common-mode poles near 0.
 CMFB there has to source 78 to 85 uA into n1, against 46 uA with L = 0.8 in the same copy of the
 extraction, so the short sinks take more than their W ratio at ss, -40 C and the highest
 currents. With L = 0.8 (or the earlier currents) the loop crossed at -118 deg. The startup
-bench at ff (1.98 V, 85 C) also read 9.997 us against the 10 us limit, because the power-up
-segment is 10 us long and the common mode of n1 or n2, or the supply current, was still off at
-its end; the bench now
-counts a segment that is still settling at its end as never settled. L = 0.65 um kept the ss
+bench at ff (1.98 V, 85 C) also read 9.997 us against the 10 us limit. This was first taken for a
+node still settling at the end of the 10 us power-up segment. It was not: the n2 OTA output sat at
+1.811 V with its correction sources off, and n2's common mode rested 32 mV from vcm, flat from 6
+to 24 us, so the bench's window of 20 mV around vcm read a static error as no settling. Section 28
+gives the repair. L = 0.65 um kept the ss
 loop sound (-120 deg) but in 10 us transients of the core bench at ff, started from zero, the common mode of n2 sat
 near 1.4 V for 7 to 8 us before it recovered. The drawn core keeps L = 0.5 um, and both rows stand
 in the pending list; the next step is a sink ratio that holds over the trim range at L = 0.5 um.
 The core bench, which now scales its cell currents until f0 is 30 MHz, gives no figure at ss for
 the same reason: at 1.23 times the mid-trim currents its operating point has no -90 deg point
 of n2 between 1 kHz and 100 MHz.
+
+27 Common-mode residue set by unlike devices
+--------------------------------------------
+
+The cancelling diode of each cell (0.42/0.5 um) and its sinks (1.0/0.5 um, 0.81/0.5 um in eq_gms)
+were unlike devices at unlike drain voltages, so the residue alpha followed the corner and the
+current. The alpha bench (`signoff sim signoff/boost.toml alpha`, earlier schematics) read alpha of
+eq_gm from +0.14 (tt, trim 0) to +0.54 (ss, trim 31), and of eq_gms from -0.15 (ff, trim 0) to
++0.21 (ss, trim 31), where the plan wants +1/8 and -1/8. The diode and the sinks are now one unit
+device with one cascode unit, and the ratio is a count: 36 sink units a side against the 32 that
+cancel in eq_gm, 28 in eq_gms, 2 per diode unit in every slice of eq_gmt (alpha = 0).
+
+The first unit design still drifted to +0.06 in G_2a at ss and trim 31. The copy cascodes MKC were
+0.525 um wide against 1.05 um for the leg cascodes MOC, at the same current density, and the
+narrow-width shift of the kit's model put the copies' drains 18 mV from the legs' while MK and MO
+sat at the edge of triode. MOC is now the same 0.525/0.5 unit, one per leg unit. The alpha bench
+then reads -0.013 to +0.005 against the design at every corner and both trim ends.
+
+28 The CMFB out of range, and the start-up bench that hid it
+-------------------------------------------------------------
+
+With the residues of section 27 the n1 CMFB had to source up to 85 uA at ss and trim 31 (sources
+fully on, OTA output at 0.57 V) and the n2 CMFB to sink at ff (sources off, 32 mV of static error).
+With the residues set by count, the net correction is 10 to 19 uA into n1 and about 2 uA into n2
+(cmfb bench, schematics), so both OTA outputs sit near the middle of their range. The range is now
+a row of its own (cmrange bench: each OTA output against the ends of its correction, found on a
+replica of the CMFB by a DC sweep), the start-up bench powers up at both trim ends and judges each
+segment against its own end level, and the static common-mode error from vcm is a row of its own.
+
+A first version of the range run swept a current forced into the macro's nodes with a DC sweep.
+The configuration's transient operating point then ran at every step, 435 of them in one corner,
+because Newton iteration on the whole macro fails from the previous step. A slow transient ramp
+instead moved the common mode by 5 mV at 2.5 uA through the node capacitance before the loop could
+follow. The replica of one CMFB on a node of its own sweeps by Newton iteration in seconds.
+
+29 The tester's -90 deg point is not the pole
+---------------------------------------------
+
+The trim bench now fits the poles. With two poles, two zeros and a delay fitted to the pins-to-n2
+response, the extracted core of the last release gave f0 = 37.7 MHz and Q = 0.80 at tt, code 14,
+while the same response crosses -90 deg at 29.9 MHz, the point that the tester trims to and the
+old f0 rows read. The excess phase of G_1b and G_1a lags the constant term of the numerator, so the
+-90 deg point falls below the pole (section 4).
+
+That fit was not robust. On a circuit whose cells' gm rose with frequency it settled on poles at
+58 MHz with a negative delay, while a current into n1 showed the poles at 37 MHz. The bench now fits
+two poles and a delay alone to the response of n2 to a difference current into n1, over 3 to
+60 MHz, and reads the tester's point from the pins separately (f0_gap_pct).
+
+30 Lead capacitors for the excess phase
+---------------------------------------
+
+Two attempts to cancel the servos' excess phase inside eq_gms and eq_gmt failed (doc/attempts,
+f0_gap_1 and _2). Capacitors from each input to the other half's triode drain cancelled the phase
+at 30 MHz to within 1.5 deg, but they loaded the servo's second pole and the slice servo's margin
+fell to 37 deg at ff, trim 31. With a slower servo and a resistor in series the margin came back
+to 62 deg, but gm then rose by 15 % at 30 MHz and 40 % at 60 MHz, because one zero cannot cancel
+the servo's two closed-loop poles, and the fitted poles of the core moved to 58 MHz. Both were
+taken out.
+
+31 Negative common-mode conductance above f0
+--------------------------------------------
+
+With both CMFB loops open (cmadmit bench), n1 had a common-mode conductance of -7 to -26 uS between
+60 and 170 MHz at tt, and n2 of -124 uS near 270 MHz at ff and trim 31, where the nodes' own
+capacitance still dominates but the criterion of a positive real part fails. On n1 it came through
+the n2 loop: the cells' common-mode transconductance rotates with their servo and mirror lag, and
+the loop term turns negative. On n2 it was G_2b's own residue, whose mirror lost the cancellation
+at 270 MHz. Halving the residues to +-1/16 left n1 at -3 to -20 uS.
+
+n1 now has a common-mode damper: two of the 22 C1 units a side return to vss through 6 kohm, which
+the difference sees as a virtual ground. G_2b became its own cell, eq_gmb, with mirror units of
+0.42/0.25 um; its sink mismatch does not reach the output, because n1 integrates it away. A first
+try with units and cascodes of 0.15 um lost the ratio at ss and trim 31 (alpha 0.087 against
+0.125), because the short cascodes passed the drain difference to the mirror. The cmadmit bench on
+the schematics then reads at least 18 uS on both nodes at every corner.
