@@ -9,6 +9,8 @@ namespace eval eqgm {
     variable gap          0.5
     variable gapvt        1.0
     variable input_offset 8.2
+    variable split_below  0.26
+    variable split_gap    0.3
 }
 
 # Nets whose wiring capacitance loads the servo loop, the triode drains and
@@ -115,40 +117,41 @@ proc eqgm::label_pad {name x y} {
 
 # name type w l drain gate source
 # The schematic's 0.688 and 0.525 are given as the 5 nm grid values 0.69 and 0.53.
-proc eqgm::devices {} {
+# The cancelling mirror and its cascodes take their lengths from the cell.
+proc eqgm::devices {mirror cascode} {
     return [list \
-        MZD   pfet_01v8_lvt 1.25 2    zd     iz   vdd  \
-        MZDC  pfet_01v8_lvt 1.25 2    iz     vcp  zd   \
-        MND   nfet_01v8     0.42 0.4  nd     cmg  vss  \
-        MNDC  nfet_01v8_lvt 0.42 0.5  cmg    vb1  nd   \
-        MT1p  nfet_01v8_lvt 0.69 1    d1p    vb1  vss  \
-        MT0p  nfet_01v8_lvt 0.69 1    d0p    vb0  vss  \
-        MTIp  nfet_01v8_lvt 0.69 1    dip    inp  vss  \
-        MC1p  nfet_01v8     4.125 0.55 vcnp  vcnp d1p  \
-        MC0p  nfet_01v8     4.125 0.55 a0p   vcnp d0p  \
-        MCIp  nfet_01v8     4.125 0.55 servop vcnp dip \
-        MM1p  pfet_01v8_lvt 2.5  4    m1p    a0p  vdd  \
-        MM0p  pfet_01v8_lvt 2.5  4    m0p    a0p  vdd  \
-        MMIp  pfet_01v8_lvt 2.5  4    mip    a0p  vdd  \
-        MMC1p pfet_01v8_lvt 1.25 0.5  vcnp   vcp  m1p  \
-        MMC0p pfet_01v8_lvt 1.25 0.5  a0p    vcp  m0p  \
-        MMCIp pfet_01v8_lvt 1.25 0.5  servop vcp  mip  \
-        MZp   pfet_01v8_lvt 1.25 2    zp     iz   vdd  \
-        MZCp  pfet_01v8_lvt 1.25 2    d1p    vcp  zp   \
-        MSp   pfet_01v8     0.66 0.5  sp     servop vdd \
-        MSCp  pfet_01v8_lvt 1.05 0.5  dip    vcp  sp   \
-        MOp   pfet_01v8     0.66 0.5  op     servop vdd \
-        MOCp  pfet_01v8_lvt 0.53 0.5  outp   vcp  op   \
-        MKp   pfet_01v8     0.66 0.5  kp     servop vdd \
-        MKCp  pfet_01v8_lvt 0.53 0.5  cmg    vcp  kp   \
-        MNSp  nfet_01v8     0.42 0.4  nsp    cmg  vss  \
-        MNSCp nfet_01v8_lvt 0.42 0.5  outp   vb1  nsp  \
-        MSE0p nfet_01v8     0.53 0.5  vcnp   vdd  st0p \
-        MST0p nfet_01v8_lvt 0.42 16   st0p   vb0  vss  \
-        MSE1p nfet_01v8     0.53 0.5  a0p    vdd  st1p \
-        MST1p nfet_01v8_lvt 0.42 8    st1p   vb0  vss  \
-        MSE2p nfet_01v8     0.53 0.5  servop vcnp st2p \
-        MST2p nfet_01v8_lvt 0.42 8    st2p   vb0  vss  ]
+        MZD   pfet_01v8_lvt 1.25  2        zd     iz     vdd  \
+        MZDC  pfet_01v8_lvt 1.25  2        iz     vcp    zd   \
+        MND   nfet_01v8     0.42  $mirror  nd     cmg    vss  \
+        MNDC  nfet_01v8_lvt 0.42  $cascode cmg    vb1    nd   \
+        MT1p  nfet_01v8_lvt 0.69  1        d1p    vb1    vss  \
+        MT0p  nfet_01v8_lvt 0.69  1        d0p    vb0    vss  \
+        MTIp  nfet_01v8_lvt 0.69  1        dip    inp    vss  \
+        MC1p  nfet_01v8     4.125 0.55     vcnp   vcnp   d1p  \
+        MC0p  nfet_01v8     4.125 0.55     a0p    vcnp   d0p  \
+        MCIp  nfet_01v8     4.125 0.55     servop vcnp   dip  \
+        MM1p  pfet_01v8_lvt 2.5   4        m1p    a0p    vdd  \
+        MM0p  pfet_01v8_lvt 2.5   4        m0p    a0p    vdd  \
+        MMIp  pfet_01v8_lvt 2.5   4        mip    a0p    vdd  \
+        MMC1p pfet_01v8_lvt 1.25  0.5      vcnp   vcp    m1p  \
+        MMC0p pfet_01v8_lvt 1.25  0.5      a0p    vcp    m0p  \
+        MMCIp pfet_01v8_lvt 1.25  0.5      servop vcp    mip  \
+        MZp   pfet_01v8_lvt 1.25  2        zp     iz     vdd  \
+        MZCp  pfet_01v8_lvt 1.25  2        d1p    vcp    zp   \
+        MSp   pfet_01v8     0.66  0.5      sp     servop vdd  \
+        MSCp  pfet_01v8_lvt 1.05  0.5      dip    vcp    sp   \
+        MOp   pfet_01v8     0.66  0.5      op     servop vdd  \
+        MOCp  pfet_01v8_lvt 0.53  0.5      outp   vcp    op   \
+        MKp   pfet_01v8     0.66  0.5      kp     servop vdd  \
+        MKCp  pfet_01v8_lvt 0.53  0.5      cmg    vcp    kp   \
+        MNSp  nfet_01v8     0.42  $mirror  nsp    cmg    vss  \
+        MNSCp nfet_01v8_lvt 0.42  $cascode outp   vb1    nsp  \
+        MSE0p nfet_01v8     0.53  0.5      vcnp   vdd    st0p \
+        MST0p nfet_01v8_lvt 0.42  16       st0p   vb0    vss  \
+        MSE1p nfet_01v8     0.53  0.5      a0p    vdd    st1p \
+        MST1p nfet_01v8_lvt 0.42  8        st1p   vb0    vss  \
+        MSE2p nfet_01v8     0.53  0.5      servop vcnp   st2p \
+        MST2p nfet_01v8_lvt 0.42  8        st2p   vb0    vss  ]
 }
 
 set eqgm::pnets {d1p d0p dip vcnp a0p servop outp nsp st0p st1p st2p
@@ -289,12 +292,14 @@ proc eqgm::vt {type} { return [expr {[string match *lvt $type] ? 1 : 0}] }
 # Cell
 # ===========================================================================
 
-proc eqgm::draw {cell sinks} {
+proc eqgm::draw {cell sinks mirror cascode} {
     variable dev
     variable pitch
     variable width
     variable gap
     variable gapvt
+    variable split_below
+    variable split_gap
     variable order_edge
     variable order_centre
     variable quiet
@@ -307,7 +312,7 @@ proc eqgm::draw {cell sinks} {
     set ports {vdd vss inp inn outp outn vb1 vb0 iz vcp}
     set pins {}
     array unset dev
-    foreach {name type w l d gate s} [devices] {
+    foreach {name type w l d gate s} [devices $mirror $cascode] {
         set dev($name) [list $type $w $l $d $gate $s]
     }
 
@@ -321,27 +326,46 @@ proc eqgm::draw {cell sinks} {
         set first [dev [lindex $list 0 0]]
         set last  [dev [lindex $list end 0]]
         set chunks {}
+        set folds {}
         lassign $first type w l
         if {$l > 4} { set l 1 }
         lappend chunks [list dummy $type $w $l 1]
+        lappend folds {0 0}
+        # Under 0.26 um the kit puts every other gate contact at the top,
+        # where the stripes would short it, so a short unit is drawn as
+        # chunks of one finger, set closer than separate units. Every other
+        # chunk is turned, so that like stripes face each other across the
+        # gaps and the stripe pairs are those of a folded unit.
         foreach item $list {
             lassign $item name nf
             lassign [dev $name] type w l
-            lappend chunks [list $name $type $w $l $nf]
+            if {$nf > 1 && $l < $split_below} {
+                for {set k 0} {$k < $nf} {incr k} {
+                    lappend chunks [list $name $type $w $l 1]
+                    lappend folds [list [expr {$k > 0}] [expr {$k % 2}]]
+                }
+            } else {
+                lappend chunks [list $name $type $w $l $nf]
+                lappend folds {0 0}
+            }
         }
         lassign $last type w l
         if {$l > 4} { set l 1 }
         lappend chunks [list dummy $type $w $l 1]
+        lappend folds {0 0}
 
         set x 0.0
         set placed {}
         set prev ""
-        foreach c $chunks {
+        foreach c $chunks fold $folds {
             lassign $c name type w l nf
-            if {$prev ne ""} {
+            lassign $fold near turned
+            if {$near} {
+                set x [expr {$x + $split_gap}]
+            } elseif {$prev ne ""} {
                 set x [expr {$x + ([vt $prev] == [vt $type] ? $gap : $gapvt)}]
             }
-            lappend placed [list $name $type $w $l $nf [g $x]]
+            lappend placed [list $name $type $w $l $nf [g $x] $turned]
             set x [expr {$x + [chunk_width $nf $l]}]
             set prev $type
         }
@@ -530,7 +554,7 @@ proc eqgm::draw {cell sinks} {
         set items {}
         set next [lrange $placed 1 end]
         foreach c $placed after $next {
-            lassign $c name type w l nf x
+            lassign $c name type w l nf x turned
             set cw [chunk_width $nf $l]
 
             # Gate strap joined to the next chunk inwards
@@ -563,6 +587,7 @@ proc eqgm::draw {cell sinks} {
                 for {set k 0} {$k <= $nf} {incr k} {
                     lappend stripes [expr {$k % 2 ? $d : $s}]
                 }
+                if {$turned} { set stripes [lreverse $stripes] }
                 if {$mirrored} { set stripes [lreverse $stripes] }
                 lappend items [list $n $type $w $l $nf $left $stripes $gate \
                     [expr {$mirrored ? "R" : "L"}] $bridge]
@@ -906,10 +931,11 @@ proc eqgm::draw {cell sinks} {
     puts [format "SIZE %.3f %.3f" $cell_w $cell_h]
 }
 
-proc eqgm::make {cell sinks} {
+# Mirror and cascode lengths default to those of eq_gm
+proc eqgm::make {cell sinks {mirror 0.4} {cascode 0.5}} {
     cellname rename (UNNAMED) $cell
     snap internal
-    draw $cell $sinks
+    draw $cell $sinks $mirror $cascode
     save $cell
     gds write $cell.gds
 }
