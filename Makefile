@@ -46,8 +46,8 @@ DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/eq_*.tcl))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# eq_gms is drawn by eq_gm's procedures
-build/layout/eq_gms.gds: layout/eq_gm.tcl
+# eq_gms and eq_gmb are drawn by eq_gm's procedures
+build/layout/eq_gms.gds build/layout/eq_gmb.gds: layout/eq_gm.tcl
 
 # A Tcl error stops the script before its last step, which writes the GDS
 build/layout/%.gds: layout/%.tcl
@@ -58,7 +58,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
 # The core reads its leaves' GDS
-build/layout/eq_biquad.gds: $(patsubst %,build/layout/%.gds,eq_gmt eq_gm eq_gms eq_caps eq_cmfb)
+build/layout/eq_biquad.gds: $(patsubst %,build/layout/%.gds,eq_gmt eq_gm eq_gms eq_gmb eq_caps eq_cmfb)
 
 # Magic's extraction of the drawn core with parallel fingers merged, the hierarchy's
 # slashes as underscores (the way benches name inner nets), and each merged count

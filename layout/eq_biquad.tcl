@@ -8,7 +8,7 @@ file delete -force eq_biquad.mag
 drc off
 snap internal
 gds noduplicates true
-set leaves {eq_gmt eq_gm eq_gms eq_caps eq_cmfb}
+set leaves {eq_gmt eq_gm eq_gms eq_gmb eq_caps eq_cmfb}
 foreach leaf $leaves {
     gds read $leaf.gds
 }
@@ -149,7 +149,7 @@ set rows {
     xg2a  eq_gm
     xg1a  eq_gms
     xcm1  eq_cmfb
-    xg2b  eq_gm
+    xg2b  eq_gmb
     xcm2  eq_cmfb
 }
 # Channel 0 gets 10 um more and the channel above the array 22.5 um for the

@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# eq_gmb.tcl   Damping transconductor eq_gmb, eq_gm with a short mirror
+# ---------------------------------------------------------------------------
+
+set eqgm_library 1
+source [file join [file dirname [info script]] eq_gm.tcl]
+
+eqgm::make eq_gmb 36 0.15 0.15
+quit -noprompt
