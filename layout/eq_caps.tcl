@@ -62,13 +62,20 @@ set strip_right 5.91
 # Inner 8 by 8: C2 fills the two centre columns and four cells beside them.
 # Parity of x + y splits every capacitor into its p and n halves, so each
 # half is point-symmetric about the centre and mirrors the other half.
+# The damper units of C1 (bottom plate on m1) are two such point-symmetric
+# pairs in the middle rows, so the units of one column face each other
+# across the middle channel.
+set damper {{1 3} {6 4} {6 3} {1 4}}
+
 proc inner_net {x y} {
+    global damper
     set c2 [expr {$x == 3 || $x == 4 || (($x == 2 || $x == 5) && ($y == 3 || $y == 4))}]
     set p  [expr {($x + $y) % 2 == 0}]
     if {$c2} {
         return [list [expr {$p ? "n2p" : "n2n"}] [expr {$p ? "vinp" : "vinn"}]]
     }
-    return [list [expr {$p ? "n1p" : "n1n"}] vss]
+    set bottom [expr {[list $x $y] in $damper ? "m1" : "vss"}]
+    return [list [expr {$p ? "n1p" : "n1n"}] $bottom]
 }
 
 proc swap_half {net} {
@@ -299,6 +306,7 @@ for {set i 0} {$i <= 9} {incr i} {
     set jx1 [expr {min($ja, $jb)}]
     set jx2 [expr {max($ja, $jb)}]
     for {set j 0} {$j <= 9} {incr j} {
+        if {$bottom($i,$j) eq "m1"} continue
         if {$j == 0 || ($j >= 5 && $j <= 8)} {
             set c $j
             set up 1
@@ -316,6 +324,63 @@ for {set i 0} {$i <= 9} {incr i} {
         via3 [expr {$jx1 + 0.1}] [expr {$y1 + 0.3}] [expr {$jx2 - 0.1}] [expr {$y2 - 0.3}]
     }
 }
+
+# ---------------------------------------------------------------------------
+# Common-mode damper
+# ---------------------------------------------------------------------------
+
+# m1 stays off met3, where the buses have no free slot, and runs on met2
+# along the middle channel: a met3 bridge joins the bottom plates of each
+# column's damper pair at their contact side, with a via2 in the gap.
+set y_m1 [expr {($ys(4) + $ys(5)) / 2.0}]
+set m1_x {}
+for {set i 1} {$i <= 8} {incr i} {
+    if {$bottom($i,4) ne "m1"} continue
+    set s [side $i]
+    set xa [expr {$xs($i) + $s * 4.0}]
+    set xb [expr {$xs($i) + $s * $half_w}]
+    rect metal3 [expr {min($xa, $xb)}] [expr {$ys(4) + 5.0}] [expr {max($xa, $xb)}] [expr {$ys(5) - 5.0}]
+    set xv [expr {$xs($i) + $s * 5.0}]
+    rect metal2 [expr {$xv - 0.22}] [expr {$y_m1 - 0.22}] [expr {$xv + 0.22}] [expr {$y_m1 + 0.22}]
+    rect via2   [expr {$xv - 0.14}] [expr {$y_m1 - 0.14}] [expr {$xv + 0.14}] [expr {$y_m1 + 0.14}]
+    lappend m1_x $xv
+}
+
+# RD beside the array, under the left vss trunk, its m1 head level with the
+# met2 line and its vss head stepped up to the trunk. The kit's cell puts
+# its head contacts 1.0 um and its guard bars 2.645 um past half the length.
+set rd_length 5.06
+set rd_head   [expr {$rd_length / 2.0 + 1.0}]
+set rd_ring   [expr {$rd_length / 2.0 + 2.645}]
+set x_rd      3.25
+set y_rd      [expr {$y_m1 - $rd_head}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rd w 0.35 l $rd_length nx 1 m 1 guard 1
+set resistor [lsearch -inline -not -exact [cellname list children eq_caps] $unit]
+select cell rd
+delete
+select clear
+box [um $x_rd] [um $y_rd] [um $x_rd] [um $y_rd]
+getcell $resistor child 0 0 parent [um $x_rd] [um $y_rd]
+
+set x_end [tcl::mathfunc::max {*}$m1_x]
+rect metal1 [expr {$x_rd - 0.2}] [expr {$y_m1 - 0.2}] [expr {$x_rd + 0.2}] [expr {$y_m1 + 0.2}]
+rect via1   [expr {$x_rd - 0.13}] [expr {$y_m1 - 0.13}] [expr {$x_rd + 0.13}] [expr {$y_m1 + 0.13}]
+rect metal2 [expr {$x_rd - 0.2}] [expr {$y_m1 - 0.2}] [expr {$x_rd + 0.2}] [expr {$y_m1 + 0.2}]
+rect metal2 $x_rd [expr {$y_m1 - 0.15}] $x_end [expr {$y_m1 + 0.15}]
+
+set y_vss [expr {$y_rd - $rd_head}]
+rect metal1 [expr {$x_rd - 0.2}] [expr {$y_vss - 0.2}] [expr {$x_rd + 0.2}] [expr {$y_vss + 0.2}]
+rect via1   [expr {$x_rd - 0.13}] [expr {$y_vss - 0.13}] [expr {$x_rd + 0.13}] [expr {$y_vss + 0.13}]
+rect metal2 [expr {$x_rd - 0.22}] [expr {$y_vss - 0.2}] [expr {$x_rd + 0.22}] [expr {$y_vss + 1.02}]
+rect via2   [expr {$x_rd - 0.14}] [expr {$y_vss + 0.66}] [expr {$x_rd + 0.14}] [expr {$y_vss + 0.94}]
+rect metal3 [expr {$x_rd - 0.25}] [expr {$y_vss + 0.58}] [expr {$x_rd + 0.25}] [expr {$y_vss + 1.9}]
+rect via3   [expr {$x_rd - 0.16}] [expr {$y_vss + 1.49}] [expr {$x_rd + 0.16}] [expr {$y_vss + 1.81}]
+
+# Guard ring tied to the vss head through its bottom bar
+set y_ring [expr {$y_rd - $rd_ring}]
+rect metal1 [expr {$x_rd - 0.125}] [expr {$y_ring - 0.15}] [expr {$x_rd + 0.125}] [expr {$y_vss - 1.0}]
+rect mcon   [expr {$x_rd - 0.085}] [expr {$y_ring - 0.085}] [expr {$x_rd + 0.085}] [expr {$y_ring + 0.085}]
 
 # ---------------------------------------------------------------------------
 # Ports
