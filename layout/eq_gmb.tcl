@@ -5,5 +5,5 @@
 set eqgm_library 1
 source [file join [file dirname [info script]] eq_gm.tcl]
 
-eqgm::make eq_gmb 36 0.15 0.15
+eqgm::make eq_gmb 36 0.25 0.5
 quit -noprompt
