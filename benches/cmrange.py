@@ -12,9 +12,11 @@ from benches import simrun
 
 TRIM_ENDS = [0, 31]
 
-# Largest move of the sensed common mode, from its level with nothing forced, at which the
-# correction still counts as inside its range
-HOLD_V = 5e-3
+# An end of the correction's range is where the loop stops holding the node: the node's common mode
+# moves more than SLOPE_FACTOR times faster with the forced current than at zero, or has moved by
+# more than HOLD_V in all (the static error that the start-up rows allow).
+SLOPE_FACTOR = 10.0
+HOLD_V       = 20e-3
 
 # The macro at both trim ends, code 0: the OTA output of each loop
 MACRO = """
@@ -58,7 +60,7 @@ cnode nodep 0 5p
 iforce 0 nodep dc 0
 .control
 optran 1 1 1 1u 10u 0
-dc iforce -240u 120u 1u
+dc iforce -400u 150u 1u
 let cm = v(nodep)
 let gate = v(xcmfb.gate)
 wrdata {record} cm gate
@@ -80,18 +82,28 @@ def read_sweep(path):
     return rows
 
 
-def range_ends(rows, hold=HOLD_V):
+def range_ends(rows, hold=HOLD_V, factor=SLOPE_FACTOR):
     """OTA output at the two ends of the correction's range: the last points, going out from zero forced
-    current each way, at which the node's common mode is still within hold of its level at zero."""
+    current each way, before the node's common mode moves factor times faster than at zero, or leaves
+    its level at zero by more than hold. Where the correction holds to the end of the sweep, the sweep's
+    last point stands for that end, which can only make the room smaller than it is."""
     zero = min(range(len(rows)), key=lambda index: abs(rows[index][0]))
+    if not 0 < zero < len(rows) - 1:
+        raise ValueError("the sweep does not run both ways from zero")
     level = rows[zero][1]
+    slope = abs(rows[zero + 1][1] - rows[zero - 1][1]) / 2
     ends = []
     for direction in (-1, 1):
         index = zero
-        while 0 <= index + direction < len(rows) and abs(rows[index + direction][1] - level) <= hold:
-            index += direction
-        if index + direction in (-1, len(rows)):
-            raise ValueError("the common mode held over the whole sweep, so an end of the range lies beyond it")
+        while True:
+            after = index + direction
+            if not 0 <= after < len(rows):
+                print(f"the correction held to {rows[index][0] * 1e6:.0f} uA, the end of the sweep")
+                break
+            step = abs(rows[after][1] - rows[index][1])
+            if step > factor * slope or abs(rows[after][1] - level) > hold:
+                break
+            index = after
         ends.append(rows[index][2])
     return min(ends), max(ends)
 
