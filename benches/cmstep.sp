@@ -18,8 +18,9 @@ save v(xmacro.n1p) v(xmacro.n1n) v(xmacro.n2p) v(xmacro.n2n) v(xmacro.vcmref)
 + v(xmacro.xcore.xcm1.gate) v(xmacro.xcore.xcm2.gate)
 
 * Each node must come back within 10 mV of its level over the last 0.5 us of
-* the step's segment (5 us long); step_settle_us is the longest time that
-* took, and a node still outside at the segment's end counts as 5 us.
+* the step's segment (5 us long), and that level must lie within 20 mV of
+* vcm. step_settle_us is the longest time that took; a node still outside its
+* window at the segment's end, or resting away from vcm (a latch), counts as 5 us.
 let step_settle = 0
 foreach trimming 0 31
   alterparam trimcode = $trimming
@@ -41,9 +42,17 @@ foreach trimming 0 31
     if late > tm - t0
       let late = 5u
     end
+    if abs(end1) > 0.02
+      let late = 5u
+    end
+    if abs(end2) > 0.02
+      let late = 5u
+    end
     let peak1 = vecmax(inside * abs(cm1 - end1)) * 1000
     let peak2 = vecmax(inside * abs(cm2 - end2)) * 1000
-    echo "trim $trimming, step at $start us: n1 and n2 common mode up to $&peak1 and $&peak2 mV from their ends, OTA outputs down to $&gate1_low V and $&gate2_low V, settled after $&late s"
+    let end1_mv = end1 * 1000
+    let end2_mv = end2 * 1000
+    echo "trim $trimming, step at $start us: n1 and n2 common mode up to $&peak1 and $&peak2 mV from their ends, ending $&end1_mv and $&end2_mv mV from vcm, OTA outputs down to $&gate1_low V and $&gate2_low V, settled after $&late s"
     if late > step_settle
       let step_settle = late
     end

@@ -236,7 +236,7 @@ A run named "not yet run" does not exist yet.
        dropped, because it made the zeros unequal and moved the tester's -90 deg point.
      - trim bench (q_factor row), met on the schematics at every corner (0.70 to 0.77); on the
        extracted core 0.739 (ss) to 0.811 (ff) in the sign-off run that the README names, so the
-       stretch row is missed at ff (section 7, D2)
+       stretch row is missed at ff (section 7, K2)
    * - C5
      - Benches ran at mid trim at ss and ff, where no trimmed part runs.
      - moderate
@@ -287,7 +287,7 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - K1
      - Magic writes a device for every finger, about 5,000 for the core against 560 schematic
        instances, and a bench ran several times slower (failure note 21). Coupling capacitors of
        under 0.5 fF made the matrix dense and tripled the time of every transient.
@@ -295,7 +295,7 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - The core is simulated on an extraction of its own (make pex): Magic's, with parallel
        fingers merged into one instance and capacitors under 0.5 fF left out.
      - core configuration (lvs and pex of the core, against the same schematic), CI time in README
-   * - D2
+   * - K2
      - On the extracted core, f0 at mid trim fell from 31.5 MHz to 19.2 MHz and Q rose from 0.73
        to 0.97 (core bench at tt), so the tester trim runs out of range. The wiring of the
        servo and triode-drain nets of eq_gmt and eq_gm added up to twice the gate capacitance that
@@ -309,18 +309,18 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - core bench, now trimmed to 30 MHz at every corner; trim bench on the extracted core (rows
        f0_trim, f0_pvt, q_factor) in the sign-off run that the README names; attempts
        f0_extracted_1 to _3 in doc/attempts; failure notes 22 to 24
-   * - D3
+   * - K3
      - The CMFB loops close inside the drawn core, where no bench can break them.
      - moderate
      - The correction outputs of both CMFB loops are pins of the core (c1p, c1n, c2p, c2n), joined
        to n1 and n2 at the macro level.
      - cmfb bench on the extracted core
-   * - D4
+   * - K4
      - A slip in the core's wiring that LVS would not see needs a planted case.
      - moderate
      - Planted fault: G_2b's outputs drawn uncrossed (tests/faults/g2b_uncrossed.patch).
      - faults check of the core configuration (lvs)
-   * - D5
+   * - K5
      - With the junctions of the extraction right, C1 and C2 0.81 times smaller made the core
        oscillate at 34 MHz in common mode, and at full size n2 showed a common-mode impedance peak
        at 24 MHz. The cancelling mirror of each cell (diode MND, sinks MNS) lagged near f0 with

@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 220 0 1 {name=l10 lab=nd}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
 T {cm mirror unit 0.42/0.25, the same W, L and cascode for diode and sinks, so the ratio is a count. The short unit keeps n2's common-mode conductance positive up to 300 MHz at ff; G_2b's sink mismatch does not reach the output, because n1 integrates it away. Sinks 36 units per side against the 32 that cancel: alpha = +1/8} 90 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=1.26 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l13 lab=vb1}
 C {lab_pin.sym} 20 320 0 1 {name=l14 lab=cmg}
 C {lab_pin.sym} 20 380 0 1 {name=l15 lab=nd}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 2080 400 0 0 {name=l97 lab=cmg}
 C {lab_pin.sym} 2120 370 0 1 {name=l98 lab=nsp}
 C {lab_pin.sym} 2120 430 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 550 0 0 {name=MNSCp L=0.5 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 550 0 0 {name=MNSCp L=0.5 W=1.26 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 550 0 0 {name=l101 lab=vb1}
 C {lab_pin.sym} 2120 520 0 1 {name=l102 lab=outp}
 C {lab_pin.sym} 2120 580 0 1 {name=l103 lab=nsp}
 C {lab_pin.sym} 2120 550 0 1 {name=l104 lab=vss}
-T {sink cascode unit 0.42/0.5 lvt as in eq_gm, one per sink unit, so nd and ns sit at one voltage} 2190 540 0 0 0.2 0.2 {}
+T {sink cascode unit 1.26/0.5 lvt, one per sink unit, so nd and ns sit at one voltage. Three times the mirror unit's width keeps nd up when a large input common mode drives the servo currents high, so the diode and the copy cascodes stay saturated and the cell cannot turn to sourcing (300 mV step at ff)} 2190 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MSE0p L=0.5 W=0.525 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 520 670 0 1 {name=l106 lab=vcnp}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 3880 400 0 0 {name=l209 lab=cmg}
 C {lab_pin.sym} 3920 370 0 1 {name=l210 lab=nsn}
 C {lab_pin.sym} 3920 430 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 3920 400 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 550 0 0 {name=MNSCn L=0.5 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 550 0 0 {name=MNSCn L=0.5 W=1.26 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3880 550 0 0 {name=l213 lab=vb1}
 C {lab_pin.sym} 3920 520 0 1 {name=l214 lab=outn}
 C {lab_pin.sym} 3920 580 0 1 {name=l215 lab=nsn}
