@@ -37,10 +37,10 @@ T {10 units, 2.06 pF per side. Bottom plate on the input
 pin, so its substrate capacitance stays off n2.} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 20 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
 C {lab_pin.sym} 0 -10 0 1 {name=l7 lab=n2p}
-C {lab_pin.sym} 0 50 0 1 {name=l8 lab=vinp}
+C {lab_pin.sym} 0 50 0 1 {name=l8 lab=b2p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 20 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
 C {lab_pin.sym} 200 -10 0 1 {name=l9 lab=n2n}
-C {lab_pin.sym} 200 50 0 1 {name=l10 lab=vinn}
+C {lab_pin.sym} 200 50 0 1 {name=l10 lab=b2n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 20 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=16 spiceprefix=X}
 C {lab_pin.sym} 400 -10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 400 50 0 1 {name=l12 lab=vss}
@@ -51,11 +51,20 @@ C {lab_pin.sym} 600 -270 0 1 {name=l901 lab=m1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CD2 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l902 lab=n1n}
 C {lab_pin.sym} 800 -270 0 1 {name=l903 lab=m1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -300 0 0 {name=RD L=5.06 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -300 0 0 {name=RD L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -330 0 1 {name=l904 lab=m1}
 C {lab_pin.sym} 1000 -270 0 1 {name=l905 lab=vss}
 C {lab_pin.sym} 980 -300 0 0 {name=l906 lab=vss}
-T {Common-mode damper of n1. Two C1 units a side return through m1 and 6 kOhm
+T {Common-mode damper of n1. Two C1 units a side return through m1 and 3 kOhm
 to vss. For the difference m1 is a virtual ground, so C1 is unchanged; for the
-common mode n1 sees 83 uS per side above 15 MHz, which keeps its conductance
-positive with both CMFB loops open.} 560 -420 0 0 0.2 0.2 {}
+common mode n1 sees up to 167 uS per side above 30 MHz, which keeps its
+conductance positive with both CMFB loops open on the extracted core.} 560 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 0 120 0 0 {name=RC2p W=2 L=4 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 90 0 1 {name=l910 lab=b2p}
+C {lab_pin.sym} 0 150 0 1 {name=l911 lab=vinp}
+C {sky130_fd_pr/res_generic_po.sym} 200 120 0 0 {name=RC2n W=2 L=4 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 90 0 1 {name=l912 lab=b2n}
+C {lab_pin.sym} 200 150 0 1 {name=l913 lab=vinn}
+T {100 ohm between C2 and its pin, the common-mode damper of n2: the pins are held by the source, so
+above 100 MHz n2 sees about 1 mS per side of common-mode conductance. The difference sees
+a lag of 1.5 deg at 30 MHz in the C2 path.} 300 100 0 0 0.2 0.2 {}
