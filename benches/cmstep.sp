@@ -15,7 +15,6 @@ vclk clk 0 {vdd}
 
 .control
 save v(xmacro.n1p) v(xmacro.n1n) v(xmacro.n2p) v(xmacro.n2n) v(xmacro.vcmref)
-+ v(xmacro.xcore.xcm1.gate) v(xmacro.xcore.xcm2.gate)
 
 * Each node must come back within 10 mV of its level over the last 0.5 us of
 * the step's segment (5 us long), and that level must lie within 20 mV of
@@ -34,8 +33,6 @@ foreach trimming 0 31
     let tm = t1 - 0.5u
     meas tran end1 avg cm1 from = $&tm to = $&t1
     meas tran end2 avg cm2 from = $&tm to = $&t1
-    meas tran gate1_low min v(xmacro.xcore.xcm1.gate) from = $&t0 to = $&t1
-    meas tran gate2_low min v(xmacro.xcore.xcm2.gate) from = $&t0 to = $&t1
     let inside = (time gt t0) and (time le t1)
     let off = (abs(cm1 - end1) gt 0.01) or (abs(cm2 - end2) gt 0.01)
     let late = vecmax(inside * off * (time - t0))
@@ -52,7 +49,7 @@ foreach trimming 0 31
     let peak2 = vecmax(inside * abs(cm2 - end2)) * 1000
     let end1_mv = end1 * 1000
     let end2_mv = end2 * 1000
-    echo "trim $trimming, step at $start us: n1 and n2 common mode up to $&peak1 and $&peak2 mV from their ends, ending $&end1_mv and $&end2_mv mV from vcm, OTA outputs down to $&gate1_low V and $&gate2_low V, settled after $&late s"
+    echo "trim $trimming, step at $start us: n1 and n2 common mode up to $&peak1 and $&peak2 mV from their ends, ending $&end1_mv and $&end2_mv mV from vcm, settled after $&late s"
     if late > step_settle
       let step_settle = late
     end

@@ -24,7 +24,7 @@ LENGTH_M      = 100
 
 # Offsets applied at the slicer, 3 sigma each, added in power
 MACRO_OFFSET_3SIGMA  = 12e-3     # limit of the offset_eye row (offset bench, 30 samples)
-SLICER_OFFSET_3SIGMA = 17.9e-3   # slicer_offset row, 30 samples at tt: mean +- 3 sigma from -17.2 to +17.9 mV
+SLICER_OFFSET_3SIGMA = 11.3e-3   # slicer_offset row behind the native followers, 30 samples at tt: -10.5 to +11.3 mV
 OFFSET_3SIGMA        = math.hypot(MACRO_OFFSET_3SIGMA, SLICER_OFFSET_3SIGMA)
 
 LINEAR_DECK = """
