@@ -123,7 +123,7 @@ proc eqgm::devices {mirror cascode} {
         MZD   pfet_01v8_lvt 1.25  2        zd     iz     vdd  \
         MZDC  pfet_01v8_lvt 1.25  2        iz     vcp    zd   \
         MND   nfet_01v8     0.42  $mirror  nd     cmg    vss  \
-        MNDC  nfet_01v8_lvt 0.42  $cascode cmg    vb1    nd   \
+        MNDC  nfet_01v8_lvt 1.26  $cascode cmg    vb1    nd   \
         MT1p  nfet_01v8_lvt 0.69  1        d1p    vb1    vss  \
         MT0p  nfet_01v8_lvt 0.69  1        d0p    vb0    vss  \
         MTIp  nfet_01v8_lvt 0.69  1        dip    inp    vss  \
@@ -145,7 +145,7 @@ proc eqgm::devices {mirror cascode} {
         MKp   pfet_01v8     0.66  0.5      kp     servop vdd  \
         MKCp  pfet_01v8_lvt 0.53  0.5      cmg    vcp    kp   \
         MNSp  nfet_01v8     0.42  $mirror  nsp    cmg    vss  \
-        MNSCp nfet_01v8_lvt 0.42  $cascode outp   vb1    nsp  \
+        MNSCp nfet_01v8_lvt 1.26  $cascode outp   vb1    nsp  \
         MSE0p nfet_01v8     0.53  0.5      vcnp   vdd    st0p \
         MST0p nfet_01v8_lvt 0.42  16       st0p   vb0    vss  \
         MSE1p nfet_01v8     0.53  0.5      a0p    vdd    st1p \
