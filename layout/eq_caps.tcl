@@ -72,14 +72,14 @@ proc inner_net {x y} {
     set c2 [expr {$x == 3 || $x == 4 || (($x == 2 || $x == 5) && ($y == 3 || $y == 4))}]
     set p  [expr {($x + $y) % 2 == 0}]
     if {$c2} {
-        return [list [expr {$p ? "n2p" : "n2n"}] [expr {$p ? "vinp" : "vinn"}]]
+        return [list [expr {$p ? "n2p" : "n2n"}] [expr {$p ? "b2p" : "b2n"}]]
     }
     set bottom [expr {[list $x $y] in $damper ? "m1" : "vss"}]
     return [list [expr {$p ? "n1p" : "n1n"}] $bottom]
 }
 
 proc swap_half {net} {
-    return [string map {n1p n1n n1n n1p n2p n2n n2n n2p vinp vinn vinn vinp} $net]
+    return [string map {n1p n1n n1n n1p n2p n2n n2n n2p b2p b2n b2n b2p} $net]
 }
 
 # Top-plate tracks of each left inner column, nearest the column first
@@ -91,8 +91,11 @@ set track_w     1.0
 set track_pitch 1.5
 set centre_gap  1.0
 
+# Strip at each side edge for the input pad and the C2 resistor
+set pin_strip 2.0
+
 # Column centres; the channel left of array column i holds its tracks
-set xs(0) [expr {4.8 + $half_w}]
+set xs(0) [expr {$pin_strip + 4.8 + $half_w}]
 for {set i 1} {$i <= 4} {incr i} {
     set count [llength [lindex $column_tracks [expr {$i - 1}]]]
     set xs($i) [expr {$xs([expr {$i - 1}]) + 2 * $half_w + 2.4 + $track_pitch * $count}]
@@ -240,16 +243,18 @@ for {set i 1} {$i <= 8} {incr i} {
 # Bottom plates: horizontal met3 buses between the rows
 # ---------------------------------------------------------------------------
 
-# Trunks on met4 at both sides: vinp and vinn outside, vss inside
-set side_x(vinp) {0.5 2.0}
-set side_x(vssl) {2.5 4.0}
-set side_x(vssr) [list [expr {$width - 4.0}] [expr {$width - 2.5}]]
-set side_x(vinn) [list [expr {$width - 2.0}] [expr {$width - 0.5}]]
+# Trunks on met4 at both sides: b2p and b2n outside, vss inside
+foreach {trunk x1 x2} {b2p 0.5 2.0 vssl 2.5 4.0} {
+    set x1 [expr {$pin_strip + $x1}]
+    set x2 [expr {$pin_strip + $x2}]
+    set side_x($trunk) [list $x1 $x2]
+    set side_x([string map {b2p b2n vssl vssr} $trunk]) [list [expr {$width - $x2}] [expr {$width - $x1}]]
+}
 
-# Bus span of each net: vinp from its trunk across the inner columns, vinn mirrored
-set bus_x(vinp) [list 0.5 [expr {$xs(8) + $half_w}]]
-set bus_x(vinn) [list [expr {$xs(1) - $half_w}] [expr {$width - 0.5}]]
-set bus_x(vss)  [list 2.5 [expr {$width - 2.5}]]
+# Bus span of each net: b2p from its trunk across the inner columns, b2n mirrored
+set bus_x(b2p) [list [lindex $side_x(b2p) 0] [expr {$xs(8) + $half_w}]]
+set bus_x(b2n) [list [expr {$xs(1) - $half_w}] [lindex $side_x(b2n) 1]]
+set bus_x(vss) [list [lindex $side_x(vssl) 0] [lindex $side_x(vssr) 1]]
 
 # Track k of channel c (between rows c and c + 1), as y1 y2. Channels below
 # the middle are fed from the row above, those above it from the row below.
@@ -264,11 +269,11 @@ proc bus_y {c k} {
 }
 
 proc bus_order {c} {
-    return [expr {$c <= 3 ? {vinp vinn vss} : {vinn vinp vss}}]
+    return [expr {$c <= 3 ? {b2p b2n vss} : {b2n b2p vss}}]
 }
 
-set side_span(vinp) {}
-set side_span(vinn) {}
+set side_span(b2p) {}
+set side_span(b2n) {}
 set side_span(vss)  {}
 foreach c {0 1 2 3 5 6 7 8} {
     set order [bus_order $c]
@@ -290,7 +295,7 @@ foreach c {0 1 2 3 5 6 7 8} {
     }
 }
 
-foreach {trunk net} {vinp vinp vinn vinn vssl vss vssr vss} {
+foreach {trunk net} {b2p b2p b2n b2n vssl vss vssr vss} {
     lassign $side_x($trunk) tx1 tx2
     set y1 [tcl::mathfunc::min {*}$side_span($net)]
     set y2 [tcl::mathfunc::max {*}$side_span($net)]
@@ -349,10 +354,10 @@ for {set i 1} {$i <= 8} {incr i} {
 # RD beside the array, under the left vss trunk, its m1 head level with the
 # met2 line and its vss head stepped up to the trunk. The kit's cell puts
 # its head contacts 1.0 um and its guard bars 2.645 um past half the length.
-set rd_length 5.06
+set rd_length 2.05
 set rd_head   [expr {$rd_length / 2.0 + 1.0}]
 set rd_ring   [expr {$rd_length / 2.0 + 2.645}]
-set x_rd      3.25
+set x_rd      [expr {$pin_strip + 3.25}]
 set y_rd      [expr {$y_m1 - $rd_head}]
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rd w 0.35 l $rd_length nx 1 m 1 guard 1
@@ -383,12 +388,54 @@ rect metal1 [expr {$x_rd - 0.125}] [expr {$y_ring - 0.15}] [expr {$x_rd + 0.125}
 rect mcon   [expr {$x_rd - 0.085}] [expr {$y_ring - 0.085}] [expr {$x_rd + 0.085}] [expr {$y_ring + 0.085}]
 
 # ---------------------------------------------------------------------------
+# C2 resistors
+# ---------------------------------------------------------------------------
+
+# RC2p and RC2n stand upright in the pin strips, mirrored about the axis.
+# The top head lies under the input pad, and the bottom head joins the trunk
+# of its own C2 bottom plate on a met3 hop. The kit's cell for this width
+# puts the metal1 of each head 0.025 to 2.13 um past half the length.
+set rc_length 4.0
+set rc_width  2.0
+set rc_head   [expr {$rc_length / 2.0 + 1.0775}]
+set x_rc      1.2
+set y_pin     $ys(4)
+set y_rc      [expr {$y_pin - $rc_head}]
+set y_hop     [expr {$y_rc - $rc_head}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_po rc w $rc_width l $rc_length nx 1 m 1 guard 0
+foreach child [cellname list children eq_caps] {
+    if {$child ni [list $unit $resistor]} { set c2_resistor $child }
+}
+select cell rc
+delete
+select clear
+
+# Head stack from metal1 to met3
+proc head_stack {x y} {
+    rect via1   [expr {$x - 0.7}] [expr {$y - 0.8}] [expr {$x + 0.7}] [expr {$y + 0.8}]
+    rect metal2 [expr {$x - 0.8}] [expr {$y - 0.9}] [expr {$x + 0.8}] [expr {$y + 0.9}]
+    rect via2   [expr {$x - 0.6}] [expr {$y - 0.7}] [expr {$x + 0.6}] [expr {$y + 0.7}]
+}
+
+foreach net {b2p b2n} x [list $x_rc [expr {$width - $x_rc}]] {
+    box [um $x] [um $y_rc] [um $x] [um $y_rc]
+    getcell $c2_resistor child 0 0 parent [um $x] [um $y_rc]
+    head_stack $x $y_pin
+    head_stack $x $y_hop
+    lassign $side_x($net) tx1 tx2
+    rect metal3 [expr {min($x - 0.8, $tx1)}] [expr {$y_hop - 0.9}] [expr {max($x + 0.8, $tx2)}] [expr {$y_hop + 0.9}]
+    via3 [expr {$tx1 + 0.3}] [expr {$y_hop - 0.6}] [expr {$tx2 - 0.3}] [expr {$y_hop + 0.6}]
+}
+
+# ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
 # vss on the left trunk's foot, below the array
-pad vss metal3 2.25 0.0 4.25 2.0
-via3 2.8 0.5 3.7 1.5
+set x $x_rd
+pad vss metal3 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] 2.0
+via3 [expr {$x - 0.45}] 0.5 [expr {$x + 0.45}] 1.5
 
 # Top-plate nets on met4 at the bottom and top edges
 set x $xs(3)
@@ -406,14 +453,10 @@ pad n2n metal4 [expr {$x - 1.0}] [expr {$height - 2.0}] [expr {$x + 1.0}] $heigh
 rect metal4 [expr {$x - 1.0}] [expr {$height - 4.0}] [expr {$x + 1.0}] $height
 via3 [expr {$x - 0.5}] [expr {$height - 3.7}] [expr {$x + 0.5}] [expr {$height - 2.8}]
 
-# Bottom-plate signal nets on met3 at the side edges, level with row 4
-set y $ys(4)
+# Input pins on met3 at the side edges, level with row 4, over the C2 resistors
+set y $y_pin
 pad vinp metal3 0.0 [expr {$y - 1.0}] 2.0 [expr {$y + 1.0}]
-rect metal4 0.5 [expr {$y - 1.0}] 2.0 [expr {$y + 1.0}]
-via3 0.8 [expr {$y - 0.5}] 1.7 [expr {$y + 0.5}]
 pad vinn metal3 [expr {$width - 2.0}] [expr {$y - 1.0}] $width [expr {$y + 1.0}]
-rect metal4 [expr {$width - 2.0}] [expr {$y - 1.0}] [expr {$width - 0.5}] [expr {$y + 1.0}]
-via3 [expr {$width - 1.7}] [expr {$y - 0.5}] [expr {$width - 0.8}] [expr {$y + 0.5}]
 
 # ---------------------------------------------------------------------------
 # Checks and output
