@@ -373,6 +373,12 @@ set bankmid  {nsp - outp cmg - outn - nsn nd vss}
 set bankcopy {kcmg kp kn kvdd}
 set bankgate {servop servon}
 
+# Bank units as {model W L}
+set MUNIT  {nfet_01v8     0.42  0.4}
+set CUNIT  {nfet_01v8_lvt 1.26  0.5}
+set KCUNIT {pfet_01v8_lvt 0.525 0.5}
+set KUNIT  {pfet_01v8     0.66  0.5}
+
 # Vertical plan, bottom to top
 set y [expr {$RH + 0.6}]
 array set rowy {}
@@ -405,13 +411,13 @@ foreach row $rows {
         # track lies between the cmg and vcp tracks.
         set bank(vb1) [expr {$y + 0.40}]
         set bank(fyc) [expr {$bank(vb1) + 0.45}]
-        set t [expr {$bank(fyc) + 0.99 + 0.45}]
+        set t [expr {$bank(fyc) + [devtop {*}[lrange $CUNIT 0 1]] + 0.45}]
         foreach key $bankmid {
             set bank($key) $t
             set t [expr {$t + $TP}]
         }
         set bank(fym) [expr {$bank(vss) + 0.60}]
-        set bank(gate) [expr {$bank(fym) + 0.99 + 0.45}]
+        set bank(gate) [expr {$bank(fym) + [devtop {*}[lrange $MUNIT 0 1]] + 0.45}]
         set bank(vcp) [expr {$bank(gate) + 2 * $TP}]
         set bank(fykc) [expr {$bank(vcp) + 0.45}]
         set t [expr {$bank(fykc) + 1.16 + 0.45}]
@@ -1019,11 +1025,6 @@ proc btap {x y0} {
     rect psubdiff [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] [expr {$y0 + 0.5}]
     centred psubdiffcont $x [expr {$y0 + 0.25}] 0.17 0.17
 }
-
-set MUNIT  {nfet_01v8 0.42 0.4}
-set CUNIT  {nfet_01v8_lvt 0.42 0.5}
-set KCUNIT {pfet_01v8_lvt 0.525 0.5}
-set KUNIT  {pfet_01v8 0.66 0.5}
 
 # Columns.  The mirror device is shifted by 0.05 um, so its drain strip lies
 # straight over the cascode's source strip and one li1 stub joins them.
