@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -37,6 +38,12 @@ vclk clk 0 {{vdd}}
 .param trimcode = {trimcode}
 .control
 save v(sp) v(sn) v(outp) v(outn)
+alterparam code = 0
+reset
+op
+let common = (v(outp) + v(outn)) / 2
+echo "output common mode $&common"
+destroy all
 foreach boost 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $boost
   reset
@@ -70,6 +77,67 @@ tran 0.1n {stop:.6g} 0 0.5n
 wrdata {folder}/eye.txt v(outp)-v(outn) v(decp)-v(decn)
 .endc
 """
+
+
+# The slicer decides on its input some time after the clock falls, because its input pair
+# integrates while the tail turns on. The clock is moved earlier by that time, so that the
+# decision reads the eye at its predicted best phase. It is found on the slicer alone, at the
+# corner and at the macro's output common mode, from a differential ramp through zero at t0
+# whose decision flips where t0 meets the effective sampling instant.
+APERTURE_SLOPE = 10e-3 / 1e-9   # V/s, about the slope of the 100 m eye at its sampling phase
+APERTURE_SPAN  = 40e-3          # V, ramp from -20 to +20 mV differential
+APERTURE_STEPS = 12             # bisection steps over -1 to +3 ns, 1 ps resolution
+
+APERTURE_DECK = """
+.include $ROOT/benches/slicer.spice
+vsupply vdd 0 {{vdd}}
+.param t0 = 10n
+.param ramp = {ramp:.6g}
+vinp inp 0 dc {low_p:.6g} pwl(0 {low_p:.6g} {{t0 - ramp}} {low_p:.6g} {{t0 + ramp}} {high_p:.6g})
+vinn inn 0 dc {low_n:.6g} pwl(0 {low_n:.6g} {{t0 - ramp}} {low_n:.6g} {{t0 + ramp}} {high_n:.6g})
+vclkd clkd 0 dc {{vdd}} pulse({{vdd}} 0 10n 0.1n 0.1n {clock_low:.6g} {bit:.6g})
+rclk  clkd clk 50
+xslicer vdd 0 inp inn clk decp decn slicer
+.control
+save v(decp) v(decn)
+let lo = -1e-9
+let hi = 3e-9
+let k = 0
+while k < {steps}
+  let mid = (lo + hi) / 2
+  let tnow = 10e-9 + mid
+  alterparam t0 = $&tnow
+  reset
+  tran 10p 24n 0 20p
+  let dd = v(decp) - v(decn)
+  let last = dd[length(dd) - 1]
+  if last > 0
+    let lo = mid
+  else
+    let hi = mid
+  end
+  destroy tran1
+  let k = k + 1
+end
+let aperture = (lo + hi) / 2
+echo "slicer aperture $&aperture"
+.endc
+"""
+
+
+def slicer_aperture(folder, header, netlist, common_mode):
+    """Time from the clock's fall to the instant at which the slicer reads its input, in s."""
+    half = APERTURE_SPAN / 4
+    log = simrun.run(folder, "aperture", header, netlist,
+                     APERTURE_DECK.format(ramp=APERTURE_SPAN / 2 / APERTURE_SLOPE,
+                                          low_p=common_mode - half, high_p=common_mode + half,
+                                          low_n=common_mode + half, high_n=common_mode - half,
+                                          clock_low=BIT_TIME / 2 - 0.1e-9, bit=BIT_TIME, steps=APERTURE_STEPS))
+    found = [float(value) for value in
+             re.findall(r"(?m)^slicer aperture (\S+)\s*$", log)]
+    if len(found) != 1 or not -0.9e-9 < found[0] < 2.9e-9:
+        raise ValueError(f"no slicer aperture in the aperture run ({found})")
+    return found[0]
 
 
 def pattern():
@@ -112,9 +180,12 @@ def choose_code(folder, header, netlist, trimcode, amplitude):
     the widest normalised eye is taken, the larger height breaking a tie.
     """
     first = 1.0 / (PATTERN_BITS * BIT_TIME)
-    simrun.run(folder, "linear", header, netlist,
-               LINEAR_DECK.format(length=LENGTH_M, trimcode=trimcode, harmonics=HARMONICS, first=first,
-                                  last=first * HARMONICS, folder=folder))
+    log = simrun.run(folder, "linear", header, netlist,
+                     LINEAR_DECK.format(length=LENGTH_M, trimcode=trimcode, harmonics=HARMONICS, first=first,
+                                        last=first * HARMONICS, folder=folder))
+    common = re.findall(r"(?m)^output common mode (\S+)\s*$", log)
+    if len(common) != 1:
+        raise ValueError("the linear run printed no output common mode")
     bits = pattern()
     predicted = []
     for code in range(16):
@@ -137,7 +208,7 @@ def choose_code(folder, header, netlist, trimcode, amplitude):
     usable = [one[:5] for one in predicted if one[5] > 0]
     if not usable:
         raise ValueError(f"no code clears {1000 * OFFSET_3SIGMA:.1f} mV of offset on both sides")
-    return max(usable, key=lambda one: (one[2], one[1]))
+    return max(usable, key=lambda one: (one[2], one[1])) + (float(common[0]),)
 
 
 def main():
@@ -149,12 +220,15 @@ def main():
 
     ladder = cat5.read_ladder((simrun.ROOT / f"benches/cat5_{LENGTH_M}m.spice").read_text())
     amplitude = PIN_SWING / 4 / cat5.dc_gain(ladder)
-    code, height, predicted, offset, middle = choose_code(folder, header.read_text(), netlist, trimcode, 2 * amplitude)
+    code, height, predicted, offset, middle, common = choose_code(folder, header.read_text(), netlist, trimcode,
+                                                                  2 * amplitude)
     print(f"code for {LENGTH_M} m: {code}, predicted {100 * predicted:.1f} %, {1000 * height:.1f} mV")
+    aperture = slicer_aperture(folder, header.read_text(), netlist, common)
+    print(f"slicer aperture: {1e9 * aperture:.3f} ns after the clock's fall, at {common:.3f} V common mode")
 
     # the offset goes against the nearer level, the clock falls at the predicted best phase
     toward = OFFSET_3SIGMA if middle > 0 else -OFFSET_3SIGMA
-    sample_time = FIRST_BIT + offset % BIT_TIME + (PATTERN_BITS - 1) * BIT_TIME
+    sample_time = FIRST_BIT + offset % BIT_TIME + (PATTERN_BITS - 1) * BIT_TIME - aperture
     stream = bits * 2 + bits[:8]
     pwl_p, start_p = source_pwl(stream, amplitude, 1)
     pwl_n, start_n = source_pwl(stream, amplitude, -1)
