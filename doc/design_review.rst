@@ -334,3 +334,160 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - 10 us transients of the core bench on copies of the extraction (steady with 8 um units at
        tt and with 1.2 times the currents at ff); startup, startup_app and cmfb benches of the
        sign-off run on the redrawn core (cmfb_pm missed at ss, trim 31; startup missed at ff)
+
+8 Review of the drawn core
+-------------------------
+
+The netlists, the extraction, the core, startup and cmfb benches and the layout scripts of the
+drawn core were read, and single-cell, core and macro runs were made at tt, ss and ff on the
+extraction. The findings are listed in the table below. Figures named "full run" come from
+`signoff run signoff/boost.toml` on the extracted core of the commit that carries this table, and
+those named "core run" from `signoff run signoff/core.toml` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Each cell's common-mode residue rested on a ratio of unlike devices (diode 0.42/0.5 um,
+       sinks 1.0/0.5 um): alpha of eq_gms was never negative, so the n1-n2 common-mode loop was
+       positive feedback, and at ss and trim 31 n1 had right-half-plane poles (CMFB margin 0 deg).
+     - serious
+     - The cancelling diode and sinks are one unit device (0.42/0.4 um, cascodes 1.26/0.5 um lvt)
+       and the ratio is a count: 36 sinks a side against 32 in eq_gm (+1/8), 28 in eq_gms (-1/8),
+       G_2b as its own cell eq_gmb (0.42/0.25 um units, +1/8), 2 per diode unit in every slice of
+       eq_gmt (0). n1 has a common-mode damper in eq_caps and C2 returns through 100 ohm
+       (failure notes 27 and 31). The scheme was worked through by a reviewer with no part in it
+       before the cells were drawn (section 9).
+     - alpha bench (alpha_residue within -0.011 to +0.005 of the design, alpha_mirror_pole at
+       least 412 MHz, full run); cmadmit bench (cm_conductance at least 8.2 uS, cm_capacitance at
+       least 723 fF, full run); cmfb bench (cmfb_pm 69.3 to 137.6 deg at every corner, trims 0 and
+       31, codes 0 and 15, full run); planted fault gms_residue_sign (alpha_residue must miss)
+   * - D2
+     - The CMFB ran out of range (n1 OTA at 0.573 V with its sources fully on at ss, trim 31; n2's
+       OTA at 1.811 V with its sources off at ff, n2 32 mV from vcm), and the startup bench called
+       that static error "not settled" and ran at trim 16 only.
+     - serious
+     - With the residues of D1 the correction is 10 to 19 uA into n1 and about 2 uA into n2. The
+       range is a row (cmrange), start-up runs at trims 0 and 31 with each segment judged against
+       its own end level and the static error from vcm as a row of its own, and a 300 mV
+       common-mode step at the source through the application's coupling is a row. Failure note
+       26 corrected (note 28).
+     - cmrange bench (cmfb_room at least 177 mV, full run); startup bench (startup 4.45 to
+       4.56 us, cm_error at most 2.6 mV, full run); cmstep bench (cm_step_300mv at most 0.44 us,
+       full run); each made to fail on purpose (doc/runs, bench checks)
+   * - D3
+     - The tower floorplan puts 690 fF per side on n1 and 460 fF on n2 in wiring, and n2p has a
+       loop that n2n lacks.
+     - serious
+     - Not repaired here: it comes with the compact floorplan.
+     - not yet run
+   * - D4
+     - The f0 rows read the tester's own -90 deg point, so they could not see the cells' excess
+       phase.
+     - serious
+     - The trim bench fits two poles and a delay to the response of n2 to a difference current
+       into n1 (eqtools/polefit.py, tests on a known biquad and on garbled records) and reads f0,
+       Q and the gap of the tester's point from that fit. Three attempts to close the gap by
+       reducing the excess phase failed (doc/attempts, f0_gap_1 to _3); the rows stay pending.
+     - trim bench (f0_gap -19.1 to -21.9 %, f0_trim, f0_pvt and q_factor missed, full run);
+       test_polefit; pending list
+   * - D5
+     - The extraction divided every merged device's junction area by M, also where Magic had
+       written per-finger areas, so 12 internal nodes had 16 to 64 times too little junction.
+     - serious
+     - layout/extract.tcl writes the areas with `ext2spice -d` and shares each node's area and
+       perimeter among its devices by width from the drawn geometry (eqtools/junctions.py).
+     - test_extract (every extracted device's area per width within the range of its drawing,
+       with known and broken cases); core run (pex)
+   * - D6
+     - The core bench fed fixed tt currents, so at ss its bias left an eq_gm replica out of triode
+       and the core row had no figure at ss.
+     - serious
+     - benches/core.sp biases the core from eq_bias and eq_dac themselves and trims by code.
+     - core bench (core_boost_span 11.8 dB at ff, 12.3 at tt, 13.1 at ss, core run); the row is
+       still reported open there, because eq_bias and eq_dac have no layout yet (pending list)
+   * - D7
+     - The lvt followers of eq_buf rested at 0.253 V at ss, trim 31, and the code-0 NRZ edge took
+       their sinks 136 mV out of saturation.
+     - serious
+     - Native followers nfet_03v3_nvt 20/0.5 um near Vgs = 0, sinks 3.6 times the diode; the
+       tester's buffer phase (-1.32 deg) rerun from the buffer's block run, the slicer's offset
+       rerun behind the new followers, and the eye bench's clock moved by the slicer's aperture
+       at the new output common mode (failure notes 33 and 37).
+     - edge bench (edge_sink_headroom at least 537 mV, edge_slicer_decisions 0, full run); buffer
+       bench; slicer bench (slicer_offset)
+   * - D8
+     - Within one half the triode devices MT0, MT1 and MTI lie apart along a row, so a linear
+       gradient gives offset that mismatch sampling cannot see.
+     - moderate
+     - Not repaired here: it comes with the compact floorplan.
+     - not yet run
+   * - D9
+     - K_z was read from the gain at 300 MHz, where it still falls, and the offset bench held trim
+       16 while the tester picks 14 at tt.
+     - moderate
+     - K_z is sqrt(gm4 / gmax) from the cells' transconductances at the code applied (dac bench);
+       the offset bench runs each sample at the code that the tester's criterion gives it.
+     - dac bench (kz15 0.234 to 0.254, kz0 0.929 to 1.012, full run); offset bench
+   * - D10
+     - The boost steps run from 0.09 dB to 4.6 dB, so code 14 gives only 10.1 dB.
+     - moderate
+     - Beyond the specification; not built.
+     - none
+
+9 Independent review of the common-mode scheme
+----------------------------------------------
+
+Before the cells' layouts followed the scheme of D1, a reviewer with no part in it was given the
+specification, the plan and the new schematics, and worked the common mode through them at ss and
+trim 31 and at ff and trim 0, with runs of the schematics. The findings are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ff and trim 31 a 300 mV common-mode step at the source latched the core: the 0.42 um
+       cascodes of the cancelling mirror passed the drain difference to the mirror and the
+       correction could not bring n1 back.
+     - serious
+     - Diode and sink cascodes 1.26/0.5 um lvt in eq_gm, eq_gms, eq_gmb and every slice of
+       eq_gmt (failure note 32).
+     - cmstep bench at every corner and both trim ends (cm_step_300mv, full run)
+   * - F2
+     - The step bench ended where the nodes stopped moving, which a latched node also does.
+     - moderate
+     - The end level of each node must lie within 20 mV of vcm as well.
+     - cmstep bench
+   * - F3
+     - The reviewed copy held layouts older than the schematics.
+     - minor
+     - The review's copy was brought to the redrawn layouts before its runs were repeated; DRC and
+       LVS of the core configuration hold layouts and schematics together.
+     - core run (drc, lvs)
+   * - F4
+     - The CMFB range ended at a fixed 5 mV of common-mode movement, which at ff is reached well
+       inside the range because the loop gain there is lower.
+     - moderate
+     - The end of the range is where the node moves more than 10 times faster with the forced
+       current than at zero, or more than 20 mV in all.
+     - cmrange bench (cmfb_room at least 177 mV at ff, full run)
+   * - F5
+     - The start-up bench's static-error figure did not agree with the end levels of n1 and n2 that
+       it printed for each segment.
+     - moderate
+     - cm_err_mv is the largest end level of n1 and n2 from vcm, in mV, over every segment at both
+       trim ends, as printed.
+     - startup bench (cm_error, full run)

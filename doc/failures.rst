@@ -377,9 +377,76 @@ the n2 loop: the cells' common-mode transconductance rotates with their servo an
 the loop term turns negative. On n2 it was G_2b's own residue, whose mirror lost the cancellation
 at 270 MHz. Halving the residues to +-1/16 left n1 at -3 to -20 uS.
 
-n1 now has a common-mode damper: two of the 22 C1 units a side return to vss through 6 kohm, which
-the difference sees as a virtual ground. G_2b became its own cell, eq_gmb, with mirror units of
-0.42/0.25 um; its sink mismatch does not reach the output, because n1 integrates it away. A first
-try with units and cascodes of 0.15 um lost the ratio at ss and trim 31 (alpha 0.087 against
-0.125), because the short cascodes passed the drain difference to the mirror. The cmadmit bench on
-the schematics then reads at least 18 uS on both nodes at every corner.
+n1 now has a common-mode damper: two of the 22 C1 units a side return to vss through RD, a
+res_high_po of L = 2.05 um (about 3 kohm), which the difference sees as a virtual ground. C2
+returns to the input pins through RC2p and RC2n of about 100 ohm, which damp the common mode of n2
+above f0. G_2b became its own cell, eq_gmb, with mirror units of 0.42/0.25 um; its sink mismatch
+does not reach the output, because n1 integrates it away. A first try with units and cascodes of
+0.15 um lost the ratio at ss and trim 31 (alpha 0.087 against 0.125), because the short cascodes
+passed the drain difference to the mirror. On the extracted core the cmadmit bench reads at least
+8.2 uS and 723 fF on both nodes at every corner, both trim ends and codes 0 and 15 (full sign-off
+run that the README names).
+
+32 A common-mode step that latched the core
+-------------------------------------------
+
+The reviewer of the new common-mode scheme stepped the source's common mode by 300 mV through the
+application's coupling at ff and trim 31, on the schematics. The core did not come back: the
+cascodes of the cancelling mirror, 0.42 um wide like its units, left the mirror's drains to follow
+the step, the sinks then took more than their count, and the n1 correction ran to its end. The
+diode and sink cascodes are now 1.26/0.5 um lvt in eq_gm, eq_gms, eq_gmb and every slice group of
+eq_gmt. The cmstep bench now holds that step at every corner and both trim ends (at most 0.44 us,
+full run), and it also requires each node's end level within 20 mV of vcm, since a latched node
+stops moving too.
+
+33 Wiring of the cancelling mirrors in the drawn cells
+------------------------------------------------------
+
+The first drawing of the unit mirrors in eq_gmt put the copy node of each slice group (MK and its
+cascode) on a long track beside the bank, and the alpha bench on the extraction found that
+mirror's pole at 115 MHz against the 300 MHz of its row. The copies were moved into the bank
+cluster of their group, which brought the pole to about 290 MHz, and the bank tracks were then
+placed from the unit sizes, which cleared the row. In eq_gm the cmg net was first wired through
+both halves with two links (62 fF); with one link a half it carries 46 fF. In eq_gmb, units of
+0.15 um under 0.26 um had to be drawn as turned one-finger chunks to take their contacts, and at
+that length they lost the ratio (note 31); the cell is drawn with 0.25 um units as its schematic.
+
+34 Junction areas of the extraction
+-----------------------------------
+
+Dividing every merged device's junction areas by M (note 24) was also applied where Magic had
+already written per-finger areas, so on 11 internal nodes of G_2b and one of eq_gmt the area per
+width came out 16 to 64 times too small. The extraction now writes the areas with
+`ext2spice -d` and shares each node's area and perimeter among its devices by width from Magic's
+node records (eqtools/junctions.py); test_extract checks every extracted device against the range
+that the kit's finger drawing gives, with known and broken cases.
+
+35 Buffer sinks out of saturation on the code-0 edge
+----------------------------------------------------
+
+The lvt followers of eq_buf on n2 (0.89 V) rested at 0.253 V at ss and trim 31, which left their
+sinks about 0.1 V, and the code-0 NRZ edge took the sinks 136 mV out of saturation. The followers
+are now native nfet_03v3_nvt of 20/0.5 um, near Vgs = 0, with sinks 3.6 times the diode for the same
+current; the edge bench reads at least 537 mV of drain voltage over saturation voltage on that
+edge (full run). The output common mode rose with it to about 0.84 V at ss, which made the bench
+slicer slower (note 37).
+
+36 Output offset after the unit mirrors
+---------------------------------------
+
+The full sign-off run with the unit mirrors of note 27 and the native followers of note 35 read
+an output offset of -32.2 to +31.4 mV (3 sigma of 30 samples at tt, extracted core, sigma
+10.6 mV), against the 30 mV of its row and the 23.6 mV that attempt offset_4 had left. The
+mismatch of the small units (0.42/0.4 um, about 10 mV of threshold sigma each) reaches the output
+through the cancelling sinks of each cell. Section 38 gives the repair.
+
+37 The bench slicer at the buffer's new common mode
+---------------------------------------------------
+
+The same run found one slicer error at ss at the code chosen for 100 m (code 11), where the
+predicted margin over the allowed offsets was 3.75 mV. The slicer's PMOS input pair at 0.84 to
+0.91 V of common mode and 1.62 V of supply turns on slowly, so it read its input about 0.9 ns
+after the clock's fall; the bit in error was falling by 8.5 mV/ns there. The eye bench now finds
+that delay on the slicer alone at the corner and the macro's output common mode, and moves the
+clock earlier by it. The eye bench at ss then reads no error (code 11, eye 64.6 %,
+`signoff sim signoff/boost.toml eye --corner ss`).

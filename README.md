@@ -43,7 +43,8 @@ The main values of the circuit are listed in the table below.
 | Boost DAC | 16 - code of 16 slices active in eq_gmt |
 | CMFB sensing | 600 kohm per side, res_high_po |
 | CMFB correction | 12 lvt sources and 30 uA fixed sinks per side, so each output can source and sink |
-| Common-mode cancellation | sinks at 1.1 of the leg currents, 0.9 in G_1a (eq_gms), so the n1-n2 common-mode loop has negative gain; mirror devices at L = 0.5 um |
+| Common-mode cancellation | one unit device for the cancelling diode and sinks (0.42/0.4 um, cascodes 1.26/0.5 um lvt), ratio by count: residue +1/8 in G_2a (eq_gm) and G_2b (eq_gmb, units 0.42/0.25 um), -1/8 in G_1a (eq_gms), 0 in every slice of G_1b (eq_gmt), so the n1-n2 common-mode loop has negative gain at every corner |
+| Common-mode damping | two of the 22 C1 units a side return to vss through about 3 kohm; C2 returns to the input pins through about 100 ohm |
 | Damping cell G_2b | 1.1 times the Iz of the loop cells, for Q near 0.707 with the servos' excess phase |
 
 ## 2 Results
@@ -133,7 +134,10 @@ The tests (pytest on the product scripts, then `signoff run` whole on every conf
 extracts the core with Magic into `build/pex/eq_biquad.spice`, the netlist that every bench
 simulates. Magic writes a device for every finger, which made the benches several times slower, so
 the extraction merges parallel fingers into one instance and leaves out capacitors under 0.5 fF
-(6 % of the capacitance of eq_gmt, the largest share of any cell). Both steps run as part of
+(6 % of the capacitance of eq_gmt, the largest share of any cell). It writes the junction areas
+with `ext2spice -d` and shares each node's area and perimeter among its devices by width from
+Magic's node records, and a test holds every extracted device's area per width to the range of
+its drawing. Both steps run as part of
 `make test`.
 
 `make test` needs no other set-up. It builds its own venv in `build/venv` with pytest and NumPy
@@ -161,9 +165,9 @@ The folders are listed in the table below.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf schematics and symbols: eq_gm, eq_gms, eq_gmt, eq_dac, eq_cmfb, eq_caps, eq_bias, eq_buf |
+| `xschem/` | leaf schematics and symbols: eq_gm, eq_gms, eq_gmb, eq_gmt, eq_dac, eq_cmfb, eq_caps, eq_bias, eq_buf |
 | `spice/` | hand-written levels: eq_biquad (core), boost_eq (macro) |
-| `layout/` | Magic Tcl, one script a drawn block (eq_gm, eq_gms, eq_gmt, eq_cmfb, eq_caps, eq_biquad), and the extraction script |
+| `layout/` | Magic Tcl, one script a drawn block (eq_gm, eq_gms, eq_gmb, eq_gmt, eq_cmfb, eq_caps, eq_biquad), and the extraction script |
 | `benches/` | ngspice decks, command benches, the StrongARM slicer and the generated CAT5 ladders |
 | `eqtools/` | product scripts: trim tester, eye measurement, CAT5 ladder generator |
 | `tests/` | pytest of the product scripts, with `cases/` and `faults/` |
