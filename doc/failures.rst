@@ -438,7 +438,10 @@ The full sign-off run with the unit mirrors of note 27 and the native followers 
 an output offset of -32.2 to +31.4 mV (3 sigma of 30 samples at tt, extracted core, sigma
 10.6 mV), against the 30 mV of its row and the 23.6 mV that attempt offset_4 had left. The
 mismatch of the small units (0.42/0.4 um, about 10 mV of threshold sigma each) reaches the output
-through the cancelling sinks of each cell. Section 38 gives the repair.
+through the cancelling sinks of each cell. Degenerating the cancelling mirrors by 0.1 V and by 0.05 V
+cut the sigma on the schematics from 14.2 to 10.2 and 11.4 mV, but slowed the mirror or moved its
+residue at 30 MHz out of their rows (doc/attempts, offset_5 and offset_6). The row stands open in
+the pending list; the candidate repair changes the drawn cells and waits for their next drawing.
 
 37 The bench slicer at the buffer's new common mode
 ---------------------------------------------------

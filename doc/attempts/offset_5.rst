@@ -67,16 +67,17 @@ tt), on a copy of the schematics' netlists. With gm R near 1, a sink's threshold
 the current.
 
 The results are compared in the table below (schematics, tt, the same 30 seeds, so the samples
-are paired).
+are paired; alpha and cmadmit benches on the schematics at tt).
 
 ==================================  ==================  ==================
 Figure                              Schematics          With 0.1 V
                                                         degeneration
 ==================================  ==================  ==================
 Offset, 3 sigma band                -38.0 to +47.0 mV   -27.4 to +33.7 mV
+Offset, sigma                       14.2 mV             10.2 mV
 alpha_mirror_pole, least            422 MHz             294 MHz (missed)
-alpha_residue, worst                within +-0.008      -0.033 (missed)
-cm_conductance, least               9.6 uS              9.2 uS
+alpha_residue, worst                -0.0078             -0.033 (missed)
+cm_conductance, least               12.5 uS             9.2 uS
 ==================================  ==================  ==================
 
 The degeneration lowers the diode's effective transconductance by the same factor as the sinks'
