@@ -330,7 +330,8 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
      - MND and MNS at L = 0.5 instead of 0.8 um, same W: 37 % less gate capacitance on cmg and a
        faster diode. Still open: at ss and trim 31 the short sinks take more than their ratio and
        n1 has right-half-plane common-mode poles with its CMFB open, and the power-up at ff does
-       not settle within 10 us (failure note 26, pending list).
+       not settle within 10 us (failure note 26); both were repaired at their cause by D1 and D2
+       (section 8).
      - 10 us transients of the core bench on copies of the extraction (steady with 8 um units at
        tt and with 1.2 times the currents at ff); startup, startup_app and cmfb benches of the
        sign-off run on the redrawn core (cmfb_pm missed at ss, trim 31; startup missed at ff)

@@ -49,72 +49,80 @@ The main values of the circuit are listed in the table below.
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone of commit 464f20a with an empty HOME
-(23 December 2026, 8 cores), which took 49.7 minutes in all (`make test`: the build, layout,
+The figures below come from the CI run on a clean clone of commit b73fd7f with an empty HOME
+(23 December 2026, 8 cores), which took 20.7 minutes in all (`make test`: the build, layout,
 extraction, pytest and `signoff run` on both configurations). In it the core `eq_biquad` is
 simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the bias block and
 the buffer are schematics. signoff's own table marks these figures "on the schematic"; its run
 summary lists only the DAC, the bias block and the buffer, and the leaf cells that the extraction
 replaces, as schematics. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
-capacitors high) and ff (1.98 V, 85 C, low). Every row that is not met stands in
-`signoff/pending` with its reason, and both configurations end in SIGNOFF OPEN.
+capacitors high) and ff (1.98 V, 85 C, low). f0 and Q are read from a fit of the poles to the
+response of n2 (trim bench). Every row that is not met stands in `signoff/pending` with its reason,
+and both configurations end in SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst of three corners | Status |
 |---|---|---|---|---|
-| Boost at 20 MHz over DC, code 15, trimmed | at least 14 dB | 14.67 | 14.37 (ff) | met |
-| Boost at 20 MHz over DC, code 0, trimmed | at most 4 dB | 2.21 | 2.36 (ss) | met |
-| Smallest rise of boost at 20 MHz from one code to the next | at least 0.01 dB | 0.090 | 0.063 (ff) | met |
-| K_z at code 15, square root of gm4 over gm_max | at most 0.3 | 0.284 | 0.287 (ff) | met |
-| K_z at code 0, near 1 | 0.9 to 1.1 | 1.128 | 1.141 (ff) | missed (stretch) |
-| f0 error after trim, at the trim point | -3 to 3 % | -0.42 | -0.79 (ff) | met |
-| f0 error with the trim code held, across supply and temperature | -8 to 8 % | -5.37 | -6.31 (ff, 85 C, 1.62 V) | met |
-| f0 error before trim, at mid code, reported | no limit | 3.4 | -11.7 (ss) to 24.7 (ff) | reported (stretch) |
-| Q of the poles at the trim point, 0.707 nominal | 0.65 to 0.77 | 0.770 | 0.811 (ff) | missed (stretch) |
-| Input-referred noise at 10 MHz, code 0, differential | at most 70 nV/rtHz | 45.2 | 50.4 (ff) | met |
-| THD at 200 mVpp differential and 5 MHz, code 0 | at most -40 dBc | -62.6 | -51.8 (ss) | met |
-| Output offset, untrimmed, 3 sigma of 30 samples | -30 to 30 mV | | 26.5 (tt) | met |
-| Supply current at typical, 1.8 V, 27 C | at most 5 mA | 4.81 | 4.81 (tt) | met |
-| Phase margin of each common-mode feedback loop | at least 55 deg | 63.7 | 0 (ss, trim 31) | missed |
-| Phase margin of the transconductor's own servo loop | at least 55 deg | 59.9 | 55.2 (ff) | met |
-| Settling of every node after the supply ramp | at most 10 us | 4.58 | not settled in 10 us, given the run length of 34 us (ff) | missed |
-| Vertical eye opening, 100 m of CAT5, code chosen for 100 m | at least 60 % | 63.4 | 62.9 (ss) | met |
+| Boost at 20 MHz over DC, code 15, trimmed | at least 14 dB | 14.66 | 14.31 (ff) | met |
+| Boost at 20 MHz over DC, code 0, trimmed | at most 4 dB | 2.34 | 2.61 (ss) | met |
+| Smallest rise of boost at 20 MHz from one code to the next | at least 0.01 dB | 0.089 | 0.057 (ff) | met |
+| K_z at code 15, square root of gm4 over gm_max | at most 0.3 | 0.252 | 0.254 (ff) | met |
+| K_z at code 0, near 1 | 0.9 to 1.1 | 1.002 | 0.929 (ss) | met (stretch) |
+| f0 error after trim, at the trim point, on the pole fit | -3 to 3 % | 24.9 | 28.1 (ff) | missed |
+| f0 error with the trim code held, across supply and temperature | -8 to 8 % | 29.7 | 32.8 (ff, -40 C, 1.98 V) | missed |
+| f0 error before trim, at mid code, reported | no limit | 27.4 | 5.0 (ss) to 58.6 (ff) | reported (stretch) |
+| Q of the poles at the trim point, 0.707 nominal | 0.65 to 0.77 | 0.789 | 0.856 (ff) | missed (stretch) |
+| Input-referred noise at 10 MHz, code 0, differential | at most 70 nV/rtHz | 46.4 | 49.8 (ff) | met |
+| THD at 200 mVpp differential and 5 MHz, code 0 | at most -40 dBc | -60.2 | -46.8 (ss) | met |
+| Output offset, untrimmed, 3 sigma of 30 samples | -30 to 30 mV | | -32.2 to +31.4 (tt) | missed |
+| Supply current at typical, 1.8 V, 27 C | at most 5 mA | 4.78 | 4.78 (tt) | met |
+| Phase margin of each common-mode feedback loop, trims 0 and 31 | at least 55 deg | 70.3 | 69.3 (ss) | met |
+| Phase margin of the transconductor's own servo loop | at least 55 deg | 64.3 | 60.7 (ff) | met |
+| Settling of every node after the supply ramp, trims 0 and 31 | at most 10 us | 4.56 | 4.56 (tt) | met |
+| Vertical eye opening, 100 m of CAT5, code chosen for 100 m | at least 60 % | 64.9 | 63.7 (ff) | met |
 | Slicer decisions that differ from the pattern, 3 sigma offsets applied | 0 bits | 0 | 0 | met |
-| Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us | | 4.30 | met |
-| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.22 (tt) | met |
-| Common mode of n1 and n2 from vcm after that power-up, 30 samples | at most 50 mV | | 21.2 (tt) | met |
+| Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us | | 4.51 | met |
+| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.70 (tt) | met |
+| Common mode of n1 and n2 from vcm after that power-up, 30 samples | at most 50 mV | | 18.0 (tt) | met |
 | Phase of each common-mode return ratio at 1 Hz | -45 to 45 deg | | -0.003 | met |
-| Closed-loop common-mode step of n1 and n2 | at most 1000 ns | | 593 (ff) | met |
-| Output offset within the eye bench's allowance, 3 sigma | -12 to 12 mV | | 26.5 (tt) | missed |
-| Input offset of the bench slicer, 3 sigma of 30 samples | -18 to 18 mV | | 17.9 (tt) | met |
-| Buffer sinks' drain voltage over saturation, NRZ edge at code 0 | at least 0 mV | | -135.6 (ff, -40 C, 1.62 V) | missed |
-| Slicer decisions, NRZ edge at code 0 | 0 bits | 0 | 0 | met |
+| Closed-loop common-mode step of n1 and n2 | at most 1000 ns | | 431 (ff) | met |
+| Output offset within the eye bench's allowance, 3 sigma | -12 to 12 mV | | -32.2 to +31.4 (tt) | missed |
+| Input offset of the bench slicer, 3 sigma of 30 samples | -18 to 18 mV | | -10.5 to +11.3 (tt) | met |
+| Buffer sinks' drain voltage over saturation, NRZ edge at code 0 | at least 0 mV | | 537 (tt, -40 C, 1.62 V) | met |
+| Slicer decisions, NRZ edge at code 0 | 0 bits | | 0 | met |
+| Common-mode residue of each cell against its design, trims 0 and 31 | -0.03 to 0.03 | | -0.011 (ss) | met |
+| Pole of each cell's cancelling mirror | at least 300 MHz | 422 | 412 (ff) | met |
+| Common-mode conductance of n1 and n2, both CMFB loops open, 1 kHz to 300 MHz | at least 0 uS | 9.6 | 8.2 (ff) | met |
+| Common-mode capacitance of n1 and n2, both CMFB loops open, 10 to 100 MHz | at least 0 fF | 1373 | 723 (ff) | met |
+| Room of each CMFB's OTA output to the nearer end of its range | at least 100 mV | 227 | 177 (ff) | met |
+| Common mode of n1 and n2 from vcm at the end of every start-up segment | at most 20 mV | 1.1 | 2.6 (ff) | met |
+| Settling after a 300 mV common-mode step at the source | at most 2 us | 0.25 | 0.44 (ff) | met |
+| Tester's -90 deg point against the fitted pole | -1 to 1 % | -20.5 | -21.9 (ff) | missed |
 | Model against transistors, boost at 20 MHz, code 15 | at most 1 dB | - | - | not built |
 
 The drawn core is clean in DRC (KLayout's deck and Magic's) and LVS, and its own configuration,
 `signoff/core.toml`, catches its planted layout fault. Its row on the core alone (boost at code 15
-over code 0, with the bench's cell currents trimmed to f0 = 30 MHz) reads 12.41 dB at tt and
-11.96 dB at ff (limit 10 dB) and gives no figure at ss, where the second trim step finds the
-operating point of failure note 26; it stands in the pending list. The core measures 420.2 by
-879.3 um (0.369 mm2). The picture below is made by `make figures` from the built GDS
+over code 0, the core biased by eq_bias and eq_dac and trimmed to f0 = 30 MHz) reads 12.32 dB at
+tt, 13.14 dB at ss and 11.82 dB at ff (limit 10 dB); the configuration reports it open because
+eq_bias and eq_dac, which the bench simulates, are not drawn yet. The core measures 420.2 by
+886.9 um (0.373 mm2). The picture below is made by `make figures` from the built GDS
 (doc/figures/layout_png.py).
 
 ![Layout of eq_biquad](doc/figures/eq_biquad_layout.png)
 
 From the bottom up, the core holds G_1b (eq_gmt, 16 slices in one array with a dummy slice at each
 end), the MIM array (C1 and C2 in common-centroid halves inside a ring of dummies), G_2a, G_1a, the
-CMFB of n1, G_2b and the CMFB of n2, all on one vertical axis with every p half on the left.
+CMFB of n1, G_2b (eq_gmb) and the CMFB of n2, all on one vertical axis with every p half on the
+left.
 
 The rows that stand unmet are the following.
-- The common-mode loop of n1 at ss and trim 31: with its CMFB open, n1 has right-half-plane
-  common-mode poles there, because the cancelling mirrors, shortened to L = 0.5 um to keep the
-  drawn core from ringing in common mode near f0 (failure note 25), sink more than their ratio at
-  ss with the highest currents. The closed loop settles, and the tester picks code 23 at ss.
-- Power-up at ff (1.98 V, 85 C): the common mode of n1 or n2, or the supply current, is still
-  outside its window at the end of the 10 us power-up segment (failure note 26).
-- The output offset within the eye bench's allowance: 3 sigma of 26.5 mV against 12 mV.
-- The NRZ edge run at code 0: the buffer sinks leave saturation for a few ns (-62 to -136 mV of
-  headroom at 1.62 V and -40 C); the slicer makes no error there.
-- The core bench at ss, as above.
+- f0 after trim and over supply and temperature, and the gap of the tester's point to the pole:
+  the tester trims the -90 deg point of the pins-to-n2 response to 30 MHz, which lies 19 to 22 %
+  below the fitted pole because of the cells' excess phase; three attempts to cancel that phase
+  failed (doc/attempts, f0_gap_1 to _3).
+- The output offset, -32.2 to +31.4 mV at 3 sigma against 30 mV, since the unit cancelling mirrors
+  of the common-mode repair (failure note 36); degenerated mirrors are the candidate (attempts
+  offset_5 and offset_6), and with it the eye bench's tighter allowance of 12 mV.
+- The core's row in the core configuration, as above.
 - The model of the macro and its agreement row, which are not built yet.
 
 ## 3 Set-up and use
