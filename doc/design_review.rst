@@ -342,8 +342,9 @@ The core eq_biquad was drawn in Magic (layout/, one script a cell) and signed of
 The netlists, the extraction, the core, startup and cmfb benches and the layout scripts of the
 drawn core were read, and single-cell, core and macro runs were made at tt, ss and ff on the
 extraction. The findings are listed in the table below. Figures named "full run" come from
-`signoff run signoff/boost.toml` on the extracted core of the commit that carries this table, and
-those named "core run" from `signoff run signoff/core.toml` on the same commit.
+`signoff run signoff/boost.toml` on the extracted core, and those named "core run" from
+`signoff run signoff/core.toml`, both in the clean-clone CI run of commit b73fd7f that README
+section 2 names.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +375,8 @@ those named "core run" from `signoff run signoff/core.toml` on the same commit.
        OTA at 1.811 V with its sources off at ff, n2 32 mV from vcm), and the startup bench called
        that static error "not settled" and ran at trim 16 only.
      - serious
-     - With the residues of D1 the correction is 10 to 19 uA into n1 and about 2 uA into n2. The
+     - With the residues of D1 the correction is 10 to 19 uA into n1 and about 2 uA into n2 (cmfb
+       bench on the schematics, failure note 28). The
        range is a row (cmrange), start-up runs at trims 0 and 31 with each segment judged against
        its own end level and the static error from vcm as a row of its own, and a 300 mV
        common-mode step at the source through the application's coupling is a row. Failure note
@@ -420,7 +422,7 @@ those named "core run" from `signoff run signoff/core.toml` on the same commit.
      - Native followers nfet_03v3_nvt 20/0.5 um near Vgs = 0, sinks 3.6 times the diode; the
        tester's buffer phase (-1.32 deg) rerun from the buffer's block run, the slicer's offset
        rerun behind the new followers, and the eye bench's clock moved by the slicer's aperture
-       at the new output common mode (failure notes 33 and 37).
+       at the new output common mode (failure notes 35 and 37).
      - edge bench (edge_sink_headroom at least 537 mV, edge_slicer_decisions 0, full run); buffer
        bench; slicer bench (slicer_offset)
    * - D8
@@ -475,7 +477,7 @@ below.
    * - F3
      - The reviewed copy held layouts older than the schematics.
      - minor
-     - The review's copy was brought to the redrawn layouts before its runs were repeated; DRC and
+     - The layouts were redrawn to the schematics in the project before its sign-off runs; DRC and
        LVS of the core configuration hold layouts and schematics together.
      - core run (drc, lvs)
    * - F4

@@ -447,8 +447,8 @@ the pending list; the candidate repair changes the drawn cells and waits for the
 ---------------------------------------------------
 
 The same run found one slicer error at ss at the code chosen for 100 m (code 11), where the
-predicted margin over the allowed offsets was 3.75 mV. The slicer's PMOS input pair at 0.84 to
-0.91 V of common mode and 1.62 V of supply turns on slowly, so it read its input about 0.9 ns
+predicted margin over the allowed offsets was 3.75 mV. The slicer's PMOS input pair at about
+0.84 V of common mode and 1.62 V of supply turns on slowly, so it read its input about 0.9 ns
 after the clock's fall; the bit in error was falling by 8.5 mV/ns there. The eye bench now finds
 that delay on the slicer alone at the corner and the macro's output common mode, and moves the
 clock earlier by it. The eye bench at ss then reads no error (code 11, eye 64.6 %,

@@ -55,16 +55,17 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -300 0 0 {name=RD L=2.05 model=res_hi
 C {lab_pin.sym} 1000 -330 0 1 {name=l904 lab=m1}
 C {lab_pin.sym} 1000 -270 0 1 {name=l905 lab=vss}
 C {lab_pin.sym} 980 -300 0 0 {name=l906 lab=vss}
-T {Common-mode damper of n1. Two C1 units a side return through m1 and 3 kOhm
-to vss. For the difference m1 is a virtual ground, so C1 is unchanged; for the
-common mode n1 sees up to 167 uS per side above 30 MHz, which keeps its
-conductance positive with both CMFB loops open on the extracted core.} 560 -420 0 0 0.2 0.2 {}
+T {Common-mode damper of n1. Two C1 units a side (0.41 pF) return through m1 and RD,
+3.0 kOhm at tt (2.7 to 3.2 over the corners), to vss. For the difference m1 is a virtual
+ground, so C1 is unchanged; for the common mode each side sees 6 kOhm in series with
+0.41 pF, 118 uS at 100 MHz rising to 167 uS, which keeps n1's conductance positive with
+both CMFB loops open on the extracted core.} 560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 120 0 0 {name=RC2p W=2 L=4 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 90 0 1 {name=l910 lab=b2p}
 C {lab_pin.sym} 0 150 0 1 {name=l911 lab=vinp}
 C {sky130_fd_pr/res_generic_po.sym} 200 120 0 0 {name=RC2n W=2 L=4 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 90 0 1 {name=l912 lab=b2n}
 C {lab_pin.sym} 200 150 0 1 {name=l913 lab=vinn}
-T {100 ohm between C2 and its pin, the common-mode damper of n2: the pins are held by the source, so
-above 100 MHz n2 sees about 1 mS per side of common-mode conductance. The difference sees
-a lag of 1.5 deg at 30 MHz in the C2 path.} 300 100 0 0 0.2 0.2 {}
+T {99 ohm at tt (90 to 109 over the corners) between C2 and its pin, the common-mode damper
+of n2: the pins are held by the source, so n2 sees 0.16 mS per side of common-mode
+conductance at 100 MHz and 1.3 mS at 300 MHz. The C2 path gains a lead of 2.2 deg at 30 MHz.} 300 100 0 0 0.2 0.2 {}

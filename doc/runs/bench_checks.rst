@@ -38,9 +38,9 @@ startup             C3 fifty times larger                           4.56 us     
 cm_error            the same                                        1.1 mV               831 mV (missed)
 ==================  ==============================================  ===================  ===================
 
-The residue of +1/2 that 48 sinks give in G_2a moves the n1 correction by about 30 mV at the
-OTA's output only, because the OTA's gain from its output to the correction current is high; the
-range row misses once the residue leaves the correction no room (eq_gms at -3/4).
+With the residue of +1/2 that 48 sinks give in G_2a the room stays at 229 mV or more, because the
+correction's range covers that current; the row misses once the residue leaves the correction no
+room (eq_gms at -3/4).
 
 The unchanged figures of alpha_residue, cm_conductance, cmfb_room, cm_step_300mv and cm_error are
 those of the full sign-off run on the extracted core at tt (the README's run); the schematic runs

@@ -3,8 +3,8 @@
 `boost_eq` is a trimmed, programmable high-frequency boost equalizer hard macro on SKY130 for the
 receive front end of a 40 Mb/s twisted-pair link. It is a fully differential gm-C biquad amplitude
 equalizer with Q = 0.707 and its poles at 30 MHz. Its two real zeros sit at plus and minus
-K_z times f0, set by a 4-bit boost code, so the boost at 20 MHz rises from about 3 dB at code 0 to
-about 17 dB at code 15 while the poles stay put. Every transconductor is a triode-divider
+K_z times f0, set by a 4-bit boost code, so the boost at 20 MHz rises from about 2.5 dB at code 0
+to about 15 dB at code 15 while the poles stay put (section 2). Every transconductor is a triode-divider
 pseudo-differential cell, gm = B Iz / (Vb1 - Vb0), with no uCox term. A 5-bit trim of Iz holds f0
 at 30 MHz, and the production tester finds the trim code from the phase at 30 MHz.
 
