@@ -436,7 +436,9 @@ slicer slower (note 37).
 
 The full sign-off run with the unit mirrors of note 27 and the native followers of note 35 read
 an output offset of -32.2 to +31.4 mV (3 sigma of 30 samples at tt, extracted core, sigma
-10.6 mV), against the 30 mV of its row and the 23.6 mV that attempt offset_4 had left. The
+10.6 mV), against the 30 mV of its row; the clean-clone CI run of commit 464f20a had read 26.5 mV on the
+extracted core. On the schematics the same bench reads -38.0 to +47.0 mV (sigma 14.2 mV), where
+attempt offset_4 had left 23.6 mV (sigma 7.2 mV). The
 mismatch of the small units (0.42/0.4 um, about 10 mV of threshold sigma each) reaches the output
 through the cancelling sinks of each cell. Degenerating the cancelling mirrors by 0.1 V and by 0.05 V
 cut the sigma on the schematics from 14.2 to 10.2 and 11.4 mV, but slowed the mirror or moved its
