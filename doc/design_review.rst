@@ -343,7 +343,7 @@ The netlists, the extraction, the core, startup and cmfb benches and the layout 
 drawn core were read, and single-cell, core and macro runs were made at tt, ss and ff on the
 extraction. The findings are listed in the table below. Figures named "full run" come from
 `signoff run signoff/boost.toml` on the extracted core, and those named "core run" from
-`signoff run signoff/core.toml`, both in the clean-clone CI run of commit b73fd7f that README
+`signoff run signoff/core.toml`, both in the clean-clone CI run of commit d4d6ba8 that README
 section 2 names.
 
 .. list-table::

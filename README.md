@@ -49,8 +49,8 @@ The main values of the circuit are listed in the table below.
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone of commit b73fd7f with an empty HOME
-(23 December 2026, 8 cores), which took 20.7 minutes in all (`make test`: the build, layout,
+The figures below come from the CI run on a clean clone of commit d4d6ba8 with an empty HOME
+(23 December 2026, 8 cores), which took 22.0 minutes in all (`make test`: the build, layout,
 extraction, pytest and `signoff run` on both configurations). In it the core `eq_biquad` is
 simulated on its Magic extraction (`build/pex/eq_biquad.spice`), and the DAC, the bias block and
 the buffer are schematics. signoff's own table marks these figures "on the schematic"; its run
@@ -81,7 +81,7 @@ and both configurations end in SIGNOFF OPEN.
 | Vertical eye opening, 100 m of CAT5, code chosen for 100 m | at least 60 % | 64.9 | 63.7 (ff) | met |
 | Slicer decisions that differ from the pattern, 3 sigma offsets applied | 0 bits | 0 | 0 | met |
 | Settling after the supply ramp at ff, -40 C, both supply ends | at most 10 us | | 4.51 | met |
-| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.70 (tt) | met |
+| Power-up in the application network at code 15, 30 samples | at most 100 us | | 2.68 (tt) | met |
 | Common mode of n1 and n2 from vcm after that power-up, 30 samples | at most 50 mV | | 18.0 (tt) | met |
 | Phase of each common-mode return ratio at 1 Hz | -45 to 45 deg | | -0.003 | met |
 | Closed-loop common-mode step of n1 and n2 | at most 1000 ns | | 431 (ff) | met |
