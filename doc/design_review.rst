@@ -494,3 +494,24 @@ below.
      - cm_err_mv is the largest end level of n1 and n2 from vcm, in mV, over every segment at both
        trim ends, as printed.
      - startup bench (cm_error, full run)
+
+10 Findings after the common-mode repairs
+-----------------------------------------
+
+Later findings and what covers them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The gmloop bench never opened G_1a or G_2b; G_2b, whose loop runs through n2, had 45.3 deg
+       at ff, trim 31.
+     - serious
+     - Every cell opened; G_2b's divider and PMOS cascodes shortened (failure note 38).
+     - gmloop bench (gm_loop_pm, full run)

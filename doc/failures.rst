@@ -455,3 +455,35 @@ after the clock's fall; the bit in error was falling by 8.5 mV/ns there. The eye
 that delay on the slicer alone at the corner and the macro's output common mode, and moves the
 clock earlier by it. The eye bench at ss then reads no error (code 11, eye 64.6 %,
 `signoff sim signoff/boost.toml eye --corner ss`).
+
+38 Servo margin of the damping cell G_2b
+----------------------------------------
+
+The gmloop bench opened the servo of G_2a and of one slice group of eq_gmt only, so G_1a and G_2b
+were never measured. With every transconductor opened (G_2a, G_1a, G_2b and the five slice groups
+of eq_gmt, trims 0 and 31), G_2b read 59.4 and 50.0 deg at tt and 56.2 and 45.3 deg at ff
+(`signoff sim signoff/boost.toml gmloop`), against 55 deg. G_2b's outputs are its own inputs, so
+its servo loop also runs through n2 and the other half of the cell, and near the servo's crossover
+n2 still carries the biquad's own response. In copies of the bench at ff and trim 31, n2 held to
+ground by 10 nF brought G_2b to 58.0 deg, while G_2b at the loop cells' Iz or with 0.4 um mirror
+units gained about 2 deg each. The cell's higher poles at dip and sp were then moved up: divider
+cascodes (MC1, MC0, MCI) of 1.4/0.3 um instead of 4.125/0.55 um, and servo, leg and copy cascodes
+of L 0.35 um instead of 0.5 um. G_2b now reads 61.2 deg at ff and trim 31 (full run). The short
+divider cascodes raise G_2b's gm from 1.62 to 1.98 V by 6.6 % against 3.7 % before (copies of the
+alpha bench at tt, trim 0), which lowers Q at the high supply; G_2b's offset does not reach the
+output, because n1 integrates it away.
+
+39 A mismatch sample with n2 latched high
+-----------------------------------------
+
+The redrawn eq_gmb changed the order in which Magic lists the core's devices, so the fixed seeds of
+the mismatch runs fall on other devices. Sample 4 of the startup_app bench on the extraction then
+ended with n2's common mode 105 mV above vcm and 4.40 mA of supply. On the schematics, whose
+samples did not move, sample 27 does the same with the earlier eq_gmb too (164 mV), so the fault
+was there before. In that sample the cancelling sinks of G_2b carried 0.95 of its legs' common-mode
+current instead of 1.125, from the mismatch of the 0.42/0.25 um units, so its residue changed
+sign: n2 rose, G_2b's servo currents doubled and the CMFB of n2 ran out of range with its sources
+off. The units of eq_gmb's cancelling mirror are now 0.84/0.25 um, and startup_app_cm reads at
+most 28.1 mV over the 30 samples (full run). The same reordering moved the extracted offset band
+from -32.2 to +31.4 mV to -30.8 to +36.8 mV, while the schematics read -37.7 to +46.5 mV against
+-38.0 to +47.0 mV before.

@@ -117,19 +117,22 @@ proc eqgm::label_pad {name x y} {
 
 # name type w l drain gate source
 # The schematic's 0.688 and 0.525 are given as the 5 nm grid values 0.69 and 0.53.
-# The cancelling mirror and its cascodes take their lengths from the cell.
-proc eqgm::devices {mirror cascode} {
+# The cancelling mirror (width and length), its cascodes' length, the divider
+# cascodes (width and length) and the PMOS output cascodes' length come from the cell.
+proc eqgm::devices {mirror cascode divider output} {
+    lassign $mirror mw ml
+    lassign $divider dw dl
     return [list \
         MZD   pfet_01v8_lvt 1.25  2        zd     iz     vdd  \
         MZDC  pfet_01v8_lvt 1.25  2        iz     vcp    zd   \
-        MND   nfet_01v8     0.42  $mirror  nd     cmg    vss  \
+        MND   nfet_01v8     $mw   $ml      nd     cmg    vss  \
         MNDC  nfet_01v8_lvt 1.26  $cascode cmg    vb1    nd   \
         MT1p  nfet_01v8_lvt 0.69  1        d1p    vb1    vss  \
         MT0p  nfet_01v8_lvt 0.69  1        d0p    vb0    vss  \
         MTIp  nfet_01v8_lvt 0.69  1        dip    inp    vss  \
-        MC1p  nfet_01v8     4.125 0.55     vcnp   vcnp   d1p  \
-        MC0p  nfet_01v8     4.125 0.55     a0p    vcnp   d0p  \
-        MCIp  nfet_01v8     4.125 0.55     servop vcnp   dip  \
+        MC1p  nfet_01v8     $dw   $dl      vcnp   vcnp   d1p  \
+        MC0p  nfet_01v8     $dw   $dl      a0p    vcnp   d0p  \
+        MCIp  nfet_01v8     $dw   $dl      servop vcnp   dip  \
         MM1p  pfet_01v8_lvt 2.5   4        m1p    a0p    vdd  \
         MM0p  pfet_01v8_lvt 2.5   4        m0p    a0p    vdd  \
         MMIp  pfet_01v8_lvt 2.5   4        mip    a0p    vdd  \
@@ -139,12 +142,12 @@ proc eqgm::devices {mirror cascode} {
         MZp   pfet_01v8_lvt 1.25  2        zp     iz     vdd  \
         MZCp  pfet_01v8_lvt 1.25  2        d1p    vcp    zp   \
         MSp   pfet_01v8     0.66  0.5      sp     servop vdd  \
-        MSCp  pfet_01v8_lvt 1.05  0.5      dip    vcp    sp   \
+        MSCp  pfet_01v8_lvt 1.05  $output  dip    vcp    sp   \
         MOp   pfet_01v8     0.66  0.5      op     servop vdd  \
-        MOCp  pfet_01v8_lvt 0.53  0.5      outp   vcp    op   \
+        MOCp  pfet_01v8_lvt 0.53  $output  outp   vcp    op   \
         MKp   pfet_01v8     0.66  0.5      kp     servop vdd  \
-        MKCp  pfet_01v8_lvt 0.53  0.5      cmg    vcp    kp   \
-        MNSp  nfet_01v8     0.42  $mirror  nsp    cmg    vss  \
+        MKCp  pfet_01v8_lvt 0.53  $output  cmg    vcp    kp   \
+        MNSp  nfet_01v8     $mw   $ml      nsp    cmg    vss  \
         MNSCp nfet_01v8_lvt 1.26  $cascode outp   vb1    nsp  \
         MSE0p nfet_01v8     0.53  0.5      vcnp   vdd    st0p \
         MST0p nfet_01v8_lvt 0.42  16       st0p   vb0    vss  \
@@ -292,7 +295,7 @@ proc eqgm::vt {type} { return [expr {[string match *lvt $type] ? 1 : 0}] }
 # Cell
 # ===========================================================================
 
-proc eqgm::draw {cell sinks mirror cascode} {
+proc eqgm::draw {cell sinks mirror cascode divider output} {
     variable dev
     variable pitch
     variable width
@@ -312,7 +315,7 @@ proc eqgm::draw {cell sinks mirror cascode} {
     set ports {vdd vss inp inn outp outn vb1 vb0 iz vcp}
     set pins {}
     array unset dev
-    foreach {name type w l d gate s} [devices $mirror $cascode] {
+    foreach {name type w l d gate s} [devices $mirror $cascode $divider $output] {
         set dev($name) [list $type $w $l $d $gate $s]
     }
 
@@ -931,11 +934,11 @@ proc eqgm::draw {cell sinks mirror cascode} {
     puts [format "SIZE %.3f %.3f" $cell_w $cell_h]
 }
 
-# Mirror and cascode lengths default to those of eq_gm
-proc eqgm::make {cell sinks {mirror 0.4} {cascode 0.5}} {
+# Mirror, cascode, divider cascode and output cascode sizes default to those of eq_gm
+proc eqgm::make {cell sinks {mirror {0.42 0.4}} {cascode 0.5} {divider {4.125 0.55}} {output 0.5}} {
     cellname rename (UNNAMED) $cell
     snap internal
-    draw $cell $sinks $mirror $cascode
+    draw $cell $sinks $mirror $cascode $divider $output
     save $cell
     gds write $cell.gds
 }

@@ -28,12 +28,12 @@ C {lab_pin.sym} -20 100 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 20 70 0 1 {name=l6 lab=zd}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=iz}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.25 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MND L=0.25 W=0.84 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l9 lab=cmg}
 C {lab_pin.sym} 20 220 0 1 {name=l10 lab=nd}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {cm mirror unit 0.42/0.25, the same W, L and cascode for diode and sinks, so the ratio is a count. The short unit keeps n2's common-mode conductance positive up to 300 MHz at ff; G_2b's sink mismatch does not reach the output, because n1 integrates it away. Sinks 36 units per side against the 32 that cancel: alpha = +1/8} 90 240 0 0 0.2 0.2 {}
+T {cm mirror unit 0.84/0.25, the same W, L and cascode for diode and sinks, so the ratio is a count. The short unit keeps n2's common-mode conductance positive up to 300 MHz at ff; the width keeps the residue's sign under mismatch, because a sample whose sinks fell below the legs latched n2 high. G_2b's differential sink mismatch does not reach the output, because n1 integrates it away. Sinks 36 units per side against the 32 that cancel: alpha = +1/8} 90 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 350 0 0 {name=MNDC L=0.5 W=1.26 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 350 0 0 {name=l13 lab=vb1}
 C {lab_pin.sym} 20 320 0 1 {name=l14 lab=cmg}
@@ -56,18 +56,18 @@ C {lab_pin.sym} 1280 500 0 0 {name=l25 lab=inp}
 C {lab_pin.sym} 1320 470 0 1 {name=l26 lab=dip}
 C {lab_pin.sym} 1320 530 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1320 500 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MC1p L=0.55 W=4.125 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MC1p L=0.3 W=1.4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l29 lab=vcnp}
 C {lab_pin.sym} 520 370 0 1 {name=l30 lab=vcnp}
 C {lab_pin.sym} 520 430 0 1 {name=l31 lab=d1p}
 C {lab_pin.sym} 520 400 0 1 {name=l32 lab=vss}
-T {cascode, area for low 1/f inside the servo margin} 590 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MC0p L=0.55 W=4.125 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode 1.4/0.3, short so that the pole at dip stays far above the servo crossover, which here takes in G_2b's own loop through n2} 590 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MC0p L=0.3 W=1.4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 400 0 0 {name=l33 lab=vcnp}
 C {lab_pin.sym} 920 370 0 1 {name=l34 lab=a0p}
 C {lab_pin.sym} 920 430 0 1 {name=l35 lab=d0p}
 C {lab_pin.sym} 920 400 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MCIp L=0.55 W=4.125 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MCIp L=0.3 W=1.4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 400 0 0 {name=l37 lab=vcnp}
 C {lab_pin.sym} 1320 370 0 1 {name=l38 lab=servop}
 C {lab_pin.sym} 1320 430 0 1 {name=l39 lab=dip}
@@ -120,19 +120,19 @@ C {lab_pin.sym} 1680 100 0 0 {name=l73 lab=servop}
 C {lab_pin.sym} 1720 70 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 1720 130 0 1 {name=l75 lab=sp}
 C {lab_pin.sym} 1720 100 0 1 {name=l76 lab=vdd}
-T {servo, leg and cm copy unit 0.66/0.5, standard Vt keeps the servo node low at ff. The gate area sets the servo crossover for 59 deg of margin or more at trim 31 and matches the legs} 1790 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 250 0 0 {name=MSCp L=0.5 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {servo, leg and cm copy unit 0.66/0.5, standard Vt keeps the servo node low at ff. The gate area sets the servo crossover and matches the legs} 1790 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 250 0 0 {name=MSCp L=0.35 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 250 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 1720 220 0 1 {name=l78 lab=sp}
 C {lab_pin.sym} 1720 280 0 1 {name=l79 lab=dip}
 C {lab_pin.sym} 1720 250 0 1 {name=l80 lab=vdd}
-T {cascode unit 0.525/0.5, one per leg and copy unit, so op and kp sit at one voltage} 1790 240 0 0 0.2 0.2 {}
+T {cascode unit 0.525/0.35 (servo 1.05/0.35), one per leg and copy unit, so sp, op and kp sit at one voltage. The short length keeps the pole at sp far above the servo crossover} 1790 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=MOp L=0.5 W=0.66 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 400 0 0 {name=l81 lab=servop}
 C {lab_pin.sym} 1720 370 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 1720 430 0 1 {name=l83 lab=op}
 C {lab_pin.sym} 1720 400 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 550 0 0 {name=MOCp L=0.5 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 550 0 0 {name=MOCp L=0.35 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 0 {name=l85 lab=vcp}
 C {lab_pin.sym} 1720 520 0 1 {name=l86 lab=op}
 C {lab_pin.sym} 1720 580 0 1 {name=l87 lab=outp}
@@ -142,12 +142,12 @@ C {lab_pin.sym} 2080 100 0 0 {name=l89 lab=servop}
 C {lab_pin.sym} 2120 70 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 2120 130 0 1 {name=l91 lab=kp}
 C {lab_pin.sym} 2120 100 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MKCp L=0.5 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MKCp L=0.35 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 250 0 0 {name=l93 lab=vcp}
 C {lab_pin.sym} 2120 220 0 1 {name=l94 lab=kp}
 C {lab_pin.sym} 2120 280 0 1 {name=l95 lab=cmg}
 C {lab_pin.sym} 2120 250 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.25 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNSp L=0.25 W=0.84 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 400 0 0 {name=l97 lab=cmg}
 C {lab_pin.sym} 2120 370 0 1 {name=l98 lab=nsp}
 C {lab_pin.sym} 2120 430 0 1 {name=l99 lab=vss}
@@ -206,17 +206,17 @@ C {lab_pin.sym} 3080 500 0 0 {name=l137 lab=inn}
 C {lab_pin.sym} 3120 470 0 1 {name=l138 lab=din}
 C {lab_pin.sym} 3120 530 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 3120 500 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=MC1n L=0.55 W=4.125 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=MC1n L=0.3 W=1.4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 400 0 0 {name=l141 lab=vcnn}
 C {lab_pin.sym} 2320 370 0 1 {name=l142 lab=vcnn}
 C {lab_pin.sym} 2320 430 0 1 {name=l143 lab=d1n}
 C {lab_pin.sym} 2320 400 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=MC0n L=0.55 W=4.125 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=MC0n L=0.3 W=1.4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 400 0 0 {name=l145 lab=vcnn}
 C {lab_pin.sym} 2720 370 0 1 {name=l146 lab=a0n}
 C {lab_pin.sym} 2720 430 0 1 {name=l147 lab=d0n}
 C {lab_pin.sym} 2720 400 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 400 0 0 {name=MCIn L=0.55 W=4.125 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 400 0 0 {name=MCIn L=0.3 W=1.4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 400 0 0 {name=l149 lab=vcnn}
 C {lab_pin.sym} 3120 370 0 1 {name=l150 lab=servon}
 C {lab_pin.sym} 3120 430 0 1 {name=l151 lab=din}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 3480 100 0 0 {name=l185 lab=servon}
 C {lab_pin.sym} 3520 70 0 1 {name=l186 lab=vdd}
 C {lab_pin.sym} 3520 130 0 1 {name=l187 lab=sn}
 C {lab_pin.sym} 3520 100 0 1 {name=l188 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 250 0 0 {name=MSCn L=0.5 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 250 0 0 {name=MSCn L=0.35 W=1.05 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3480 250 0 0 {name=l189 lab=vcp}
 C {lab_pin.sym} 3520 220 0 1 {name=l190 lab=sn}
 C {lab_pin.sym} 3520 280 0 1 {name=l191 lab=din}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 3480 400 0 0 {name=l193 lab=servon}
 C {lab_pin.sym} 3520 370 0 1 {name=l194 lab=vdd}
 C {lab_pin.sym} 3520 430 0 1 {name=l195 lab=on}
 C {lab_pin.sym} 3520 400 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 550 0 0 {name=MOCn L=0.5 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 550 0 0 {name=MOCn L=0.35 W=0.525 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3480 550 0 0 {name=l197 lab=vcp}
 C {lab_pin.sym} 3520 520 0 1 {name=l198 lab=on}
 C {lab_pin.sym} 3520 580 0 1 {name=l199 lab=outn}
@@ -286,12 +286,12 @@ C {lab_pin.sym} 3880 100 0 0 {name=l201 lab=servon}
 C {lab_pin.sym} 3920 70 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 3920 130 0 1 {name=l203 lab=kn}
 C {lab_pin.sym} 3920 100 0 1 {name=l204 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 250 0 0 {name=MKCn L=0.5 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 250 0 0 {name=MKCn L=0.35 W=0.525 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3880 250 0 0 {name=l205 lab=vcp}
 C {lab_pin.sym} 3920 220 0 1 {name=l206 lab=kn}
 C {lab_pin.sym} 3920 280 0 1 {name=l207 lab=cmg}
 C {lab_pin.sym} 3920 250 0 1 {name=l208 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.25 W=0.42 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MNSn L=0.25 W=0.84 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 400 0 0 {name=l209 lab=cmg}
 C {lab_pin.sym} 3920 370 0 1 {name=l210 lab=nsn}
 C {lab_pin.sym} 3920 430 0 1 {name=l211 lab=vss}

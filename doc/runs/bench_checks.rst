@@ -55,3 +55,11 @@ of the copies were compared with them, not with a schematic run of the unchanged
   mirrors (0 deg at ss and trim 31; 34 us at ff).
 - core_boost_span: the core bench with fixed tt currents gave no figure at ss (the review of the
   drawn core, D6).
+
+4 Servo loops of every transconductor
+-------------------------------------
+
+The gmloop bench, once it opened every transconductor, was run on the schematics before eq_gmb was
+changed (`signoff sim signoff/boost.toml gmloop --corner tt`, and ss and ff). It missed
+gm_loop_pm on G_2b at tt (50.0 deg at trim 31) and at ff (45.3 deg), with every other cell at
+59.7 deg or more, so the row can fail on the cell it names.
