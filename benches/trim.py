@@ -151,8 +151,8 @@ def pole_fit(folder, trimcode):
 def needs(header_text):
     """Which parts of the held-code run the rows read at this run's conditions.
 
-    Rows with 'at' read f0 (and at the trim point f0 before trim and Q); rows without read boost. A run
-    whose conditions are not known makes every part.
+    Rows with 'at' read f0 and boost at code 15 (and at the trim point f0 before trim and Q); rows
+    without read boost at every code. A run whose conditions are not known makes every part.
     """
     changes = simrun.changed_conditions(header_text)
     temperature = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", header_text)
@@ -160,7 +160,8 @@ def needs(header_text):
         raise simrun.SimulationError("the header has no single .temp line")
     at_trim_point = float(temperature[0]) == SEARCH_TEMP and simrun.supply(header_text) == SEARCH_VDD
     f0 = changes is None or bool(changes)
-    return {"boost": changes is None or not changes, "f0": f0, "untrimmed": f0 and at_trim_point}
+    boost = changes is None or not changes
+    return {"boost": boost, "boost15": f0 and not boost, "f0": f0, "untrimmed": f0 and at_trim_point}
 
 
 def main():
@@ -182,6 +183,8 @@ def main():
     if wanted["boost"]:
         for boost in range(16):
             control += boost_lines(boost, supply)
+    elif wanted["boost15"]:
+        control += boost_lines(15, supply)
     body = SOURCES.format(frequency=trim.TONE_HZ, trimcode=code) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
     log = simrun.run(folder, "held", header_text, netlist, body)
     figures = simrun.values(log)
@@ -205,6 +208,8 @@ def main():
         print(f"boost0_db = {boosts[0]:.4f}")
         print(f"boost15_db = {boosts[15]:.4f}")
         print(f"boost_step_min_db = {trim.smallest_step(boosts):.4f}")
+    elif wanted["boost15"]:
+        print(f"boost15_db = {figures['boost_code15']:.4f}")
 
 
 if __name__ == "__main__":

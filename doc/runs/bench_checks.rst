@@ -63,3 +63,11 @@ The gmloop bench, once it opened every transconductor, was run on the schematics
 changed (`signoff sim signoff/boost.toml gmloop --corner tt`, and ss and ff). It missed
 gm_loop_pm on G_2b at tt (50.0 deg at trim 31) and at ff (45.3 deg), with every other cell at
 59.7 deg or more, so the row can fail on the cell it names.
+
+5 Boost at code 15 across supply and temperature
+------------------------------------------------
+
+The trim bench, once it printed boost15_db at the crossings of the supply and temperature ranges,
+was run whole in the sign-off run before the circuit was changed. It missed boost15_pvt at ff,
+-40 C, 1.98 V (13.63 dB) and at ss, -40 C, 1.98 V (13.79 dB), so the row can fail where the
+specification's ranges meet.
