@@ -515,3 +515,9 @@ Later findings and what covers them are listed in the table below.
      - serious
      - Every cell opened; G_2b's divider and PMOS cascodes shortened (failure note 38).
      - gmloop bench (gm_loop_pm, full run)
+   * - E2
+     - With the trim code held, boost at code 15 fell to 13.63 dB at ff, -40 C, 1.98 V; the cells'
+       gm rises about 4 % over the supply.
+     - moderate
+     - Supply feed RF into Vb1 (failure note 40); still missed after three attempts.
+     - trim bench (boost15_pvt, full run)

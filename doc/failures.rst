@@ -487,3 +487,26 @@ off. The units of eq_gmb's cancelling mirror are now 0.84/0.25 um, and startup_a
 most 28.1 mV over the 30 samples (full run). The same reordering moved the extracted offset band
 from -32.2 to +31.4 mV to -30.8 to +36.8 mV, while the schematics read -37.7 to +46.5 mV against
 -38.0 to +47.0 mV before.
+
+40 Boost at code 15 across the supply
+-------------------------------------
+
+With each corner's trim code held, boost at code 15 fell to 13.63 dB at ff, -40 C, 1.98 V (row
+boost15_pvt). Most of the drift is the supply, not the temperature: from 1.62 to 1.98 V every
+cell's gm rose 3.8 to 5.1 % at a fixed Vb1 - Vb0, because the drains of the divider cascodes MC0
+and MCI follow vdd while that of the diode MC1 does not, and f0 rose 5 to 6 %. A res_high_po feed
+from vdd into Vb1 (RF in eq_bias) now raises Vb1 - Vb0 with the supply by about the same amount
+(attempt boost15_pvt_1). The row still misses at -40 C and 1.98 V at ff and ss, by the cold drift
+of res_high_po on a trim point with little margin (attempt boost15_pvt_3).
+
+41 Output compliance of the boost DAC
+-------------------------------------
+
+The cascodes of eq_dac's outputs stand on the reference's full Vgs, and the group switches are
+PMOS devices in series with each output, whose sources sit at the slice's pin. At ss, -40 C,
+1.62 V and trim 31 that pin is at 0.59 V, the cascode of group 4 has 2 mV of drain voltage, and
+each output gives 0.83 of its share of iz, so K_z and with it boost at code 15 move with supply and
+temperature (op runs of eq_bias, eq_dac and eq_gmt). A wide-swing reference with the switches on
+the cascode gates holds every share within 0.998 to 1.037 (attempt boost15_pvt_2), but it lowers
+boost at code 15 by up to 0.9 dB where the compression had raised it, and alone it takes boost15
+below 14 dB at ff. The repair is not made; the fault stands in the pending list.

@@ -110,22 +110,28 @@ C {lab_pin.sym} 1820 0 0 1 {name=l56 lab=vss}
 T {weak diode at 2.5 uA puts 0.25 V
 on the DAC unit devices} 1740 60 0 0 0.2 0.2 {}
 T {gm reference string} 2160 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -300 0 0 {name=R1 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -300 0 0 {name=R1 L=11.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -330 0 1 {name=l57 lab=vb1}
 C {lab_pin.sym} 2200 -270 0 1 {name=l58 lab=vcm}
 C {lab_pin.sym} 2180 -300 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -160 0 0 {name=R2 L=12.95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -160 0 0 {name=R2 L=11.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -190 0 1 {name=l60 lab=vcm}
 C {lab_pin.sym} 2200 -130 0 1 {name=l61 lab=vb0}
 C {lab_pin.sym} 2180 -160 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 0 0 0 {name=M15 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 0 0 0 {name=M15 L=1 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 -30 0 1 {name=l63 lab=vb0}
 C {lab_pin.sym} 2160 0 0 0 {name=l64 lab=vb0}
 C {lab_pin.sym} 2200 30 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2200 0 0 1 {name=l66 lab=vss}
-T {10 uA from iref, 28 kOhm gives 0.28 V
+T {10 uA from iref and about 0.95 uA through RF, 25.3 kOhm gives 0.28 V
 untrimmed. lvt at L=1 like the triode
-devices, W/L 1.6 for vb0 - Vt = 0.2 V} 2160 60 0 0 0.2 0.2 {}
+devices, W/L 1.75 for vb0 - Vt = 0.2 V at 10.95 uA} 2160 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1980 -300 0 0 {name=RF L=808 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1980 -330 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 1980 -270 0 1 {name=l302 lab=vb1}
+C {lab_pin.sym} 1960 -300 0 0 {name=l303 lab=vss}
+T {supply feed of the string, RF about 870 kOhm: Vb1 - Vb0 rises 5.8 % from 1.62 to 1.98 V, about what the cells' gm
+does at a fixed Vb1 - Vb0 (the drains of the divider cascodes follow vdd), so gm and f0 hold over the supply} 1640 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2400 -330 0 1 {name=l67 lab=vb1}
 C {lab_pin.sym} 2400 -270 0 1 {name=l68 lab=vss}
