@@ -514,10 +514,17 @@ Later findings and what covers them are listed in the table below.
        at ff, trim 31.
      - serious
      - Every cell opened; G_2b's divider and PMOS cascodes shortened (failure note 38).
-     - gmloop bench (gm_loop_pm, full run)
+     - gmloop bench (gm_loop_pm, CI run of 5fefa44)
    * - E2
      - With the trim code held, boost at code 15 fell to 13.63 dB at ff, -40 C, 1.98 V; the cells'
        gm rises about 4 % over the supply.
      - moderate
      - Supply feed RF into Vb1 (failure note 40); still missed after three attempts.
-     - trim bench (boost15_pvt, full run)
+     - trim bench (boost15_pvt, CI run of 5fefa44)
+   * - E3
+     - README's results claimed the servo row met from two cells, left out the boost row across
+       supply and temperature, did not say which netlist each row used, and never gave the
+       reference current.
+     - moderate
+     - README section 2 gives every row's netlist and both rows; section 1 the reference current.
+     - README, from the CI run of 5fefa44

@@ -468,7 +468,8 @@ n2 still carries the biquad's own response. In copies of the bench at ff and tri
 ground by 10 nF brought G_2b to 58.0 deg, while G_2b at the loop cells' Iz or with 0.4 um mirror
 units gained about 2 deg each. The cell's higher poles at dip and sp were then moved up: divider
 cascodes (MC1, MC0, MCI) of 1.4/0.3 um instead of 4.125/0.55 um, and servo, leg and copy cascodes
-of L 0.35 um instead of 0.5 um. G_2b now reads 61.2 deg at ff and trim 31 (full run). The short
+of L 0.35 um instead of 0.5 um. G_2b now reads 61.9 deg at ff and trim 31 (clean-clone CI run of
+commit 5fefa44). The short
 divider cascodes raise G_2b's gm from 1.62 to 1.98 V by 6.6 % against 3.7 % before (copies of the
 alpha bench at tt, trim 0), which lowers Q at the high supply; G_2b's offset does not reach the
 output, because n1 integrates it away.
@@ -484,9 +485,9 @@ was there before. In that sample the cancelling sinks of G_2b carried 0.95 of it
 current instead of 1.125, from the mismatch of the 0.42/0.25 um units, so its residue changed
 sign: n2 rose, G_2b's servo currents doubled and the CMFB of n2 ran out of range with its sources
 off. The units of eq_gmb's cancelling mirror are now 0.84/0.25 um, and startup_app_cm reads at
-most 28.1 mV over the 30 samples (full run). The same reordering moved the extracted offset band
-from -32.2 to +31.4 mV to -30.8 to +36.8 mV, while the schematics read -37.7 to +46.5 mV against
--38.0 to +47.0 mV before.
+most 21.0 mV over the 30 samples (clean-clone CI run of commit 5fefa44). The same reordering moved
+the extracted offset band from -32.2 to +31.4 mV to -30.8 to +36.8 mV (full run before the supply
+feed of note 40), while the schematics read -37.7 to +46.5 mV against -38.0 to +47.0 mV before.
 
 40 Boost at code 15 across the supply
 -------------------------------------
@@ -496,8 +497,9 @@ boost15_pvt). Most of the drift is the supply, not the temperature: from 1.62 to
 cell's gm rose 3.8 to 5.1 % at a fixed Vb1 - Vb0, because the drains of the divider cascodes MC0
 and MCI follow vdd while that of the diode MC1 does not, and f0 rose 5 to 6 %. A res_high_po feed
 from vdd into Vb1 (RF in eq_bias) now raises Vb1 - Vb0 with the supply by about the same amount
-(attempt boost15_pvt_1). The row still misses at -40 C and 1.98 V at ff and ss, by the cold drift
-of res_high_po on a trim point with little margin (attempt boost15_pvt_3).
+(attempt boost15_pvt_1). The row still misses at ff, -40 C, 1.98 V with 13.89 dB (clean-clone CI
+run of commit 5fefa44), by the cold drift of res_high_po on a trim point with little margin
+(attempt boost15_pvt_3).
 
 41 Output compliance of the boost DAC
 -------------------------------------

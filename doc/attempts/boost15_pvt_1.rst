@@ -33,4 +33,6 @@ f0 error at tt, 27 C, 1.8 V  +24.7 % (code 16)   +26.4 % (code 17)
 Result: the drift of f0 over the supply is gone at 27 C (gm within 0.5 % from 1.62 to 1.98 V),
 the worst f0 over the crossings improves, and boost at code 15 gains up to 0.23 dB at 1.98 V. At
 tt the tester now picks code 17, a quantization step that moves f0 at the trim point by 1.7 points.
-The row still misses at ff and ss at -40 C and 1.98 V. The feed is kept (eq_bias, RF).
+The row still misses at ff and ss at -40 C and 1.98 V. The feed is kept (eq_bias, RF), with vb0's
+diode widened to 1.75 um so that Vb0 and vcm stay where they were at 1.8 V; the clean-clone CI run
+of commit 5fefa44 then reads 13.89 dB at ff and 14.06 dB at ss at -40 C and 1.98 V.
