@@ -466,7 +466,7 @@ of eq_gmt, trims 0 and 31), G_2b read 59.4 and 50.0 deg at tt and 56.2 and 45.3 
 its servo loop also runs through n2 and the other half of the cell, and near the servo's crossover
 n2 still carries the biquad's own response. In copies of the bench at ff and trim 31, n2 held to
 ground by 10 nF brought G_2b to 58.0 deg, while G_2b at the loop cells' Iz or with 0.4 um mirror
-units gained about 2 deg each. The cell's higher poles at dip and sp were then moved up: divider
+units gained 1 to 2 deg each. The cell's higher poles at dip and sp were then moved up: divider
 cascodes (MC1, MC0, MCI) of 1.4/0.3 um instead of 4.125/0.55 um, and servo, leg and copy cascodes
 of L 0.35 um instead of 0.5 um. G_2b now reads 61.9 deg at ff and trim 31 (clean-clone CI run of
 commit 5fefa44). The short
