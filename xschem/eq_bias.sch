@@ -123,14 +123,14 @@ C {lab_pin.sym} 2200 -30 0 1 {name=l63 lab=vb0}
 C {lab_pin.sym} 2160 0 0 0 {name=l64 lab=vb0}
 C {lab_pin.sym} 2200 30 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2200 0 0 1 {name=l66 lab=vss}
-T {10 uA from iref and about 0.95 uA through RF, 25.3 kOhm gives 0.28 V
+T {10 uA from iref and about 1.0 uA through RF, 25.2 kOhm gives 0.28 V
 untrimmed. lvt at L=1 like the triode
-devices, W/L 1.75 for vb0 - Vt = 0.2 V at 10.95 uA} 2160 60 0 0 0.2 0.2 {}
+devices, W/L 1.75 for vb0 - Vt = 0.2 V at 11 uA} 2160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1980 -300 0 0 {name=RF L=808 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1980 -330 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 1980 -270 0 1 {name=l302 lab=vb1}
 C {lab_pin.sym} 1960 -300 0 0 {name=l303 lab=vss}
-T {supply feed of the string, RF about 870 kOhm: Vb1 - Vb0 rises 5.8 % from 1.62 to 1.98 V, about what the cells' gm
+T {supply feed of the string, RF 805 kOhm at tt: Vb1 - Vb0 rises 5.8 % from 1.62 to 1.98 V, about what the cells' gm
 does at a fixed Vb1 - Vb0 (the drains of the divider cascodes follow vdd), so gm and f0 hold over the supply} 1640 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2400 -330 0 1 {name=l67 lab=vb1}

@@ -12,7 +12,7 @@ high supply every cell's gm rises by 3.8 % (tt, 27 C) to 5.1 % (ff, -40 C) from 
 fixed Vb1 - Vb0, because the drains of the divider cascodes MC0 and MCI follow vdd while that of
 the diode MC1 does not, so f0 rose by 5 to 6 % from the low supply to the high one.
 
-Attempt: a res_high_po feed (RF, about 870 kohm) from vdd into Vb1 in eq_bias, with the string
+Attempt: a res_high_po feed (RF, 805 kohm at tt) from vdd into Vb1 in eq_bias, with the string
 shortened so that Vb1 - Vb0 at 1.8 V is unchanged. Vb1 - Vb0 then rises 5.8 % from 1.62 to 1.98 V
 instead of 2 %. The trim bench was run at the twelve crossings on the extracted core with the
 changed eq_bias (copies of the sign-off run's netlists, the bench's own steps).

@@ -37,7 +37,7 @@ The main values of the circuit are listed in the table below.
 |---|---|
 | Reference current | 20 uA into the iref pin, from the bench |
 | gmax = B Iz / (Vb1 - Vb0) | about 750 uS at mid trim, B = 2, Vb1 - Vb0 = 0.28 V at 1.8 V |
-| Supply feed of the gm string | about 870 kohm of res_high_po from vdd into Vb1, so Vb1 - Vb0 rises 5.8 % from 1.62 to 1.98 V with the cells' gm |
+| Supply feed of the gm string | 805 kohm of res_high_po (tt) from vdd into Vb1, so Vb1 - Vb0 rises 5.8 % from 1.62 to 1.98 V with the cells' gm |
 | Triode Vds of the dividers | about 0.13 V at tt (eq_gm cell bench) |
 | C1 per side, n1 to vss | 22 MIM units of 10 x 10 um, 4.5 pF (206 fF a unit in the kit model at tt) |
 | C2 per side, n2 to the input pin | 10 units, 2.1 pF |
